@@ -1,0 +1,1 @@
+"""Measurements on simulation output: the figures the benches report to sign-off."""
