@@ -97,7 +97,9 @@ class Mos:
         side = self.gate_to_contact() + tech.CONT_SIZE + tech.CONT_ENCL_ACTIV
         contact_region = tech.CONT_SIZE + 2 * tech.CONT_ENCL_ACTIV
         # The channel is w high, centred on the contact regions when they are higher.
-        cy0 = y + (height - self.w) / 2
+        # Centres that fall between grid points (a w, l or tap length that is an odd number of
+        # 5 nm steps) are snapped here, so that every contact is drawn whole at Cnt.a.
+        cy0 = tech.snap(y + (height - self.w) / 2)
         gx0, gx1 = x + side, x + side + self.l
         narrow = self.w < contact_region
         widen = tech.POLY_SPACE_ACTIV if narrow else 0.0
@@ -110,13 +112,16 @@ class Mos:
         pad = tech.CONT_SIZE + 2 * tech.CONT_ENCL_POLY
         strip_end = tech.CONT_ENCL_ACTIV - tech.M1_ENDCAP_CONT  # strip ends this far inside the Activ
         gap = max(tech.CONT_POLY_SPACE_ACTIV - tech.CONT_ENCL_POLY, tech.M1_SPACE - strip_end)
+        # A gate longer than the pad is wide runs on to the pad's far edge: beside a narrower pad,
+        # gap alone would be its end cap on that side, short of Gat.c.
+        long_gate = self.l > pad + 1e-9
         if gate_pad == "top":
             p0, p1 = y + height + gap, y + height + gap + pad
-            d.rect(tech.GATPOLY, gx0, cy0 - tech.POLY_ENDCAP, gx1, p0, self.g)
+            d.rect(tech.GATPOLY, gx0, cy0 - tech.POLY_ENDCAP, gx1, p1 if long_gate else p0, self.g)
         else:
             p0, p1 = y - gap - pad, y - gap
-            d.rect(tech.GATPOLY, gx0, p1, gx1, cy0 + self.w + tech.POLY_ENDCAP, self.g)
-        gcx = (gx0 + gx1) / 2
+            d.rect(tech.GATPOLY, gx0, p0 if long_gate else p1, gx1, cy0 + self.w + tech.POLY_ENDCAP, self.g)
+        gcx = tech.snap((gx0 + gx1) / 2)
         d.rect(tech.GATPOLY, gcx - pad / 2, p0, gcx + pad / 2, p1, self.g)
         d.contact(gcx, (p0 + p1) / 2, self.g)
         gate = d.rect(tech.METAL1, gcx - pad / 2, p0, gcx + pad / 2, p1, self.g)
@@ -125,7 +130,7 @@ class Mos:
         rows = self.contact_rows()
         pitch = tech.CONT_SIZE + tech.CONT_SPACE
         span = (rows - 1) * pitch
-        first = y + height / 2 - span / 2
+        first = tech.snap(y + height / 2 - span / 2)
         s0 = first - tech.CONT_SIZE / 2 - tech.M1_ENDCAP_CONT
         s1 = first + span + tech.CONT_SIZE / 2 + tech.M1_ENDCAP_CONT
         least = tech.snap(math.ceil(tech.M1_AREA / tech.CONT_SIZE / tech.GRID) * tech.GRID)
@@ -171,7 +176,8 @@ class Tap:
         pitch = tech.CONT_SIZE + tech.CONT_SPACE
         count = max(1, int((self.length - 2 * tech.CONT_ENCL_ACTIV - tech.CONT_SIZE) / pitch + 1e-9) + 1)
         span = (count - 1) * pitch
-        x0 = x + self.length / 2 - span / 2
+        # Snapped for the same reason as a transistor's contacts.
+        x0 = tech.snap(x + self.length / 2 - span / 2)
         for n in range(count):
             d.contact(x0 + n * pitch, y + height / 2, self.net)
         return d.rect(tech.METAL1, x0 - tech.CONT_SIZE / 2 - tech.M1_ENDCAP_CONT, y + tech.CONT_ENCL_ACTIV,

@@ -1,0 +1,42 @@
+# Libas: two set-up commands. `make size` is the main job on the default 16x16 array; `make test`
+# builds from source, runs the tests and `signoff run`, and prints signoff/pending.
+PYTHON ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/sram16x16.toml
+
+.PHONY: all setup build size test pytest signoff vwl clean
+
+all: size
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -c 'import sys; assert sys.version_info[:2] == (3, 11), "Libas needs Python 3.11"'
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+setup: $(VENV)/.done
+
+build: setup
+	$(PY) -m libas build
+
+size: setup
+	$(PY) -m libas size
+
+pytest: build
+	$(PY) -m pytest -q tests
+
+# signoff's last line is the verdict; only SIGNOFF PASS is signed off. Its wall time is printed for DR-5.
+signoff: build
+	@start=$$(date +%s); signoff run $(CONFIG); status=$$?; \
+	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; \
+	echo "== signoff/pending (open items, each with its reason) =="; cat signoff/pending; exit $$status
+
+test: pytest signoff
+
+# VWL of the extracted generator at every corner of the lock (DR-6).
+vwl: build
+	$(PY) -m libas vwl
+
+clean:
+	rm -rf build

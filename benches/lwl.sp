@@ -1,0 +1,58 @@
+* lwl: DC level of libas_lwl_gen's VWL in the lowered mode (REN = 1), its bypass level (REN = 0), and the time VWL takes to come back within 10 mV of the lowered level after REN rises; load: the word lines of 16 cells
+* xgen_dc holds REN = 1 throughout, so its VWL is the lowered DC level. xgen_tr starts in the bypass
+* (REN = 0, P1 charges VWL to VDDP) and REN rises at 20 ns: only the bleeder pulls VWL back down.
+.options reltol=1e-5 vntol=1e-8 abstol=1e-14
+.param vdd=1.2
+
+vdd vdd 0 {vdd}
+vddp vddp 0 {vdd}
+vren_dc ren_dc 0 {vdd}
+vren_tr ren_tr 0 pwl(0 0 20n 0 20.1n {vdd})
+
+xgen_dc vddp 0 ren_dc vwl_dc libas_lwl_gen
+xgen_tr vddp 0 ren_tr vwl_tr libas_lwl_gen
+xa0 vdd vdd vwl_dc vdd 0 qa0 qba0 libas_bitcell
+xa1 vdd vdd vwl_dc vdd 0 qa1 qba1 libas_bitcell
+xa2 vdd vdd vwl_dc vdd 0 qa2 qba2 libas_bitcell
+xa3 vdd vdd vwl_dc vdd 0 qa3 qba3 libas_bitcell
+xa4 vdd vdd vwl_dc vdd 0 qa4 qba4 libas_bitcell
+xa5 vdd vdd vwl_dc vdd 0 qa5 qba5 libas_bitcell
+xa6 vdd vdd vwl_dc vdd 0 qa6 qba6 libas_bitcell
+xa7 vdd vdd vwl_dc vdd 0 qa7 qba7 libas_bitcell
+xa8 vdd vdd vwl_dc vdd 0 qa8 qba8 libas_bitcell
+xa9 vdd vdd vwl_dc vdd 0 qa9 qba9 libas_bitcell
+xa10 vdd vdd vwl_dc vdd 0 qa10 qba10 libas_bitcell
+xa11 vdd vdd vwl_dc vdd 0 qa11 qba11 libas_bitcell
+xa12 vdd vdd vwl_dc vdd 0 qa12 qba12 libas_bitcell
+xa13 vdd vdd vwl_dc vdd 0 qa13 qba13 libas_bitcell
+xa14 vdd vdd vwl_dc vdd 0 qa14 qba14 libas_bitcell
+xa15 vdd vdd vwl_dc vdd 0 qa15 qba15 libas_bitcell
+xb0 vdd vdd vwl_tr vdd 0 qb0 qbb0 libas_bitcell
+xb1 vdd vdd vwl_tr vdd 0 qb1 qbb1 libas_bitcell
+xb2 vdd vdd vwl_tr vdd 0 qb2 qbb2 libas_bitcell
+xb3 vdd vdd vwl_tr vdd 0 qb3 qbb3 libas_bitcell
+xb4 vdd vdd vwl_tr vdd 0 qb4 qbb4 libas_bitcell
+xb5 vdd vdd vwl_tr vdd 0 qb5 qbb5 libas_bitcell
+xb6 vdd vdd vwl_tr vdd 0 qb6 qbb6 libas_bitcell
+xb7 vdd vdd vwl_tr vdd 0 qb7 qbb7 libas_bitcell
+xb8 vdd vdd vwl_tr vdd 0 qb8 qbb8 libas_bitcell
+xb9 vdd vdd vwl_tr vdd 0 qb9 qbb9 libas_bitcell
+xb10 vdd vdd vwl_tr vdd 0 qb10 qbb10 libas_bitcell
+xb11 vdd vdd vwl_tr vdd 0 qb11 qbb11 libas_bitcell
+xb12 vdd vdd vwl_tr vdd 0 qb12 qbb12 libas_bitcell
+xb13 vdd vdd vwl_tr vdd 0 qb13 qbb13 libas_bitcell
+xb14 vdd vdd vwl_tr vdd 0 qb14 qbb14 libas_bitcell
+xb15 vdd vdd vwl_tr vdd 0 qb15 qbb15 libas_bitcell
+.nodeset v(qa0)=0 v(qba0)={vdd} v(qb0)=0 v(qbb0)={vdd} v(qa1)={vdd} v(qba1)=0 v(qb1)={vdd} v(qbb1)=0
+
+.control
+tran 100p 1020n
+meas tran vwl_level find v(vwl_dc) at=1000n
+meas tran vwl_bypass find v(vwl_tr) at=19n
+meas tran t_settled when v(vwl_tr,vwl_dc)=0.01 fall=last
+let vwl_mv = vwl_level * 1000
+let vwl_bypass_mv = vwl_bypass * 1000
+let ren_settle_ns = (t_settled - 20.1e-9) * 1e9
+print vwl_mv vwl_bypass_mv ren_settle_ns
+.endc
+.end

@@ -1,0 +1,226 @@
+"""libas_lwl_gen: the lowered-wordline generator of the reference's Fig. 2, with its own well ties.
+
+Circuit: P1 (sg13_lv_pmos) bypasses VDDP to VWL when REN = 0. When REN = 1, N1 passes VDDP less one
+threshold to a0, a stack of k diode-connected NMOS drops it further (diode i from a(i-1) to a(i)),
+N2 passes a(k) to VWL, and the bleeder from VWL to VSS, gate REN, sets the DC level (architecture,
+section 2: without it the follower creeps towards VDDP - V_T at leakage current).
+
+Floorplan (y up): a substrate tie (ptap, VSS rail on Metal1) along the bottom edge; above it the REN
+line on Metal1, entering at the left edge, which the bottom gate pads of P1, N1, N2 and the bleeder
+join; one row of single-finger devices, left to right P1 | N1 | diode1 .. diodek | N2 | bleeder,
+whose terminals form one chain (VWL | P1 | VDDP | N1 | a0 | diode1 | a1 .. ak | N2 | VWL | bleeder
+| VSS), so that each pair of neighbours joins by a short Metal1 bridge; the diodes' gate pads above
+the row, each tied to its own drain; P1 in an NWell that also holds the NWell tie (ntap, VDDP rail)
+above P1. VWL leaves the N2-bleeder bridge on Metal2, up to the top edge and across to P1's drain.
+DR-4: the cell ties its own wells, so it passes DRC (LU.a, LU.b) and LVS alone.
+"""
+
+from __future__ import annotations
+
+import dataclasses
+from typing import Literal
+
+from .. import tech
+from ..devices import Mos, Tap, Terminals, check_count, check_width
+from ..layout import Drawing, Rect
+
+CELL = "libas_lwl_gen"
+PORTS = ("VDDP", "VSS", "REN", "VWL")
+
+# Section 5.10, pSD; libas.tech does not carry these two.
+PSD_SPACE = 0.31               # pSD.b: pSD space
+PSD_SPACE_NACTIV_NW = 0.03     # pSD.d1: pSD space to N+Activ in NWell
+
+# Metal1 bridge between neighbours: the lowest 0.26 um of the Activ that both devices share, so the
+# bridge stays at or under 0.3 um (no M1.e) and never reaches a gate pad above or below the row.
+BRIDGE_INSET = tech.CONT_ENCL_ACTIV - tech.M1_ENDCAP_CONT
+BRIDGE_HEIGHT = tech.CONT_SIZE + 2 * tech.CONT_ENCL_ACTIV - 2 * BRIDGE_INSET
+
+# REN line on Metal1: wide enough for M1.a, narrow enough to stay clear of M1.e beside long rails.
+REN_LINE = 0.20
+
+# Metal2 of VWL: the Via1 pad's side, so the line encloses every cut by the endcap rule (V1.c1).
+VWL_LINE = tech.VIA_SIZE + 2 * tech.VIA_ENDCAP
+
+# Length of the port shapes along the edge they sit on.
+PIN_LENGTH = 0.5
+
+
+@dataclasses.dataclass(frozen=True)
+class LwlGen:
+    p1_w: float
+    n1_w: float
+    n_diodes: int
+    diode_w: float
+    n2_w: float
+    bleed_w: float
+    bleed_l: float
+    p1_l: float = 0.13
+    n1_l: float = 0.13
+    diode_l: float = 0.13
+    n2_l: float = 0.13
+    name: str = CELL
+
+    def __post_init__(self) -> None:
+        check_count(self.name, "n_diodes", self.n_diodes)
+        for field in ("p1_w", "n1_w", "diode_w", "n2_w", "bleed_w"):
+            check_width(self.name, field, getattr(self, field), tech.MOS_MIN_W)
+        for field in ("p1_l", "n1_l", "diode_l", "n2_l", "bleed_l"):
+            check_width(self.name, field, getattr(self, field), tech.MOS_MIN_L)
+
+    # Schematic --------------------------------------------------------------------------------
+    def devices(self) -> list[Mos]:
+        k = self.n_diodes
+        devices = [
+            Mos("p1", "pmos", self.p1_w, self.p1_l, "VWL", "REN", "VDDP", "VDDP"),
+            Mos("n1", "nmos", self.n1_w, self.n1_l, "VDDP", "REN", "a0", "VSS"),
+        ]
+        devices += [Mos(f"diode{i}", "nmos", self.diode_w, self.diode_l, f"a{i - 1}", f"a{i - 1}", f"a{i}", "VSS")
+                    for i in range(1, k + 1)]
+        devices += [
+            Mos("n2", "nmos", self.n2_w, self.n2_l, f"a{k}", "REN", "VWL", "VSS"),
+            Mos("bleed", "nmos", self.bleed_w, self.bleed_l, "VWL", "REN", "VSS", "VSS"),
+        ]
+        return devices
+
+    def spice(self) -> str:
+        lines = [f"* {self.name}: lowered-wordline generator (reference Fig. 2) with {self.n_diodes} diode(s), "
+                 "written by libas from its design fields",
+                 f".subckt {self.name} {' '.join(PORTS)}"]
+        lines += [device.spice() for device in self.devices()]
+        lines += [".ends", ""]
+        return "\n".join(lines)
+
+    # Layout -----------------------------------------------------------------------------------
+    def _row(self) -> list[tuple[Mos, Literal["top", "bottom"]]]:
+        """The devices left to right as drawn: Mos draws its source on the left, so each device is
+        given the chain's left net as source and its right net as drain (the channel is symmetric;
+        LVS permutes source and drain). REN gates take their pad below the row, diodes above."""
+        row: list[tuple[Mos, Literal["top", "bottom"]]] = []
+        left = "VWL"
+        for device in self.devices():
+            right = device.d if device.s == left else device.s
+            pad: Literal["top", "bottom"] = "bottom" if device.g == "REN" else "top"
+            row.append((dataclasses.replace(device, s=left, d=right), pad))
+            left = right
+        return row
+
+    def drawing(self) -> Drawing:
+        """Draw with the NMOS row's Activ bottom at y = 0, then raise the whole so that the cell's
+        lower-left corner is the origin."""
+        d = Drawing(self.name)
+        c, ce = tech.CONT_SIZE, tech.CONT_ENCL_ACTIV
+        region = c + 2 * ce
+        row = self._row()
+
+        # Device row. P1 sits NW.c inside the NWell, whose left edge is the cell's; the first NMOS
+        # keeps NW.d from that NWell, the others Act.b from their neighbour.
+        nw_x0 = 0.0
+        x = nw_x0 + tech.NW_ENCL_PACTIV
+        terminals: list[Terminals] = []
+        extents: list[tuple[float, float, float]] = []   # Activ x0, x1 and height of each device
+        p1_psd: Rect | None = None
+        for index, (device, pad) in enumerate(row):
+            length, height = device.footprint()
+            before = len(d.rects)
+            terminals.append(device.draw(d, x, 0.0, gate_pad=pad, well=False))
+            extents.append((x, x + length, height))
+            if device.kind == "pmos":
+                p1_psd = next(r for r in d.rects[before:] if r.layer == tech.PSD)
+                x = x + length + tech.NW_ENCL_PACTIV + tech.NW_SPACE_NACTIV
+            else:
+                x = x + length + tech.ACT_SPACE
+        assert p1_psd is not None
+        p1, bleed = terminals[0], terminals[-1]
+        p1_x0, p1_x1, p1_h = extents[0]
+
+        # Bridges between neighbours, each on the chain's net between them.
+        bridges = []
+        for index in range(len(row) - 1):
+            left, right = terminals[index].drain, terminals[index + 1].source
+            bridges.append(d.rect(tech.METAL1, left.x0, BRIDGE_INSET, right.x1, BRIDGE_INSET + BRIDGE_HEIGHT,
+                                  row[index][0].d))
+
+        # Each diode's gate pad, above the row, tied to its drain (the left strip, net a(i-1)).
+        for (device, pad), term in zip(row, terminals):
+            if pad == "top":
+                d.rect(tech.METAL1, term.source.x0, term.source.y0, term.source.x1, term.gate.y1, device.g)
+                d.rect(tech.METAL1, term.source.x0, term.gate.y0, term.gate.x1, term.gate.y1, device.g)
+
+        # REN line under the row: at the gate pads' foot, or lower where a diode's drain strip has
+        # grown downwards for M1.d; each REN gate pad reaches down to it.
+        ren_pads = [term.gate for (device, pad), term in zip(row, terminals) if pad == "bottom"]
+        lowest = min(strip.y0 for (device, pad), term in zip(row, terminals) if pad == "top"
+                     for strip in (term.source, term.drain))
+        ren_y1 = min(min(p.y0 for p in ren_pads) + REN_LINE, lowest - tech.M1_SPACE)
+        ren_y0 = ren_y1 - REN_LINE
+        for p in ren_pads:
+            d.rect(tech.METAL1, p.x0, ren_y0, p.x1, p.y1, "REN")
+        ren_x1 = bleed.gate.x1
+        d.rect(tech.METAL1, 0.0, ren_y0, ren_x1, ren_y1, "REN")
+
+        # VSS from the bleeder's source strip down to the ptap rail, stepped out to keep M1.b from
+        # the bleeder's gate pad and the end of the REN line.
+        vss_x0 = max(bleed.drain.x0, bleed.gate.x1 + tech.M1_SPACE)
+        d.rect(tech.METAL1, bleed.drain.x0, bleed.drain.y0, vss_x0 + c, bleed.drain.y1, "VSS")
+
+        # NWell tie above P1: Act.b from P1's Activ, pSD.d1 from its pSD, and its rail M1.b above
+        # P1's VWL strip. P1's VDDP strip runs up into the rail.
+        ntap_y0 = max(p1_h + tech.ACT_SPACE, p1_psd.y1 + PSD_SPACE_NACTIV_NW,
+                      p1.source.y1 + tech.M1_SPACE - ce)
+        ntap_y0 = tech.snap(ntap_y0)
+        ntap_rail = Tap("ntap", p1_x1 - p1_x0, "VDDP").draw(d, p1_x0, ntap_y0, well=False)
+        # The tie's rail covers only its contacts' span: it is carried over P1's strip.
+        d.rect(tech.METAL1, p1.drain.x0, p1.drain.y0, p1.drain.x1, ntap_rail.y1, "VDDP")
+        d.rect(tech.METAL1, min(ntap_rail.x0, p1.drain.x0), ntap_rail.y0, max(ntap_rail.x1, p1.drain.x1), ntap_rail.y1,
+               "VDDP")
+        nw_x1 = p1_x1 + tech.NW_ENCL_PACTIV
+        nw_y0 = -tech.NW_ENCL_PACTIV
+        d.rect(tech.NWELL, nw_x0, nw_y0, nw_x1, ntap_y0 + region + tech.NW_ENCL_NTAP, "VDDP")
+
+        # Substrate tie along the bottom: its rail M1.b under the REN line, its Activ NW.f under the
+        # NWell, its pSD pSD.b under P1's pSD.
+        ptap_y0 = min(ren_y0 - tech.M1_SPACE - (region - ce),
+                      nw_y0 - tech.NW_SPACE_PTAP - region,
+                      p1_psd.y0 - PSD_SPACE - tech.PSD_ENCL_PTAP - region)
+        ptap_y0 = tech.snap(ptap_y0)
+        width = max(max(r.x1 for r in d.rects), vss_x0 + c)
+        e = tech.PSD_ENCL_PTAP
+        ptap_rail = Tap("ptap", width - 2 * e, "VSS").draw(d, e, ptap_y0)
+        d.rect(tech.METAL1, vss_x0, ptap_rail.y0, vss_x0 + c, bleed.drain.y1, "VSS")
+        d.rect(tech.METAL1, ptap_rail.x0, ptap_rail.y0, vss_x0 + c, ptap_rail.y1, "VSS")
+
+        # VWL: Via1 on the N2-bleeder bridge and on P1's VWL strip, Metal2 between them and up to
+        # the top edge.
+        vwl_bridge = bridges[-1]
+        # The Metal1 under each cut is V1.c inside the bridge's height and V1.c1 along x, so it
+        # stays within the bridge and, on P1's strip, keeps M1.b from P1's gate pad below.
+        via_y = BRIDGE_INSET + BRIDGE_HEIGHT / 2
+        bridge_x = (vwl_bridge.x0 + vwl_bridge.x1) / 2
+        p1_x = (p1.source.x0 + p1.source.x1) / 2
+        landing = (VWL_LINE, tech.VIA_SIZE + 2 * tech.VIA_ENCL)
+        d.via(1, bridge_x, via_y, "VWL", lower=landing)
+        d.via(1, p1_x, via_y, "VWL", lower=landing)
+        top = max(r.y1 for r in d.rects)
+        d.rect(tech.METAL2, p1_x - VWL_LINE / 2, via_y - VWL_LINE / 2, bridge_x + VWL_LINE / 2, via_y + VWL_LINE / 2,
+               "VWL")
+        d.rect(tech.METAL2, bridge_x - VWL_LINE / 2, via_y - VWL_LINE / 2, bridge_x + VWL_LINE / 2, top, "VWL")
+
+        # Ports: REN at the left edge and VWL at the top edge, where the block's wiring meets them;
+        # the supplies on their rails.
+        raised = _raised(d, -ptap_y0 + e)
+        dy = -ptap_y0 + e
+        raised.pin("Metal1", 0.0, ren_y0 + dy, PIN_LENGTH, ren_y1 + dy, "REN", direction="INPUT")
+        raised.pin("Metal2", bridge_x - VWL_LINE / 2, top + dy - PIN_LENGTH, bridge_x + VWL_LINE / 2, top + dy, "VWL",
+                   direction="OUTPUT")
+        raised.pin("Metal1", ntap_rail.x0, ntap_rail.y0 + dy, ntap_rail.x1, ntap_rail.y1 + dy, "VDDP", use="POWER")
+        raised.pin("Metal1", ptap_rail.x0, ptap_rail.y0 + dy, ptap_rail.x1, ptap_rail.y1 + dy, "VSS", use="GROUND")
+        return raised
+
+
+def _raised(d: Drawing, dy: float) -> Drawing:
+    """The same shapes moved up by dy, in a new drawing of the same name."""
+    raised = Drawing(d.name)
+    for r in d.rects:
+        raised.rect(r.layer, r.x0, r.y0 + dy, r.x1, r.y1 + dy, r.net)
+    return raised
