@@ -1,7 +1,10 @@
 * lwl: DC level of libas_lwl_gen's VWL in the lowered mode (REN = 1), its bypass level (REN = 0), and the time VWL takes to come back within 10 mV of the lowered level after REN rises; load: the word lines of 16 cells
 * xgen_dc holds REN = 1 throughout, so its VWL is the lowered DC level. xgen_tr starts in the bypass
-* (REN = 0, P1 charges VWL to VDDP) and REN rises at 20 ns: only the bleeder pulls VWL back down.
-.options reltol=1e-5 vntol=1e-8 abstol=1e-14
+* (REN = 0, P1 charges VWL to VDDP) and REN rises at 20 ns: only the bleeder's off current pulls VWL back
+* down, so the window is 200 us.
+* Default tolerances: at reltol 1e-5 the operating point of VWL, set by the bleeder's off current, fails
+* every Newton homotopy at sf_cold and falls back to a pseudo-transient op that ignores .ic.
+.options itl1=500
 .param vdd=1.2
 
 vdd vdd 0 {vdd}
@@ -46,13 +49,31 @@ xb15 vdd vdd vwl_tr vdd 0 qb15 qbb15 libas_bitcell
 .nodeset v(qa0)=0 v(qba0)={vdd} v(qb0)=0 v(qbb0)={vdd} v(qa1)={vdd} v(qba1)=0 v(qb1)={vdd} v(qbb1)=0
 
 .control
-tran 100p 1020n
-meas tran vwl_level find v(vwl_dc) at=1000n
+* 50 ns steps: the settling after REN rises takes microseconds (the bleeder's off current).
+tran 50n 200u 0 50n
+meas tran vwl_level find v(vwl_dc) at=200u
 meas tran vwl_bypass find v(vwl_tr) at=19n
-meas tran t_settled when v(vwl_tr,vwl_dc)=0.01 fall=last
 let vwl_mv = vwl_level * 1000
 let vwl_bypass_mv = vwl_bypass * 1000
-let ren_settle_ns = (t_settled - 20.1e-9) * 1e9
-print vwl_mv vwl_bypass_mv ren_settle_ns
+print vwl_mv vwl_bypass_mv
+* Settling: the last time that VWL of xgen_tr is more than 10 mV above the lowered level. Where
+* the bypass level is already within 10 mV, it is 0; where VWL is still above at the end of the
+* window, the bench prints the window as a lower bound (ren_settle_open_ns) and no ren_settle_ns.
+let vwl_gap = v(vwl_tr) - v(vwl_dc)
+let gap_max = vecmax(vwl_gap)
+let gap_end = vwl_gap[length(vwl_gap) - 1]
+if gap_max < 0.01
+  let ren_settle_ns = 0
+  print ren_settle_ns
+else
+  if gap_end > 0.01
+    let ren_settle_open_ns = 200u * 1e9 - 20.1
+    print ren_settle_open_ns
+  else
+    meas tran t_settled when vwl_gap=0.01 fall=last
+    let ren_settle_ns = (t_settled - 20.1e-9) * 1e9
+    print ren_settle_ns
+  end
+end
 .endc
 .end

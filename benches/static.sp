@@ -1,8 +1,10 @@
-* static: read, hold and unassisted SNM of libas_bitcell, BL = BLB = VDD; read level from libas_lwl_gen (REN = 1) holding the word lines of a row of 16 cells
+* static: read, hold and unassisted SNM of libas_bitcell, BL = BLB = VDD; read level from libas_lwl_gen (REN = 1) holding the word lines of a row of 16 cells; read current of a cell at that level
 * First form: until the block's WLMON pin exists, the generator's VWL drives the 16 word lines directly, held
 * high from the operating point (RSEL held), so the level is the settled one that a read after idle sees.
 * The butterfly cells take their word line from a source set to that level; Q or QB is forced by vs.
-.options reltol=1e-5 vntol=1e-8 abstol=1e-14
+* Default tolerances: at reltol 1e-5 the operating point of VWL, set by the bleeder's off current, fails
+* every Newton homotopy at sf_cold and falls back to a pseudo-transient op that ignores .ic.
+.options itl1=500
 .param vdd=1.2
 
 * Supplies and controls. Every source follows the corner's vdd.
@@ -12,7 +14,9 @@ vren ren 0 {vdd}
 
 * The generator and its load: 16 cells with alternating data on the lowered word line.
 xgen vddp 0 ren vwl libas_lwl_gen
-xrow0 vdd vdd vwl vdd 0 q0 qb0 libas_bitcell
+* Row cell 0 holds Q = 0 and reads: its BL current, through vbl0, is the read current at the read level.
+vbl0 vdd bl0 0
+xrow0 bl0 vdd vwl vdd 0 q0 qb0 libas_bitcell
 xrow1 vdd vdd vwl vdd 0 q1 qb1 libas_bitcell
 xrow2 vdd vdd vwl vdd 0 q2 qb2 libas_bitcell
 xrow3 vdd vdd vwl vdd 0 q3 qb3 libas_bitcell
@@ -28,7 +32,8 @@ xrow12 vdd vdd vwl vdd 0 q12 qb12 libas_bitcell
 xrow13 vdd vdd vwl vdd 0 q13 qb13 libas_bitcell
 xrow14 vdd vdd vwl vdd 0 q14 qb14 libas_bitcell
 xrow15 vdd vdd vwl vdd 0 q15 qb15 libas_bitcell
-.nodeset v(q0)=0 v(qb0)={vdd} v(q1)={vdd} v(qb1)=0 v(q2)=0 v(qb2)={vdd} v(q3)={vdd} v(qb3)=0
+.ic v(q0)=0 v(qb0)={vdd}
+.nodeset v(q1)={vdd} v(qb1)=0 v(q2)=0 v(qb2)={vdd} v(q3)={vdd} v(qb3)=0
 .nodeset v(q4)=0 v(qb4)={vdd} v(q5)={vdd} v(qb5)=0 v(q6)=0 v(qb6)={vdd} v(q7)={vdd} v(qb7)=0
 .nodeset v(q8)=0 v(qb8)={vdd} v(q9)={vdd} v(qb9)=0 v(q10)=0 v(qb10)={vdd} v(q11)={vdd} v(qb11)=0
 .nodeset v(q12)=0 v(qb12)={vdd} v(q13)={vdd} v(qb13)=0 v(q14)=0 v(qb14)={vdd} v(q15)={vdd} v(qb15)=0
@@ -43,8 +48,10 @@ xqbforced vdd vdd wlsnm vdd 0 qfree s libas_bitcell
 * Read window: 3 ns with the word lines held on VWL; the read level is the highest VWL in it.
 tran 10p 3n
 meas tran wl_read max v(vwl) from=0 to=3n
+meas tran iread find i(vbl0) at=3n
 let wl_read_mv = wl_read * 1000
-print wl_read_mv
+let read_current_ua = iread * 1e6
+print wl_read_mv read_current_ua
 * The butterflies, each a sweep of s from 0 to the supply in 5 mV steps. Values are kept as
 * variables because each analysis starts a new plot.
 let supply = v(vdd)[0]

@@ -240,7 +240,7 @@ def test_static_post_prints_three_figures() -> None:
 
 
 def test_static_post_fails_on_missing_file(tmp_path: Path) -> None:
-    for name in ("butterfly_read.txt", "butterfly_hold.txt"):
+    for name in ("run.log", "butterfly_read.txt", "butterfly_hold.txt"):
         shutil.copy(CASES / "static" / name, tmp_path / name)
     run = _post(tmp_path, None)
     assert run.returncode == 1

@@ -2,16 +2,25 @@
 
 Circuit: P1 (sg13_lv_pmos) bypasses VDDP to VWL when REN = 0. When REN = 1, N1 passes VDDP less one
 threshold to a0, a stack of k diode-connected NMOS drops it further (diode i from a(i-1) to a(i)),
-N2 passes a(k) to VWL, and the bleeder from VWL to VSS, gate REN, sets the DC level (architecture,
-section 2: without it the follower creeps towards VDDP - V_T at leakage current).
+N2 passes a(k) to VWL, and the bleeder from VWL to VSS sets the DC level (architecture, section 2:
+without it the follower creeps towards VDDP - V_T at leakage current).
+
+The bleeder's gate is VSS: it bleeds its off current, so the level is set by the ratio of that
+current to the followers' subthreshold current and lands lowest at mos_fs, where read stability is
+worst, and near VDDP at mos_sf, where the read current is least. A bleeder gated by REN draws
+microamperes even at 0.15/32 um and puts the two threshold drops at strong inversion: VWL 0.29 V at
+sf_cold, where the cell reads 0.01 uA (docs/studies/lwl_sizing, its README names the runs). The
+price is settling: after REN rises from the bypass, only the bleeder's off current pulls VWL down
+(architecture, operation table: REN = 0 never precedes a read without the measured settling time).
 
 Floorplan (y up): a substrate tie (ptap, VSS rail on Metal1) along the bottom edge; above it the REN
-line on Metal1, entering at the left edge, which the bottom gate pads of P1, N1, N2 and the bleeder
-join; one row of single-finger devices, left to right P1 | N1 | diode1 .. diodek | N2 | bleeder,
-whose terminals form one chain (VWL | P1 | VDDP | N1 | a0 | diode1 | a1 .. ak | N2 | VWL | bleeder
-| VSS), so that each pair of neighbours joins by a short Metal1 bridge; the diodes' gate pads above
-the row, each tied to its own drain; P1 in an NWell that also holds the NWell tie (ntap, VDDP rail)
-above P1. VWL leaves the N2-bleeder bridge on Metal2, up to the top edge and across to P1's drain.
+line on Metal1, entering at the left edge, which the bottom gate pads of P1, N1 and N2 join; one
+row of single-finger devices, left to right P1 | N1 | diode1 .. diodek | N2 | bleeder, whose
+terminals form one chain (VWL | P1 | VDDP | N1 | a0 | diode1 | a1 .. ak | N2 | VWL | bleeder | VSS),
+so that each pair of neighbours joins by a short Metal1 bridge; the diodes' gate pads above the row,
+each tied to its own drain; the bleeder's gate pad below the row, beyond the end of the REN line,
+strapped down to the VSS rail; P1 in an NWell that also holds the NWell tie (ntap, VDDP rail) above
+P1. VWL leaves the N2-bleeder bridge on Metal2, up to the top edge and across to P1's drain.
 DR-4: the cell ties its own wells, so it passes DRC (LU.a, LU.b) and LVS alone.
 """
 
@@ -79,7 +88,7 @@ class LwlGen:
                     for i in range(1, k + 1)]
         devices += [
             Mos("n2", "nmos", self.n2_w, self.n2_l, f"a{k}", "REN", "VWL", "VSS"),
-            Mos("bleed", "nmos", self.bleed_w, self.bleed_l, "VWL", "REN", "VSS", "VSS"),
+            Mos("bleed", "nmos", self.bleed_w, self.bleed_l, "VWL", "VSS", "VSS", "VSS"),
         ]
         return devices
 
@@ -95,12 +104,12 @@ class LwlGen:
     def _row(self) -> list[tuple[Mos, Literal["top", "bottom"]]]:
         """The devices left to right as drawn: Mos draws its source on the left, so each device is
         given the chain's left net as source and its right net as drain (the channel is symmetric;
-        LVS permutes source and drain). REN gates take their pad below the row, diodes above."""
+        LVS permutes source and drain). REN and VSS gates take their pad below the row, diodes above."""
         row: list[tuple[Mos, Literal["top", "bottom"]]] = []
         left = "VWL"
         for device in self.devices():
             right = device.d if device.s == left else device.s
-            pad: Literal["top", "bottom"] = "bottom" if device.g == "REN" else "top"
+            pad: Literal["top", "bottom"] = "bottom" if device.g in ("REN", "VSS") else "top"
             row.append((dataclasses.replace(device, s=left, d=right), pad))
             left = right
         return row
@@ -149,18 +158,18 @@ class LwlGen:
 
         # REN line under the row: at the gate pads' foot, or lower where a diode's drain strip has
         # grown downwards for M1.d; each REN gate pad reaches down to it.
-        ren_pads = [term.gate for (device, pad), term in zip(row, terminals) if pad == "bottom"]
+        ren_pads = [term.gate for (device, pad), term in zip(row, terminals) if device.g == "REN"]
         lowest = min(strip.y0 for (device, pad), term in zip(row, terminals) if pad == "top"
                      for strip in (term.source, term.drain))
         ren_y1 = min(min(p.y0 for p in ren_pads) + REN_LINE, lowest - tech.M1_SPACE)
         ren_y0 = ren_y1 - REN_LINE
         for p in ren_pads:
             d.rect(tech.METAL1, p.x0, ren_y0, p.x1, p.y1, "REN")
-        ren_x1 = bleed.gate.x1
+        ren_x1 = max(p.x1 for p in ren_pads)
         d.rect(tech.METAL1, 0.0, ren_y0, ren_x1, ren_y1, "REN")
 
-        # VSS from the bleeder's source strip down to the ptap rail, stepped out to keep M1.b from
-        # the bleeder's gate pad and the end of the REN line.
+        # VSS from the bleeder's source strip down to the ptap rail, beside its gate pad.
+        assert bleed.gate.x0 - ren_x1 >= tech.M1_SPACE, "the bleeder's VSS gate pad is too close to the REN line"
         vss_x0 = max(bleed.drain.x0, bleed.gate.x1 + tech.M1_SPACE)
         d.rect(tech.METAL1, bleed.drain.x0, bleed.drain.y0, vss_x0 + c, bleed.drain.y1, "VSS")
 
@@ -189,6 +198,8 @@ class LwlGen:
         ptap_rail = Tap("ptap", width - 2 * e, "VSS").draw(d, e, ptap_y0)
         d.rect(tech.METAL1, vss_x0, ptap_rail.y0, vss_x0 + c, bleed.drain.y1, "VSS")
         d.rect(tech.METAL1, ptap_rail.x0, ptap_rail.y0, vss_x0 + c, ptap_rail.y1, "VSS")
+        # The bleeder's gate pad straight down to the rail: its gate is VSS (see the module docstring).
+        d.rect(tech.METAL1, bleed.gate.x0, ptap_rail.y0, bleed.gate.x1, bleed.gate.y1, "VSS")
 
         # VWL: Via1 on the N2-bleeder bridge and on P1's VWL strip, Metal2 between them and up to
         # the top edge.

@@ -15,16 +15,19 @@ On success it prints, in mV with 2 decimals and in this order,
     hold_snm_mv = X
     unassisted_snm_mv = X
 
-and exits 0. All three figures are computed before any is printed: on a fault in any file it
-prints the fault to stderr, prints no figure and exits 1. It applies no limit.
+and exits 0. First it checks the bench's run.log (libas.measure.oplog): an operating point that
+ngspice found only by its pseudo-transient fallback gives no figure. All three figures are computed
+before any is printed: on a fault in the log or in any file it prints the fault to stderr, prints
+no figure and exits 1. It applies no limit.
 """
 
 from __future__ import annotations
 
-import os
 import sys
 from pathlib import Path
 
+from libas.measure import oplog
+from libas.measure.oplog import run_dir
 from libas.measure.snm import MeasureError, read_butterfly, snm
 
 CONDITIONS = (
@@ -32,23 +35,6 @@ CONDITIONS = (
     ("hold", "butterfly_hold.txt"),
     ("unassisted", "butterfly_unassisted.txt"),
 )
-
-
-def run_dir(argv: list[str]) -> Path:
-    if len(argv) > 1:
-        raise MeasureError(
-            f"usage: python -m libas.measure.static_post [DIR]; {len(argv)} arguments given"
-        )
-    if argv:
-        folder = argv[0]
-    else:
-        folder = os.environ.get("SIGNOFF_DIR", "")
-        if not folder:
-            raise MeasureError("no run folder: give DIR or set SIGNOFF_DIR")
-    path = Path(folder)
-    if not path.is_dir():
-        raise MeasureError(f"{path}: not a folder")
-    return path
 
 
 def figures(folder: Path) -> list[tuple[str, float]]:
@@ -60,7 +46,9 @@ def figures(folder: Path) -> list[tuple[str, float]]:
 
 def main(argv: list[str] | None = None) -> int:
     try:
-        results = figures(run_dir(sys.argv[1:] if argv is None else argv))
+        folder = run_dir(sys.argv[1:] if argv is None else argv)
+        oplog.check(folder)
+        results = figures(folder)
     except MeasureError as e:
         print(f"static_post: {e}", file=sys.stderr)
         return 1

@@ -1,0 +1,58 @@
+"""Tests of the operating-point check of a bench log (libas.measure.oplog) and its use in the
+static bench's post script."""
+
+from __future__ import annotations
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from libas.measure import oplog
+from libas.measure.snm import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_clean_log_passes() -> None:
+    oplog.check(CASES / "oplog" / "clean")
+
+
+def test_fallback_log_fails_naming_the_line() -> None:
+    with pytest.raises(MeasureError, match=r"line 10: .*source stepping failed"):
+        oplog.check(CASES / "oplog" / "fallback")
+
+
+def test_only_the_pseudo_transient_line_fails(tmp_path: Path) -> None:
+    (tmp_path / "run.log").write_text("Note: Transient op started\n")
+    with pytest.raises(MeasureError, match="line 1"):
+        oplog.check(tmp_path)
+
+
+def test_empty_log_fails() -> None:
+    with pytest.raises(MeasureError, match="empty"):
+        oplog.check(CASES / "oplog" / "empty")
+
+
+def test_missing_log_fails(tmp_path: Path) -> None:
+    with pytest.raises(MeasureError, match="no such file"):
+        oplog.check(tmp_path)
+
+
+def _post(module: str, folder: Path) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", module, str(folder)], capture_output=True, text=True)
+
+
+def test_oplog_command_prints_its_figure() -> None:
+    done = _post("libas.measure.oplog", CASES / "oplog" / "clean")
+    assert done.returncode == 0 and done.stdout == "op_newton = 1\n"
+
+
+def test_static_post_refuses_a_fallback_op(tmp_path: Path) -> None:
+    for path in (CASES / "snm" / "static").iterdir():
+        shutil.copy(path, tmp_path / path.name)
+    shutil.copy(CASES / "oplog" / "fallback" / "run.log", tmp_path / "run.log")
+    done = _post("libas.measure.static_post", tmp_path)
+    assert done.returncode == 1 and done.stdout == "" and "did not converge" in done.stderr
