@@ -1,17 +1,18 @@
 """Schematic sweep of the lowered-wordline generator's sizes over the lock's acceptance corners.
 
-For each candidate (n1_w, diode_w, bleed_w, bleed_l; k = 1 diode, DR-6) it runs, at each corner, one
-ngspice operating point of the schematic generator (REN = 1) holding the word lines of 16 schematic bit
-cells, and prints VWL and the read current of a cell at that level (BL = BLB = VDD, Q = 0). It is a
-pre-layout study that picks the hand first cut; the figures that count come from `signoff run` on the
-extracted netlists. Two ngspice processes at once, one thread each.
+For each candidate (bleeder gate, n1_w = n2_w, diode_w, bleed_w, bleed_l; k = 1 diode, DR-6; the bit
+cell of design/sram16x16.toml) it runs, at each corner, one ngspice operating point of the schematic
+generator (REN = 1) holding the word lines of 16 schematic bit cells, then, at that VWL, the read
+current of a cell (BL = BLB = VDD, Q = 0 by .ic, 200 ps transient) and its read butterfly, whose SNM
+libas.measure.snm computes. The bleeder gated by REN is the first form of the cell; the netlist is
+edited for it. It is a pre-layout study that picked the hand first cut; the figures that count come
+from `signoff run` on the extracted netlists. Two ngspice processes at once, one thread each.
 
     .venv/bin/python docs/studies/lwl_sizing/sweep.py > docs/studies/lwl_sizing/sweep.txt
 """
 
 from __future__ import annotations
 
-import dataclasses
 import itertools
 import os
 import re
@@ -32,20 +33,20 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ng
 CORNERS = {"tt": ("mos_tt", 27), "fs_cold": ("mos_fs", -40), "fs_hot": ("mos_fs", 120),
            "sf_cold": ("mos_sf", -40), "sf_hot": ("mos_sf", 120)}
 
-N1_W = (2.0, 4.0)
-DIODE_W = (2.0, 4.0)
-BLEED = ((0.15, 8.0), (0.15, 16.0), (0.15, 32.0))
-PG_W = (0.2, 0.3)
+CANDIDATES = (
+    [("REN", w, w, 0.15, l) for w in (2.0, 4.0) for l in (8.0, 32.0)]
+    + [("VSS", w, w, bw, bl) for w in (0.5, 1.0, 2.0) for bw, bl in ((0.15, 0.5), (0.15, 2.0), (2.0, 0.13))]
+)
 
 
-def deck(gen: LwlGen, bitcell_spice: str, lib: str, temp: int) -> str:
+def deck(gen_spice: str, bitcell_spice: str, lib: str, temp: int) -> str:
     rows = "\n".join(f"xrow{i} vdd vdd vwl vdd 0 q{i} qb{i} libas_bitcell" for i in range(16))
     sets = " ".join(f"v(q{i})={'0' if i % 2 == 0 else '1.2'}" for i in range(16))
     return f"""* sweep point: generator (REN = 1) on 16 word lines, then the read current of a cell at VWL
 .lib {MODELS}/cornerMOSlv.lib {lib}
 .temp {temp}
 {bitcell_spice}
-{gen.spice()}
+{gen_spice}
 vdd vdd 0 1.2
 vren ren 0 1.2
 xgen vdd 0 ren vwl libas_lwl_gen
@@ -54,7 +55,7 @@ xgen vdd 0 ren vwl libas_lwl_gen
 vbl blr 0 1.2
 vwlr wlr 0 0
 xread blr vdd wlr vdd 0 qr qbr libas_bitcell
-.nodeset v(qr)=0 v(qbr)=1.2
+.ic v(qr)=0 v(qbr)=1.2
 vs s 0 0
 xqforced vdd vdd wlr vdd 0 s qbfree libas_bitcell
 xqbforced vdd vdd wlr vdd 0 qfree s libas_bitcell
@@ -64,8 +65,8 @@ let vwl_v = v(vwl)
 set lvl = "$&vwl_v"
 print vwl_v
 alter vwlr dc = $lvl
-op
-let iread_ua = -i(vbl) * 1e6
+tran 1p 200p
+let iread_ua = -i(vbl)[length(time) - 1] * 1e6
 print iread_ua
 * butterfly at the same level (format of libas.measure.snm): Q forced, then QB forced
 alter vbl dc = 1.2
@@ -96,22 +97,23 @@ def run(args: tuple) -> tuple:
 
 def main() -> None:
     design = design_file.load(ROOT / "design/sram16x16.toml")
+    cell_spice = design.bitcell.spice()
     jobs = []
-    for pg_w, n1_w, diode_w, (bw, bl) in itertools.product(PG_W, N1_W, DIODE_W, BLEED):
-        cell_spice = dataclasses.replace(design.bitcell, pg_w=pg_w).spice()
+    for key in CANDIDATES:
+        gate, n1_w, diode_w, bw, bl = key
         gen = LwlGen(p1_w=1.0, n1_w=n1_w, n_diodes=1, diode_w=diode_w, n2_w=n1_w, bleed_w=bw, bleed_l=bl)
-        key = (pg_w, n1_w, diode_w, bw, bl)
+        text = gen.spice().replace("Xbleed VWL VSS VSS", f"Xbleed VWL {gate} VSS")
         for corner, (lib, temp) in CORNERS.items():
-            jobs.append((key, corner, deck(gen, cell_spice, lib, temp)))
+            jobs.append((key, corner, deck(text, cell_spice, lib, temp)))
     with ThreadPoolExecutor(2) as pool:
         results = list(pool.map(run, jobs))
     table: dict = {}
     for key, corner, vals in results:
         table.setdefault(key, {})[corner] = vals
     names = " ".join(f"{c:>7}" for c in CORNERS)
-    print(f"pg_w n1_w diode_w bleed | VWL mV at {names} | read uA at {names} | read SNM mV at {names}")
+    print(f"gate n1_w diode_w bleed | VWL mV at {names} | read uA at {names} | read SNM mV at {names}")
     for key, row in table.items():
-        print(f"{key[0]:.2f} {key[1]:4.2f} {key[2]:4.2f} {key[3]:.2f}/{key[4]:4.1f} | "
+        print(f"{key[0]:4} {key[1]:4.2f} {key[2]:4.2f} {key[3]:.2f}/{key[4]:4.2f} | "
               + " ".join(f"{row[c]['vwl_v'] * 1000:7.0f}" for c in CORNERS) + " | "
               + " ".join(f"{row[c]['iread_ua']:7.2f}" for c in CORNERS) + " | "
               + " ".join(f"{row[c]['snm_mv']:7.0f}" for c in CORNERS))
