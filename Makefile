@@ -28,7 +28,7 @@ pytest: build
 
 # signoff's last line is the verdict; only SIGNOFF PASS is signed off. Its wall time is printed for DR-5.
 signoff: build
-	@start=$$(date +%s); signoff run $(CONFIG); status=$$?; \
+	@start=$$(date +%s); signoff run -v $(CONFIG); status=$$?; \
 	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; \
 	echo "== signoff/pending (open items, each with its reason) =="; cat signoff/pending; exit $$status
 
