@@ -1,0 +1,77 @@
+"""Waveforms of the project's characterisation benches: ngspice wrdata files and the figures read
+from them (settling time, extreme level, final level).
+
+A wrdata file of a transient with k vectors has 2k columns: time, v1, time, v2, ...; the time
+columns must be equal and strictly increasing. Every fault raises MeasureError naming the file and
+the line.
+"""
+
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .snm import MeasureError
+
+
+def read_wrdata(path: Path, vectors: int) -> tuple[np.ndarray, list[np.ndarray]]:
+    p = Path(path)
+    try:
+        lines = p.read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{p}: no such file") from None
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if len(fields) != 2 * vectors:
+            raise MeasureError(f"{p}: line {number}: {len(fields)} fields, expected {2 * vectors}")
+        try:
+            values = [float(f) for f in fields]
+        except ValueError:
+            raise MeasureError(f"{p}: line {number}: not a number: {line!r}") from None
+        if not all(math.isfinite(v) for v in values):
+            raise MeasureError(f"{p}: line {number}: not finite: {line!r}")
+        if any(values[2 * i] != values[0] for i in range(vectors)):
+            raise MeasureError(f"{p}: line {number}: the time columns differ")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{p}: {len(rows)} points, fewer than 2")
+    data = np.array(rows)
+    t = data[:, 0]
+    if np.any(np.diff(t) <= 0):
+        bad = int(np.argmax(np.diff(t) <= 0)) + 2
+        raise MeasureError(f"{p}: line {bad}: time does not increase")
+    return t, [data[:, 2 * i + 1] for i in range(vectors)]
+
+
+def settle_time(t: np.ndarray, v: np.ndarray, target: float, tol: float, start: float) -> float:
+    """Seconds from start until v enters target +- tol for good; fails if it is outside at the end."""
+    after = t >= start
+    if not np.any(after):
+        raise MeasureError(f"no sample after {start} s")
+    tt, vv = t[after], v[after]
+    outside = np.abs(vv - target) > tol
+    if outside[-1]:
+        raise MeasureError(f"not settled: {vv[-1]:.6g} V at the end, target {target:.6g} V +- {tol:.3g} V")
+    if not np.any(outside):
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    # Linear crossing between the last sample outside and the next one inside.
+    v0, v1 = abs(vv[last] - target) - tol, abs(vv[last + 1] - target) - tol
+    crossing = tt[last] + (tt[last + 1] - tt[last]) * v0 / (v0 - v1)
+    return float(crossing - start)
+
+
+def lowest(t: np.ndarray, v: np.ndarray, start: float, stop: float) -> float:
+    window = (t >= start) & (t <= stop)
+    if not np.any(window):
+        raise MeasureError(f"no sample between {start} and {stop} s")
+    return float(np.min(v[window]))
+
+
+def level_at(t: np.ndarray, v: np.ndarray, when: float) -> float:
+    if when < t[0] or when > t[-1]:
+        raise MeasureError(f"{when} s is outside the run ({t[0]} to {t[-1]} s)")
+    return float(np.interp(when, t, v))
