@@ -12,7 +12,13 @@ import tomllib
 from pathlib import Path
 
 from .cells.bitcell import Bitcell
+from .cells.colmux4 import Colmux4
+from .cells.header import Header
 from .cells.lwl_gen import LwlGen
+from .cells.nbl_drv import NblDrv
+from .cells.precharge import Precharge
+from .cells.wl_drv import WlDrv
+from .cells.write_drv import WriteDrv
 from .devices import FieldError, check_count
 
 KIT = "ihp-sg13g2"
@@ -26,9 +32,28 @@ class Design:
     mux: int
     bitcell: Bitcell
     lwl_gen: LwlGen
+    precharge: Precharge
+    colmux4: Colmux4
+    write_drv: WriteDrv
+    nbl_drv: NblDrv
+    wl_drv: WlDrv
+    header: Header
 
-    def cells(self) -> list[Bitcell | LwlGen]:
-        return [self.bitcell, self.lwl_gen]
+    def cells(self) -> list:
+        return [getattr(self, name) for name in SECTIONS]
+
+
+# The design file's cell sections, in the order of the build and of the size table.
+SECTIONS = {
+    "bitcell": Bitcell,
+    "lwl_gen": LwlGen,
+    "precharge": Precharge,
+    "colmux4": Colmux4,
+    "write_drv": WriteDrv,
+    "nbl_drv": NblDrv,
+    "wl_drv": WlDrv,
+    "header": Header,
+}
 
 
 def _section(data: dict, name: str, kind: type) -> object:
@@ -50,7 +75,7 @@ def load(path: Path) -> Design:
         raise FieldError(f"no design file at {path}") from None
     except tomllib.TOMLDecodeError as error:
         raise FieldError(f"{path} is not TOML: {error}") from None
-    if unknown := sorted(set(data) - {"design", "bitcell", "lwl_gen"}):
+    if unknown := sorted(set(data) - {"design", *SECTIONS}):
         raise FieldError(f"{path} has unknown sections: {', '.join(unknown)}")
     head = data.get("design", {})
     if unknown := sorted(set(head) - {"kit", "rows", "cols", "mux"}):
@@ -61,7 +86,7 @@ def load(path: Path) -> Design:
         check_count("design", field, head.get(field))
     if head["cols"] % head["mux"]:
         raise FieldError(f"design.cols = {head['cols']} is not a multiple of design.mux = {head['mux']}")
-    return Design(head["rows"], head["cols"], head["mux"], _section(data, "bitcell", Bitcell), _section(data, "lwl_gen", LwlGen))
+    return Design(head["rows"], head["cols"], head["mux"], **{name: _section(data, name, kind) for name, kind in SECTIONS.items()})
 
 
 def corners(limits: Path = LIMITS) -> list[str]:

@@ -64,3 +64,30 @@ def test_device_without_areas_fails(tmp_path: Path) -> None:
     path.write_text("X0 BL WL Q VSS sg13_lv_nmos w=0.2u l=0.13u\n")
     with pytest.raises(MeasureError, match="no ad, pd"):
         cbl.junction_cap(cbl.read(path), "BL")
+
+
+def test_cmim_by_hand_and_by_corner() -> None:
+    # 4 x 4 um: 24 fF of area and 16 um x 40 aF = 0.64 fF of edge at cap_typ.
+    assert cbl.cmim(4.0, 4.0) == pytest.approx(24.64e-15, rel=1e-9)
+    assert cbl.cmim(4.0, 4.0, "bcs") < cbl.cmim(4.0, 4.0) < cbl.cmim(4.0, 4.0, "wcs")
+    with pytest.raises(MeasureError, match="nocap"):
+        cbl.cmim(4.0, 4.0, "nocap")
+    with pytest.raises(MeasureError):
+        cbl.cmim(0.0, 4.0)
+
+
+def test_mim_card_is_read_and_left_out_of_the_junctions(tmp_path: Path) -> None:
+    path = tmp_path / "nbl.spice"
+    path.write_text("X0 NBL K VSS VSS sg13_lv_nmos ad=0.1p pd=1.2u as=0.1p ps=1.2u w=0.2u l=0.13u\n"
+                    "X1 NBL K cap_cmim l=1.6u w=1.6u\n")
+    netlist = cbl.read(path)
+    assert netlist.devices[1].nets == ("NBL", "K") and netlist.devices[1].model == "cap_cmim"
+    n = cbl.JUNCAP["sg13_lv_nmos"]
+    assert cbl.junction_cap(netlist, "NBL") == pytest.approx(0.1e-12 * n.cjorbot + 1.0e-6 * n.cjorsti + 0.2e-6 * n.cjorgat)
+
+
+def test_unknown_device_on_the_net_fails(tmp_path: Path) -> None:
+    path = tmp_path / "x.spice"
+    path.write_text("X0 BL VSS rppd w=1u l=2u\n")
+    with pytest.raises(MeasureError, match="rppd"):
+        cbl.junction_cap(cbl.read(path), "BL")

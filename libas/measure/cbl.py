@@ -56,11 +56,11 @@ def net_of(piece: str) -> str:
 
 @dataclass(frozen=True)
 class Device:
+    """A subcircuit card: X name, its nets, the model, its parameters. A MOS has four nets
+    (d g s b); the MIM (cap_cmim) two."""
+
     name: str
-    d: str
-    g: str
-    s: str
-    b: str
+    nets: tuple[str, ...]
     model: str
     params: dict
 
@@ -83,10 +83,11 @@ def read(path: Path) -> Netlist:
             continue
         where = f"{path}: line {number}"
         if fields[0][0] in "Xx":
-            if len(fields) < 6:
-                raise MeasureError(f"{where}: a device card needs four nets and a model: {line!r}")
+            first_param = next((i for i, f in enumerate(fields) if "=" in f), len(fields))
+            if first_param < 4:
+                raise MeasureError(f"{where}: a device card needs two or more nets and a model: {line!r}")
             params = {}
-            for field in fields[6:]:
+            for field in fields[first_param:]:
                 key, sep, raw = field.partition("=")
                 if not sep:
                     raise MeasureError(f"{where}: {field!r} is not name=value")
@@ -95,7 +96,7 @@ def read(path: Path) -> Netlist:
                         params[key] = value(raw)
                     except MeasureError as error:
                         raise MeasureError(f"{where}: {error}") from None
-            devices.append(Device(fields[0], *fields[1:6], params))
+            devices.append(Device(fields[0], tuple(fields[1:first_param - 1]), fields[first_param - 1], params))
         elif fields[0][0] in "Cc":
             if len(fields) != 4:
                 raise MeasureError(f"{where}: a C card needs two nets and a value: {line!r}")
@@ -117,11 +118,19 @@ def junction_cap(netlist: Netlist, net: str, reverse_v: float = 0.0) -> float:
     """Farads of the drain and source junctions on the net, at a reverse bias in volts."""
     total = 0.0
     for device in netlist.devices:
-        for terminal, area, perimeter in ((device.d, "ad", "pd"), (device.s, "as", "ps")):
+        if not any(net_of(n) == net for n in device.nets):
+            continue
+        if device.model not in JUNCAP:
+            # Only a MOS has junctions here; the MIM on the net is Cboost itself, not bitline load.
+            if device.model == "cap_cmim":
+                continue
+            raise MeasureError(f"{device.name}: model {device.model!r} has no junction parameters here")
+        if len(device.nets) != 4:
+            raise MeasureError(f"{device.name}: a MOS card with {len(device.nets)} nets")
+        drain, _gate, source, _body = device.nets
+        for terminal, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
             if net_of(terminal) != net:
                 continue
-            if device.model not in JUNCAP:
-                raise MeasureError(f"{device.name}: model {device.model!r} has no junction parameters here")
             missing = [key for key in ("w", area, perimeter) if key not in device.params]
             if missing:
                 raise MeasureError(f"{device.name}: no {', '.join(missing)} on the card")
@@ -139,3 +148,18 @@ def nbl_hand(vdd: float, cboost: float, cbl: float) -> float:
     if cboost <= 0 or cbl < 0:
         raise MeasureError(f"Cboost {cboost} F and CBL {cbl} F: Cboost must be positive, CBL not negative")
     return -vdd * cboost / (cboost + cbl)
+
+
+# The kit's cap_cmim (capacitors_mod.lib, cornerCAP.lib): area term CJ = cap_carea per um2, 1.5 fF at
+# cap_typ, x0.9 at cap_bcs, x1.1 at cap_wcs; edge term CJSW = 40 aF per um of perimeter at every corner.
+CMIM_AREA_F_UM2 = {"typ": 1.5e-15, "bcs": 0.9 * 1.5e-15, "wcs": 1.1 * 1.5e-15}
+CMIM_EDGE_F_UM = 40e-18
+
+
+def cmim(w_um: float, l_um: float, cap: str = "typ") -> float:
+    """Farads of a cap_cmim of w x l um at a MIM corner (typ, bcs, wcs)."""
+    if cap not in CMIM_AREA_F_UM2:
+        raise MeasureError(f"MIM corner {cap!r} is none of {', '.join(CMIM_AREA_F_UM2)}")
+    if w_um <= 0 or l_um <= 0:
+        raise MeasureError(f"a MIM of {w_um} x {l_um} um")
+    return CMIM_AREA_F_UM2[cap] * w_um * l_um + CMIM_EDGE_F_UM * 2 * (w_um + l_um)

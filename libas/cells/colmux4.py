@@ -1,0 +1,348 @@
+"""libas_colmux4: the 4:1 column mux of one data bit, four bit-cell columns wide, with its own well ties.
+
+Circuit, for each column i in 0..3: an sg13_lv_nmos from BL<i> to DL and one from BLB<i> to DLB,
+gates on CSEL<i> (the write path: an NMOS passes the negative bitline level); an sg13_lv_pmos from
+BL<i> to DL and one from BLB<i> to DLB, gates on CSEL_N<i> (the read path near VDDP); and a local
+inverter on VDDP that makes CSEL_N<i> from CSEL<i>.
+
+Floorplan (y up), one slice per column, the slice of column i over x in [3.36 i, 3.36 (i + 1)]:
+a substrate tie (ptap, VSS rail on Metal1) along the bottom edge; the gate pads of the NMOS mux
+pair above it, CSEL<i> arriving on Metal2 from the bottom edge at the BL device's pad; the NMOS
+row, left to right mux_n_bl (BL | DL), inv_n (VSS | CSEL_N), mux_n_blb (DLB | BLB); a gap that holds
+the CSEL poly bar (the three NMOS gates and the inverter's gate in one poly) and the Metal1 straps
+joining each NMOS terminal to the PMOS terminal above it; the PMOS row in the same order; the
+CSEL_N poly bar over it, joining the two PMOS mux gates, contacted on the inverter's drain; and an
+NWell tie (ntap, VDDP rail) along the top edge. The inverter's source straps cross the gate bars
+on Metal1 to reach the rails, which is why both bars are poly. DL runs on Metal3 at the NMOS row's
+contacts, DLB on Metal3 at the PMOS row's, both leaving at the left and right edges. BL<i> and
+BLB<i> enter on Metal2 at the top edge over libas_bitcell's BL and BLB lines and jog onto the
+PMOS row's outer contacts.
+
+The slices are not quite periodic: each row of twelve devices keeps NW.c inside the NWell's ends
+at the cell's edges, and a slice has less than twice NW.c of room beside its three devices (0.45 um
+at the defaults), so column 0's devices start NW.c (0.31 um) from the slice's left edge, column 3's
+end NW.c from its right edge (0.14 um from its left at the defaults), the two between in equal steps.
+"""
+
+from __future__ import annotations
+
+import dataclasses
+from typing import Literal
+
+from .. import tech
+from ..devices import FieldError, Mos, Tap, Terminals, check_width
+from ..layout import Drawing, Rect
+
+CELL = "libas_colmux4"
+COLUMNS = 4
+PORTS = tuple(f"{line}{i}" for i in range(COLUMNS) for line in ("BL", "BLB")) + \
+    tuple(f"CSEL{i}" for i in range(COLUMNS)) + ("DL", "DLB", "VDDP", "VSS")
+
+# One column of libas_bitcell: its width at the design's sizes (3.36 um), the mux's pitch.
+COLUMN_PITCH = 3.36
+# libas_bitcell's BL Metal2 line, from the cell's left edge: its word-line island (x 0.04, 0.22 um
+# wide) and M2.b beside it; BLB is its mirror about the column's centre line.
+BL_X0 = 0.04 + 0.22 + tech.MX_SPACE
+BLB_X0 = COLUMN_PITCH - BL_X0 - tech.MX_WIDTH
+
+# Section 5.10, pSD; libas.tech does not carry it (lwl_gen.py keeps the same constant).
+PSD_SPACE_NACTIV_NW = 0.03     # pSD.d1: pSD space to N+Activ in NWell
+
+# Via landing on a 0.16 um source or drain strip: V1.c across it, V1.c1 along it.
+VIA_LANDING = (tech.VIA_SIZE + 2 * tech.VIA_ENCL, tech.VIA_SIZE + 2 * tech.VIA_ENDCAP)
+VIA_PAD = tech.VIA_SIZE + 2 * tech.VIA_ENDCAP
+# Metal2 under a Via1-Via2 stack: the via pad lengthened to M2.d.
+STACK_LENGTH = tech.snap(-(-tech.MX_AREA // (VIA_PAD * tech.GRID)) * tech.GRID)
+# DL and DLB on Metal3: the via pad's side, under M3.e's 0.3 um.
+DATA_LINE = VIA_PAD
+# Length of a port shape along the edge it sits on.
+PIN_LENGTH = 0.4
+
+
+@dataclasses.dataclass(frozen=True)
+class Colmux4:
+    mux_n_w: float = 0.5
+    mux_p_w: float = 0.5
+    inv_p_w: float = 0.3
+    inv_n_w: float = 0.3
+    l: float = 0.13
+    name: str = CELL
+
+    def __post_init__(self) -> None:
+        for field in ("mux_n_w", "mux_p_w", "inv_p_w", "inv_n_w"):
+            check_width(self.name, field, getattr(self, field), tech.MOS_MIN_W)
+        check_width(self.name, "l", self.l, tech.MOS_MIN_L)
+        self._offsets()
+
+    # Schematic --------------------------------------------------------------------------------
+    def devices(self) -> list[Mos]:
+        """Per column: the NMOS pair, the PMOS pair and the inverter. The mux devices' drain is the
+        data line, their source the bitline."""
+        devices = []
+        for i in range(COLUMNS):
+            bl, blb, csel, csel_n = f"BL{i}", f"BLB{i}", f"CSEL{i}", f"CSEL_N{i}"
+            devices += [
+                Mos(f"mux_n_bl{i}", "nmos", self.mux_n_w, self.l, "DL", csel, bl, "VSS"),
+                Mos(f"mux_n_blb{i}", "nmos", self.mux_n_w, self.l, "DLB", csel, blb, "VSS"),
+                Mos(f"mux_p_bl{i}", "pmos", self.mux_p_w, self.l, "DL", csel_n, bl, "VDDP"),
+                Mos(f"mux_p_blb{i}", "pmos", self.mux_p_w, self.l, "DLB", csel_n, blb, "VDDP"),
+                Mos(f"inv_n{i}", "nmos", self.inv_n_w, self.l, csel_n, csel, "VSS", "VSS"),
+                Mos(f"inv_p{i}", "pmos", self.inv_p_w, self.l, csel_n, csel, "VDDP", "VDDP"),
+            ]
+        return devices
+
+    def spice(self) -> str:
+        lines = [f"* {self.name}: 4:1 column mux of one data bit (NMOS write pair on CSEL, PMOS read pair on "
+                 "CSEL_N, local inverter on VDDP), written by libas from its design fields",
+                 f".subckt {self.name} {' '.join(PORTS)}"]
+        lines += [device.spice() for device in self.devices()]
+        lines += [".ends", ""]
+        return "\n".join(lines)
+
+    # Layout -----------------------------------------------------------------------------------
+    def _slots(self) -> tuple[float, float, float]:
+        """Activ lengths of the three slots of a slice (mux BL, inverter, mux BLB): the longer of
+        the NMOS and the PMOS drawn in it, which share its gate line's x."""
+        def length(w: float) -> float:
+            return Mos("probe", "nmos", w, self.l, "d", "g", "s", "b").footprint()[0]
+        mux = max(length(self.mux_n_w), length(self.mux_p_w))
+        return mux, max(length(self.inv_n_w), length(self.inv_p_w)), mux
+
+    def _offsets(self) -> list[float]:
+        """Where each slice's devices start, from the slice's left edge: NW.c from the NWell's ends at
+        the cell's edges, in equal steps between. Refuses sizes that leave less than Act.b between
+        slices."""
+        group = sum(self._slots()) + 2 * tech.ACT_SPACE
+        first = tech.NW_ENCL_PACTIV
+        last = COLUMN_PITCH - group - tech.NW_ENCL_PACTIV
+        offsets = [tech.snap(first + (last - first) * i / (COLUMNS - 1)) for i in range(COLUMNS)]
+        between = min(COLUMN_PITCH + b - a - group for a, b in zip(offsets, offsets[1:]))
+        if last < 0 or between < tech.ACT_SPACE - 1e-9:
+            raise FieldError(f"{self.name}: the devices at mux_n_w {self.mux_n_w}, mux_p_w {self.mux_p_w}, inv_n_w "
+                             f"{self.inv_n_w}, inv_p_w {self.inv_p_w} and l {self.l} um do not fit a column pitch of "
+                             f"{COLUMN_PITCH} um")
+        return offsets
+
+    def drawing(self) -> Drawing:
+        """Draw with the NMOS row's Activ bottom at y = 0, then raise the whole so that the cell's
+        lower-left corner is the origin."""
+        d = Drawing(self.name)
+        c, ce = tech.CONT_SIZE, tech.CONT_ENCL_ACTIV
+        region = c + 2 * ce
+        width = COLUMNS * COLUMN_PITCH
+        pad = c + 2 * tech.CONT_ENCL_POLY
+
+        def height(w: float) -> float:
+            return max(w, region)
+
+        def channel(w: float, y: float) -> tuple[float, float]:
+            cy0 = tech.snap(y + (height(w) - w) / 2)
+            return cy0, cy0 + w
+
+        # Rows. The CSEL bar runs Gat.d over the NMOS row, thick enough to give the NMOS gates
+        # their Gat.c; the PMOS row sits NW.d + NW.c above the NMOS row, and its gates' end caps
+        # keep Gat.b from the bar.
+        n_top = max(height(self.mux_n_w), height(self.inv_n_w))
+        bar_n0 = n_top + tech.POLY_SPACE_ACTIV
+        bar_n1 = max(bar_n0 + tech.POLY_WIDTH, n_top + tech.POLY_ENDCAP)
+        y_p = tech.snap(max(n_top + tech.NW_SPACE_NACTIV + tech.NW_ENCL_PACTIV,
+                            bar_n1 + tech.POLY_SPACE + tech.POLY_ENDCAP - (height(self.mux_p_w) - self.mux_p_w) / 2))
+        p_top = y_p + max(height(self.mux_p_w), height(self.inv_p_w))
+        # The CSEL_N bar keeps Gat.b from the end cap of the inverter's gate (net CSEL).
+        inv_gate_top = channel(self.inv_p_w, y_p)[1] + tech.POLY_ENDCAP
+        bar_p0 = tech.snap(max(inv_gate_top + tech.POLY_SPACE, p_top + tech.POLY_SPACE_ACTIV))
+        bar_p1 = bar_p0 + tech.POLY_WIDTH
+        cn_cy = bar_p0 + pad / 2                       # CSEL_N contact on the bar
+
+        slots = self._slots()
+        columns = []
+        for i, offset in enumerate(self._offsets()):
+            x0 = i * COLUMN_PITCH + offset
+            centres = []
+            for length in slots:
+                centres.append(tech.snap(x0 + length / 2))
+                x0 += length + tech.ACT_SPACE
+            columns.append(self._column(d, i, centres, y_p, bar_n0, bar_n1, bar_p0, bar_p1, cn_cy))
+
+        # Row-wide pSD and NWell, so that neighbouring slices' implants merge (pSD.b, NW.b).
+        psd = [r for r in d.rects if r.layer == tech.PSD]
+        d.rect(tech.PSD, min(r.x0 for r in psd), min(r.y0 for r in psd), max(r.x1 for r in psd), max(r.y1 for r in psd))
+        psd_top = max(r.y1 for r in psd)
+
+        # NWell tie and VDDP rail: Act.b over the PMOS row, pSD.d1 over its pSD, Gat.d over the
+        # CSEL_N poly, and its rail M1.b over the Metal1 under the rail.
+        poly_top = max(r.y1 for r in d.rects if r.layer == tech.GATPOLY)
+        m1_top = max(r.y1 for r in d.rects if r.layer == tech.METAL1 and r.net != "VDDP")
+        ntap_y0 = tech.snap(max(p_top + tech.ACT_SPACE, psd_top + PSD_SPACE_NACTIV_NW, poly_top + tech.POLY_SPACE_ACTIV,
+                                m1_top + tech.M1_SPACE - ce))
+        Tap("ntap", width - 2 * tech.NW_ENCL_NTAP, "VDDP").draw(d, tech.NW_ENCL_NTAP, ntap_y0, well=False)
+        vddp_rail = d.rect(tech.METAL1, 0, ntap_y0 + ce, width, ntap_y0 + region - ce, "VDDP")
+        top = ntap_y0 + region + tech.NW_ENCL_NTAP
+        d.rect(tech.NWELL, 0, y_p - tech.NW_ENCL_PACTIV, width, top, "VDDP")
+
+        # Substrate tie and VSS rail: its rail M1.b under the NMOS gate pads, its Activ Gat.d under
+        # their poly and Cnt.e under their contacts, and its pSD pSD.j from the NMOS gates.
+        m1_bottom = min(r.y0 for r in d.rects if r.layer == tech.METAL1 and r.net != "VSS")
+        poly_bottom = min(r.y0 for r in d.rects if r.layer == tech.GATPOLY)
+        cont_bottom = min(r.y0 for r in d.rects if r.layer == tech.CONT and r.y0 < 0)
+        ptap_top = tech.snap(min(m1_bottom - tech.M1_SPACE + ce, poly_bottom - tech.POLY_SPACE_ACTIV,
+                                 cont_bottom - tech.CONT_POLY_SPACE_ACTIV, -tech.ACT_SPACE,
+                                 -tech.PSD_SPACE_NGATE - tech.PSD_ENCL_PTAP))
+        ptap_y0 = ptap_top - region
+        e = tech.PSD_ENCL_PTAP
+        Tap("ptap", width - 2 * e, "VSS").draw(d, e, ptap_y0)
+        vss_rail = d.rect(tech.METAL1, 0, ptap_y0 + ce, width, ptap_top - ce, "VSS")
+        for column in columns:
+            vss = column["vss"]
+            d.rect(tech.METAL1, vss.x0, vss_rail.y0, vss.x1, vss.y1, "VSS")
+            vddp = column["vddp"]
+            d.rect(tech.METAL1, vddp.x0, vddp.y0, vddp.x1, vddp_rail.y1, "VDDP")
+        bottom = ptap_y0 - e
+
+        # DL and DLB on Metal3, edge to edge, at their vias (at the same y in every slice).
+        mux_n_cy, mux_p_cy = columns[0]["via_y"]["DL"], columns[0]["via_y"]["DLB"]
+        d.rect(tech.METAL3, 0, mux_n_cy - DATA_LINE / 2, width, mux_n_cy + DATA_LINE / 2, "DL")
+        d.rect(tech.METAL3, 0, mux_p_cy - DATA_LINE / 2, width, mux_p_cy + DATA_LINE / 2, "DLB")
+
+        # Bitlines: from their via on the PMOS row up, jogging below the top edge onto the bit
+        # cell's lines; CSEL from the bottom edge up to its via.
+        jog = top - PIN_LENGTH - tech.MX_WIDTH
+        for i, column in enumerate(columns):
+            for net, via_x, via_y, line_x0 in (
+                    (f"BL{i}", column["bl_x"], column["via_y"]["BL"], i * COLUMN_PITCH + BL_X0),
+                    (f"BLB{i}", column["blb_x"], column["via_y"]["BLB"], i * COLUMN_PITCH + BLB_X0)):
+                w = tech.MX_WIDTH
+                d.rect(tech.METAL2, via_x - w / 2, via_y, via_x + w / 2, jog + w, net)
+                d.rect(tech.METAL2, min(via_x - w / 2, line_x0), jog, max(via_x + w / 2, line_x0 + w), jog + w, net)
+                d.rect(tech.METAL2, line_x0, jog, line_x0 + w, top, net)
+            gx, gy = column["csel_x"], column["csel_y"]
+            d.rect(tech.METAL2, gx - tech.MX_WIDTH / 2, bottom, gx + tech.MX_WIDTH / 2, gy, f"CSEL{i}")
+
+        raised = _raised(d, -bottom)
+        dy = -bottom
+        h = top + dy
+        for i, column in enumerate(columns):
+            raised.pin("Metal2", i * COLUMN_PITCH + BL_X0, h - PIN_LENGTH, i * COLUMN_PITCH + BL_X0 + tech.MX_WIDTH, h,
+                       f"BL{i}")
+            raised.pin("Metal2", i * COLUMN_PITCH + BLB_X0, h - PIN_LENGTH, i * COLUMN_PITCH + BLB_X0 + tech.MX_WIDTH, h,
+                       f"BLB{i}")
+            gx = column["csel_x"]
+            raised.pin("Metal2", gx - tech.MX_WIDTH / 2, 0, gx + tech.MX_WIDTH / 2, PIN_LENGTH, f"CSEL{i}",
+                       direction="INPUT")
+        raised.pin("Metal3", 0, mux_n_cy - DATA_LINE / 2 + dy, PIN_LENGTH, mux_n_cy + DATA_LINE / 2 + dy, "DL")
+        raised.pin("Metal3", 0, mux_p_cy - DATA_LINE / 2 + dy, PIN_LENGTH, mux_p_cy + DATA_LINE / 2 + dy, "DLB")
+        raised.pin("Metal1", 0, vddp_rail.y0 + dy, width, vddp_rail.y1 + dy, "VDDP", use="POWER")
+        raised.pin("Metal1", 0, vss_rail.y0 + dy, width, vss_rail.y1 + dy, "VSS", use="GROUND")
+        return raised
+
+    def _column(self, d: Drawing, i: int, centres: list[float], y_p: float, bar_n0: float, bar_n1: float,
+                bar_p0: float, bar_p1: float, cn_cy: float) -> dict:
+        """One slice: six devices, the straps between the rows, both gate bars, and the vias of the
+        bitlines, data lines and CSEL. Returns what the cell routes on to: the inverter's source
+        strips, the places of the bitline vias and of the CSEL via, and the y of the data lines' vias."""
+        devices = {device.name[:-1]: device for device in self.devices()[6 * i:6 * i + 6]}
+        c = tech.CONT_SIZE
+        pad = c + 2 * tech.CONT_ENCL_POLY
+
+        def place(name: str, slot: int, y: float, gate_pad: Literal["top", "bottom"], swap: bool = False,
+                  padless: bool = False) -> Terminals:
+            device = devices[name]
+            if swap:
+                # Drawn with the data line on the left; the channel is symmetric (LVS permutes).
+                device = dataclasses.replace(device, s=device.d, d=device.s)
+            x = tech.snap(centres[slot] - device.footprint()[0] / 2)
+            if not padless:
+                return device.draw(d, x, y, gate_pad=gate_pad, well=False)
+            return _draw_padless(d, device, x, y, gate_pad)
+
+        n_bl = place("mux_n_bl", 0, 0.0, "bottom")
+        inv_n = place("inv_n", 1, 0.0, "top", padless=True)
+        n_blb = place("mux_n_blb", 2, 0.0, "bottom", swap=True)
+        p_bl = place("mux_p_bl", 0, y_p, "top")
+        inv_p = place("inv_p", 1, y_p, "bottom", padless=True)
+        p_blb = place("mux_p_blb", 2, y_p, "top", swap=True)
+        csel, csel_n = f"CSEL{i}", f"CSEL_N{i}"
+
+        # Straps across the gap: each NMOS terminal to the PMOS terminal over it.
+        for lower, upper, net in ((n_bl.source, p_bl.source, f"BL{i}"), (n_bl.drain, p_bl.drain, "DL"),
+                                  (inv_n.drain, inv_p.drain, csel_n), (n_blb.source, p_blb.source, "DLB"),
+                                  (n_blb.drain, p_blb.drain, f"BLB{i}")):
+            d.rect(tech.METAL1, min(lower.x0, upper.x0), lower.y0, max(lower.x1, upper.x1), upper.y1, net)
+
+        # CSEL bar: the NMOS mux gates and the inverter's gate line in one poly.
+        half = self.l / 2
+        d.rect(tech.GATPOLY, centres[0] - half, bar_n0, centres[2] + half, bar_n1, csel)
+        for slot, term in ((0, n_bl), (2, n_blb)):
+            d.rect(tech.GATPOLY, centres[slot] - half, term.active.y1, centres[slot] + half, bar_n1, csel)
+        d.rect(tech.GATPOLY, centres[1] - half, inv_n.active.y1, centres[1] + half, inv_p.active.y0, csel)
+
+        # CSEL_N bar: the PMOS mux gates' pads carried up to it, and its contact on the inverter's drain.
+        for term in (p_bl, p_blb):
+            d.rect(tech.GATPOLY, term.gate.x0, term.gate.y0, term.gate.x1, bar_p1, csel_n)
+        d.rect(tech.GATPOLY, centres[0] - half, bar_p0, centres[2] + half, bar_p1, csel_n)
+        dx = tech.snap((inv_p.drain.x0 + inv_p.drain.x1) / 2)
+        d.rect(tech.GATPOLY, dx - pad / 2, bar_p0, dx + pad / 2, bar_p0 + pad, csel_n)
+        d.contact(dx, cn_cy, csel_n)
+        d.rect(tech.METAL1, inv_p.drain.x0, inv_p.drain.y0, inv_p.drain.x1, cn_cy + c / 2 + tech.M1_ENDCAP_CONT,
+               csel_n)
+
+        # DL's Via1-Via2 stack on the NMOS row, reaching up along the strap for M2.d; DLB's on the
+        # PMOS row, reaching down.
+        via_y: dict[str, float] = {}
+        for term, row, sign, net in ((n_bl.drain, n_bl.active, 1, "DL"), (p_blb.source, p_blb.active, -1, "DLB")):
+            x = tech.snap((term.x0 + term.x1) / 2)
+            cy = _on_strip(term, tech.snap((row.y0 + row.y1) / 2))
+            via_y[net] = cy
+            d.via(1, x, cy, net, lower=VIA_LANDING)
+            d.via(2, x, cy, net)
+            far = cy - sign * VIA_PAD / 2 + sign * STACK_LENGTH
+            d.rect(tech.METAL2, x - VIA_PAD / 2, cy - sign * VIA_PAD / 2, x + VIA_PAD / 2, far, net)
+
+        # Bitline vias on the PMOS row's outer strips.
+        bl_x = tech.snap((p_bl.source.x0 + p_bl.source.x1) / 2)
+        blb_x = tech.snap((p_blb.drain.x0 + p_blb.drain.x1) / 2)
+        p_cy = tech.snap((p_bl.active.y0 + p_bl.active.y1) / 2)
+        via_y["BL"] = _on_strip(p_bl.source, p_cy)
+        via_y["BLB"] = _on_strip(p_blb.drain, p_cy)
+        d.via(1, bl_x, via_y["BL"], f"BL{i}", lower=VIA_LANDING)
+        d.via(1, blb_x, via_y["BLB"], f"BLB{i}", lower=VIA_LANDING)
+
+        # CSEL's Via1 on the BL device's gate pad.
+        gx = tech.snap((n_bl.gate.x0 + n_bl.gate.x1) / 2)
+        gy = tech.snap((n_bl.gate.y0 + n_bl.gate.y1) / 2)
+        d.via(1, gx, gy, csel, lower=(pad, pad))
+        return {"vss": inv_n.source, "vddp": inv_p.source, "bl_x": bl_x, "blb_x": blb_x, "csel_x": gx, "csel_y": gy,
+                "via_y": via_y}
+
+
+def _on_strip(strip: Rect, cy: float) -> float:
+    """A Via1 landing's centre at cy, or moved along the strip so that the landing stays within its
+    ends: beyond them it would come nearer than M1.b to the gate pad that the strip ends short of."""
+    half = VIA_LANDING[1] / 2
+    return tech.snap(max(strip.y0 + half, min(cy, strip.y1 - half)))
+
+
+def _draw_padless(d: Drawing, device: Mos, x: float, y: float, gate_pad: Literal["top", "bottom"]) -> Terminals:
+    """A transistor whose gate is joined in poly by the cell: drawn as Mos draws it, less its gate
+    pad (poly pad, contact and Metal1), so that its source and drain straps can pass where the pad
+    was. The gate line is left as drawn; the cell carries it on."""
+    scratch = Drawing(d.name)
+    terms = device.draw(scratch, x, y, gate_pad=gate_pad, well=False)
+    g = terms.gate
+    gcx, gcy = (g.x0 + g.x1) / 2, (g.y0 + g.y1) / 2
+    for r in scratch.rects:
+        same = (r.x0, r.y0, r.x1, r.y1) == (g.x0, g.y0, g.x1, g.y1)
+        if r.layer in (tech.GATPOLY, tech.METAL1) and same:
+            continue
+        if r.layer == tech.CONT and abs((r.x0 + r.x1) / 2 - gcx) < 1e-6 and abs((r.y0 + r.y1) / 2 - gcy) < 1e-6:
+            continue
+        d.rects.append(r)
+    return terms
+
+
+def _raised(d: Drawing, dy: float) -> Drawing:
+    """The same shapes moved up by dy, in a new drawing of the same name."""
+    raised = Drawing(d.name)
+    for r in d.rects:
+        raised.rect(r.layer, r.x0, r.y0 + dy, r.x1, r.y1 + dy, r.net)
+    return raised

@@ -1,0 +1,132 @@
+"""Tests of libas_colmux4: the schematic it writes (per column an NMOS and a PMOS pair to the data
+lines, a local CSEL inverter on VDDP), its ports in both views, its fit to four bit-cell columns,
+and the refusal of bad fields."""
+
+from __future__ import annotations
+
+import dataclasses
+
+import pytest
+
+from libas import tech
+from libas.cells.bitcell import Bitcell
+from libas.cells.colmux4 import BL_X0, BLB_X0, COLUMN_PITCH, PORTS, Colmux4
+from libas.devices import FieldError
+
+BASE = Colmux4()
+
+
+def cards(mux: Colmux4) -> dict[str, list[str]]:
+    """Device name -> [d, g, s, b, model, w=, l=] from the SPICE text."""
+    return {line.split()[0]: line.split()[1:8] for line in mux.spice().splitlines() if line.startswith("X")}
+
+
+def test_subcircuit_ports_in_order() -> None:
+    assert PORTS == ("BL0", "BLB0", "BL1", "BLB1", "BL2", "BLB2", "BL3", "BLB3",
+                     "CSEL0", "CSEL1", "CSEL2", "CSEL3", "DL", "DLB", "VDDP", "VSS")
+    assert f".subckt libas_colmux4 {' '.join(PORTS)}" in BASE.spice().splitlines()
+
+
+def test_defaults() -> None:
+    assert (BASE.mux_n_w, BASE.mux_p_w, BASE.inv_p_w, BASE.inv_n_w, BASE.l) == (0.5, 0.5, 0.3, 0.3, 0.13)
+
+
+@pytest.mark.parametrize("i", range(4))
+def test_each_column_has_its_mux_pairs_and_inverter(i: int) -> None:
+    c = cards(BASE)
+    n, p = "sg13_lv_nmos", "sg13_lv_pmos"
+    assert c[f"Xmux_n_bl{i}"] == ["DL", f"CSEL{i}", f"BL{i}", "VSS", n, "w=0.5u", "l=0.13u"]
+    assert c[f"Xmux_n_blb{i}"] == ["DLB", f"CSEL{i}", f"BLB{i}", "VSS", n, "w=0.5u", "l=0.13u"]
+    assert c[f"Xmux_p_bl{i}"] == ["DL", f"CSEL_N{i}", f"BL{i}", "VDDP", p, "w=0.5u", "l=0.13u"]
+    assert c[f"Xmux_p_blb{i}"] == ["DLB", f"CSEL_N{i}", f"BLB{i}", "VDDP", p, "w=0.5u", "l=0.13u"]
+    assert c[f"Xinv_n{i}"] == [f"CSEL_N{i}", f"CSEL{i}", "VSS", "VSS", n, "w=0.3u", "l=0.13u"]
+    assert c[f"Xinv_p{i}"] == [f"CSEL_N{i}", f"CSEL{i}", "VDDP", "VDDP", p, "w=0.3u", "l=0.13u"]
+
+
+def test_only_the_kit_transistors() -> None:
+    assert len(cards(BASE)) == 24
+    assert {card[4] for card in cards(BASE).values()} == {"sg13_lv_nmos", "sg13_lv_pmos"}
+
+
+def test_sizes_reach_the_netlist() -> None:
+    mux = Colmux4(mux_n_w=0.8, mux_p_w=0.4, inv_p_w=0.45, inv_n_w=0.2, l=0.15)
+    c = cards(mux)
+    assert c["Xmux_n_bl2"][5:] == ["w=0.8u", "l=0.15u"]
+    assert c["Xmux_p_blb1"][5:] == ["w=0.4u", "l=0.15u"]
+    assert c["Xinv_p3"][5:] == ["w=0.45u", "l=0.15u"]
+    assert c["Xinv_n0"][5:] == ["w=0.2u", "l=0.15u"]
+
+
+@pytest.mark.parametrize("field", ["mux_n_w", "mux_p_w", "inv_p_w", "inv_n_w"])
+@pytest.mark.parametrize("value", [0.1, 0.0, -0.5])
+def test_width_under_the_kit_minimum_is_refused(field: str, value: float) -> None:
+    with pytest.raises(FieldError, match=field):
+        dataclasses.replace(BASE, **{field: value})
+
+
+@pytest.mark.parametrize("value", [0.12, 0.0, -0.13])
+def test_length_under_the_kit_minimum_is_refused(value: float) -> None:
+    with pytest.raises(FieldError, match=r"\.l = "):
+        dataclasses.replace(BASE, l=value)
+
+
+def test_off_grid_width_is_refused() -> None:
+    with pytest.raises(FieldError, match="mux_p_w"):
+        dataclasses.replace(BASE, mux_p_w=0.503)
+
+
+def test_devices_too_long_for_the_pitch_are_refused() -> None:
+    with pytest.raises(FieldError, match="column pitch"):
+        dataclasses.replace(BASE, l=0.3)
+
+
+def test_the_cell_is_frozen() -> None:
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        BASE.mux_n_w = 1.0  # type: ignore[misc]
+
+
+@pytest.mark.parametrize("mux", [BASE, Colmux4(mux_n_w=1.0, mux_p_w=0.2, inv_p_w=0.6, inv_n_w=0.15)])
+def test_every_port_is_one_pin_and_the_origin_is_the_lower_left(mux: Colmux4) -> None:
+    drawing = mux.drawing()
+    assert sorted(pin.net for pin in drawing.pins) == sorted(PORTS)
+    x0, y0, x1, y1 = drawing.bbox()
+    assert (x0, y0) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("mux", [BASE, Colmux4(mux_n_w=1.0, mux_p_w=0.2, inv_p_w=0.6, inv_n_w=0.15)])
+def test_the_cell_fits_four_column_pitches(mux: Colmux4) -> None:
+    x0, y0, x1, y1 = mux.drawing().bbox()
+    assert x1 - x0 <= 4 * COLUMN_PITCH + 1e-9
+
+
+def test_pins_sit_on_their_edges_and_metals() -> None:
+    drawing = BASE.drawing()
+    x0, y0, x1, y1 = drawing.bbox()
+    pins = {pin.net: pin for pin in drawing.pins}
+    for i in range(4):
+        for net in (f"BL{i}", f"BLB{i}"):
+            assert pins[net].metal == "Metal2" and pins[net].rect.y1 == y1
+        assert pins[f"CSEL{i}"].metal == "Metal2" and pins[f"CSEL{i}"].rect.y0 == y0
+        assert i * COLUMN_PITCH <= pins[f"BL{i}"].rect.x0 < pins[f"BLB{i}"].rect.x1 <= (i + 1) * COLUMN_PITCH
+    for net in ("DL", "DLB"):
+        assert pins[net].metal == "Metal3" and pins[net].rect.x0 == x0
+
+
+def test_bitlines_enter_over_the_bit_cells_lines() -> None:
+    """The Metal2 BL and BLB lines of libas_bitcell at the design's sizes, column by column."""
+    cell = Bitcell(pd_w=0.4, pd_l=0.13, pg_w=0.2, pg_l=0.13, pu_w=0.15, pu_l=0.13).drawing()
+    assert cell.bbox()[2] - cell.bbox()[0] == pytest.approx(COLUMN_PITCH)
+    cell_pins = {pin.net: pin.rect for pin in cell.pins}
+    assert (cell_pins["BL"].x0, cell_pins["BLB"].x0) == (tech.snap(BL_X0), tech.snap(BLB_X0))
+    pins = {pin.net: pin.rect for pin in BASE.drawing().pins}
+    for i in range(4):
+        for net, rect in (("BL", cell_pins["BL"]), ("BLB", cell_pins["BLB"])):
+            assert (pins[f"{net}{i}"].x0, pins[f"{net}{i}"].x1) == (tech.snap(i * COLUMN_PITCH + rect.x0),
+                                                                     tech.snap(i * COLUMN_PITCH + rect.x1))
+
+
+def test_views_are_byte_identical_across_runs(tmp_path) -> None:
+    BASE.drawing().write_gds(tmp_path / "a.gds")
+    Colmux4().drawing().write_gds(tmp_path / "b.gds")
+    assert (tmp_path / "a.gds").read_bytes() == (tmp_path / "b.gds").read_bytes()
+    assert BASE.drawing().lef() == Colmux4().drawing().lef()
