@@ -59,3 +59,11 @@ def test_bad_files_fail(name: str, match: str) -> None:
 def test_wrong_column_count_fails() -> None:
     with pytest.raises(MeasureError, match="4 fields, expected 6"):
         wave.read_wrdata(CASES / "ramp.txt", 3)
+
+
+def test_slowest_in_both_orders() -> None:
+    assert wave.slowest({"BL": 1e-9, "BLB": 2e-9}) == ("BLB", 2e-9)
+    assert wave.slowest({"BLB": 2e-9, "BL": 1e-9}) == ("BLB", 2e-9)
+    assert wave.slowest({"BL": 3e-9, "BLB": 2e-9}) == ("BL", 3e-9)
+    with pytest.raises(MeasureError):
+        wave.slowest({})

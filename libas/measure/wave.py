@@ -75,3 +75,11 @@ def level_at(t: np.ndarray, v: np.ndarray, when: float) -> float:
     if when < t[0] or when > t[-1]:
         raise MeasureError(f"{when} s is outside the run ({t[0]} to {t[-1]} s)")
     return float(np.interp(when, t, v))
+
+
+def slowest(times: dict[str, float]) -> tuple[str, float]:
+    """The name and value of the greatest time; an empty set fails."""
+    if not times:
+        raise MeasureError("no time to compare")
+    name = max(times, key=lambda k: times[k])
+    return name, times[name]
