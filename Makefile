@@ -25,6 +25,8 @@ size: setup
 
 pytest: build
 	$(PY) -m pytest -q tests
+	@echo "== characterisation of the periphery cells on their extracted netlists (build/char) =="
+	@for f in build/char/*.txt; do echo "$$(basename $$f .txt): $$(cat $$f)"; done
 
 # signoff's last line is the verdict; only SIGNOFF PASS is signed off. Its wall time is printed for DR-5.
 signoff: build

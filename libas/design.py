@@ -17,6 +17,7 @@ from .cells.header import Header
 from .cells.lwl_gen import LwlGen
 from .cells.nbl_drv import NblDrv
 from .cells.precharge import Precharge
+from .cells.sense_amp import SenseAmp
 from .cells.wl_drv import WlDrv
 from .cells.write_drv import WriteDrv
 from .devices import FieldError, check_count
@@ -35,6 +36,7 @@ class Design:
     precharge: Precharge
     colmux4: Colmux4
     write_drv: WriteDrv
+    sense_amp: SenseAmp
     nbl_drv: NblDrv
     wl_drv: WlDrv
     header: Header
@@ -50,6 +52,7 @@ SECTIONS = {
     "precharge": Precharge,
     "colmux4": Colmux4,
     "write_drv": WriteDrv,
+    "sense_amp": SenseAmp,
     "nbl_drv": NblDrv,
     "wl_drv": WlDrv,
     "header": Header,

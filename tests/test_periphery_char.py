@@ -23,7 +23,7 @@ from libas.measure import cbl, wave
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "periphery"
 OUT = ROOT / "build" / "char"
-CELLS = ["libas_bitcell", "libas_precharge", "libas_colmux4", "libas_nbl_drv"]
+CELLS = ["libas_bitcell", "libas_precharge", "libas_colmux4", "libas_sense_amp", "libas_nbl_drv"]
 
 
 @pytest.fixture(scope="module")

@@ -12,7 +12,8 @@ vsen sen 0 pwl(0 0 1n 0 1.05n {vdd})
 xsa dl dlb sen dout vddp 0 libas_sense_amp
 .control
 tran 5p 3n
-meas tran dout_v find v(dout) at=2.5n
+meas tran dout_at find v(dout) at=2.5n
+let dout_v = dout_at
 print dout_v
 .endc
 .end

@@ -41,6 +41,16 @@ logic_p_w = 0.3
 logic_n_w = 0.3
 l = 0.13
 
+[sense_amp]
+latch_n_w = 0.6
+latch_p_w = 0.3
+tail_w = 1.0
+iso_w = 0.5
+buf_p_w = 0.6
+buf_n_w = 0.3
+l = 0.13
+latch_l = 0.13
+
 [nbl_drv]
 # Cboost from the hand equation, Cboost = CBL x |V_NBL| / (VDD - |V_NBL|), for -165 mV into an
 # estimated 24 fF of bitline and data line: 3.8 fF; a 1.6 x 1.6 um MIM gives 3.97 fF at cap_typ.

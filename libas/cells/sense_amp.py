@@ -1,0 +1,433 @@
+"""libas_sense_amp: the latch-type sense amplifier of one data bit, with input isolation and a DOUT
+buffer, fired by SEN, with its own well ties.
+
+Circuit: two cross-coupled inverters on the internal nodes S and SB (latch_p_* sg13_lv_pmos to VDDP,
+latch_n_* sg13_lv_nmos to the common node tail); the tail sg13_lv_nmos from tail to VSS, gate SEN.
+The isolation devices iso_dl (DL to S) and iso_dlb (DLB to SB) are sg13_lv_pmos gated by SEN: on
+while SEN = 0, so S and SB follow the data lines; off once SEN rises, so the latch regenerates
+without the data lines' capacitance. DOUT is SB through an inverter on VDDP (buf_p, buf_n): DL above
+DLB leaves S = 1, SB = 0 after sensing, so DOUT = 1. The same inverter on S (dummy_p, dummy_n, its
+output dout_dummy left open) loads S as the buffer loads SB: without it SB carried the buffer's gate
+and wiring alone, about 1.5 fF more than S, which a dynamic latch turns into offset.
+
+Floorplan (y up): a substrate tie (ptap, VSS rail on Metal1) along the bottom edge; the tail device
+turned a quarter on the centre line above it (VSS below its gate, tail above, a SEN pad at each end);
+the NMOS row (latch_n_s | latch_n_sb, tail between them); a gap that holds the cross-coupling on two
+Metal2 tracks between a VSS and a VDDP shield; the PMOS row (iso_dl | latch_p_s | latch_p_sb |
+iso_dlb, VDDP between the latch devices); the SEN line on Metal2 over the isolation gates; an NWell
+tie (ntap, VDDP rail) along the top edge. The dummy inverter stands left of the core and the DOUT
+buffer right of it. The latch, its isolation and the two inverters are drawn as one half and its
+mirror image about the centre line, so that S and SB see the same devices and the same wires; only
+the two crossing tracks (one a track pitch above the other) and the DOUT line to the bottom edge
+break the mirror. DL and DLB leave at the top edge on Metal2 at the two sides of the core; SEN and
+DOUT at the bottom edge on Metal2; SEN runs the centre line on Metal3 from the isolation gates to the
+tail gate.
+DR-4: the cell ties its own wells, so it passes DRC (LU.a, LU.b) and LVS alone.
+"""
+
+from __future__ import annotations
+
+import dataclasses
+import math
+from typing import Literal
+
+from .. import tech
+from ..devices import Mos, Tap, Terminals, check_width
+from ..layout import Drawing, Rect
+
+CELL = "libas_sense_amp"
+PORTS = ("DL", "DLB", "SEN", "DOUT", "VDDP", "VSS")
+
+# Four bit-cell column pitches (libas_bitcell is 3.36 um wide): one sense amplifier per data bit.
+PITCH_WIDTH = 4 * 3.36
+
+# Signal lines on Metal2 and Metal3: the via pad's side, so a line encloses its cuts by the endcap
+# rule (V1.c1, V2.c1) on every side.
+LINE = tech.VIA_SIZE + 2 * tech.VIA_ENDCAP
+# Two Metal2 tracks a line and a space apart (M2.b).
+TRACK_PITCH = LINE + tech.MX_SPACE
+# The lowest 0.26 um of a strip's Metal1, where two neighbouring strips are bridged (as in
+# libas_lwl_gen): narrower than 0.3 um, so the bridge itself draws no M1.e.
+BRIDGE_HEIGHT = tech.CONT_SIZE + 2 * tech.CONT_ENCL_ACTIV - 2 * (tech.CONT_ENCL_ACTIV - tech.M1_ENDCAP_CONT)
+# Half a Via1 cut plus its Metal1 enclosure across the line (V1.c): how far a cut's centre stays
+# inside the end of a Metal1 strap along its length.
+VIA_INSET = tech.VIA_SIZE / 2 + tech.VIA_ENCL
+# Gap from the DL landing out to the dummy inverter (and from DLB to the buffer): M1.b and a margin.
+BUFFER_GAP = 0.40
+# Metal2 over the dummy inverter's output via: the least length of a line that meets M2.d.
+DUMMY_LINE = tech.snap(math.ceil(tech.MX_AREA / LINE / tech.GRID) * tech.GRID)
+# Length of the port shapes along the edge they sit on.
+PIN_LENGTH = 0.5
+# Section 5.10, pSD; libas.tech does not carry it.
+PSD_SPACE_NACTIV_NW = 0.03     # pSD.d1: pSD space to N+Activ in NWell
+
+
+@dataclasses.dataclass(frozen=True)
+class SenseAmp:
+    latch_n_w: float = 0.6
+    latch_p_w: float = 0.3
+    tail_w: float = 1.0
+    iso_w: float = 0.5
+    buf_p_w: float = 0.6
+    buf_n_w: float = 0.3
+    l: float = 0.13
+    latch_l: float = 0.13
+    name: str = CELL
+
+    def __post_init__(self) -> None:
+        for field in ("latch_n_w", "latch_p_w", "tail_w", "iso_w", "buf_p_w", "buf_n_w"):
+            check_width(self.name, field, getattr(self, field), tech.MOS_MIN_W)
+        for field in ("l", "latch_l"):
+            check_width(self.name, field, getattr(self, field), tech.MOS_MIN_L)
+
+    # Schematic --------------------------------------------------------------------------------
+    def devices(self) -> list[Mos]:
+        return [
+            Mos("latch_p_s", "pmos", self.latch_p_w, self.latch_l, "S", "SB", "VDDP", "VDDP"),
+            Mos("latch_n_s", "nmos", self.latch_n_w, self.latch_l, "S", "SB", "tail", "VSS"),
+            Mos("latch_p_sb", "pmos", self.latch_p_w, self.latch_l, "SB", "S", "VDDP", "VDDP"),
+            Mos("latch_n_sb", "nmos", self.latch_n_w, self.latch_l, "SB", "S", "tail", "VSS"),
+            Mos("tail", "nmos", self.tail_w, self.l, "tail", "SEN", "VSS", "VSS"),
+            Mos("iso_dl", "pmos", self.iso_w, self.l, "S", "SEN", "DL", "VDDP"),
+            Mos("iso_dlb", "pmos", self.iso_w, self.l, "SB", "SEN", "DLB", "VDDP"),
+            Mos("buf_p", "pmos", self.buf_p_w, self.l, "DOUT", "SB", "VDDP", "VDDP"),
+            Mos("buf_n", "nmos", self.buf_n_w, self.l, "DOUT", "SB", "VSS", "VSS"),
+            # The same inverter on S, its output left open: it loads S as the buffer loads SB.
+            Mos("dummy_p", "pmos", self.buf_p_w, self.l, "dout_dummy", "S", "VDDP", "VDDP"),
+            Mos("dummy_n", "nmos", self.buf_n_w, self.l, "dout_dummy", "S", "VSS", "VSS"),
+        ]
+
+    def spice(self) -> str:
+        lines = [f"* {self.name}: latch sense amplifier with PMOS input isolation, fired by SEN = 1; "
+                 "DOUT = 1 when DL > DLB; written by libas from its design fields",
+                 f".subckt {self.name} {' '.join(PORTS)}"]
+        lines += [device.spice() for device in self.devices()]
+        lines += [".ends", ""]
+        return "\n".join(lines)
+
+    # Layout -----------------------------------------------------------------------------------
+    def _mos(self, name: str, left: str, right: str) -> Mos:
+        """The device as drawn: Mos draws its source on the left, so the left net is given as source
+        (the channel is symmetric; LVS permutes source and drain)."""
+        device = next(m for m in self.devices() if m.name == name)
+        assert {left, right} == {device.s, device.d}, name
+        return dataclasses.replace(device, s=left, d=right)
+
+    def drawing(self) -> Drawing:
+        """Draw with the PMOS row's Activ bottom at y = 0 and iso_dl's Activ at x = 0, then move
+        the whole so that the cell's lower-left corner is the origin."""
+        d = Drawing(self.name)
+        m1s, m1w = tech.M1_SPACE, tech.M1_SPACE_WIDE
+
+        iso = self._mos("iso_dl", "DL", "S")
+        lp = self._mos("latch_p_s", "S", "VDDP")
+        ln = self._mos("latch_n_s", "S", "tail")
+        tail = self._mos("tail", "VSS", "tail")
+        # The dummy inverter is drawn on the left half; its mirror image is the DOUT buffer.
+        dp = self._mos("dummy_p", "dout_dummy", "VDDP")
+        dn = self._mos("dummy_n", "dout_dummy", "VSS")
+
+        # The gap between the rows: each row's gate pads face it, and two Via1 a track pitch apart
+        # land on the two gate straps that join the pads.
+        pad_reach = -_probe(lp, "bottom").gate.y0     # footprint bottom to the far side of its gate pad
+        gap = max(2 * (pad_reach - tech.CONT_SIZE - 2 * tech.CONT_ENCL_POLY) + TRACK_PITCH + 2 * VIA_INSET,
+                  tech.NW_ENCL_PACTIV + tech.NW_SPACE_NACTIV, 2 * pad_reach)
+        gap = tech.snap(gap)
+        y_n = -gap                                   # top of the NMOS row's footprints
+
+        # Left half: iso_dl, latch_p_s above latch_n_s on one gate line.
+        x_iso = 0.0
+        t_iso = iso.draw(d, x_iso, 0.0, gate_pad="top", well=False)
+        x_lp = x_iso + iso.footprint()[0] + tech.ACT_SPACE
+        t_lp = lp.draw(d, x_lp, 0.0, gate_pad="bottom", well=False)
+        gate_x = (t_lp.gate.x0 + t_lp.gate.x1) / 2
+        x_ln = tech.snap(x_lp + _gate_offset(lp) - _gate_offset(ln))
+        t_ln = ln.draw(d, x_ln, y_n - ln.footprint()[1], gate_pad="top")
+        centre = tech.snap(max(x_lp + lp.footprint()[0], x_ln + ln.footprint()[0]) + tech.ACT_SPACE / 2)
+
+        # The latch gate (net SB on this half): one poly line and one Metal1 strap from pad to pad.
+        _join_gates(d, t_lp, t_ln, lp, "SB")
+        strap = d.rect(tech.METAL1, t_lp.gate.x0, t_ln.gate.y0, t_lp.gate.x1, t_lp.gate.y1, "SB")
+
+        # Node S: the bridge from iso_dl's drain to latch_p_s's source, and a column down to
+        # latch_n_s's source, M1.e clear of the gate strap.
+        bridge = d.rect(tech.METAL1, t_iso.drain.x0, t_lp.source.y0, t_lp.source.x1,
+                        t_lp.source.y0 + BRIDGE_HEIGHT, "S")
+        column = d.rect(tech.METAL1, t_iso.drain.x0, t_ln.source.y0, strap.x0 - m1w, bridge.y1, "S")
+        d.rect(tech.METAL1, column.x0, t_ln.source.y0, t_ln.source.x1, t_ln.source.y1, "S")
+        assert column.x1 - column.x0 >= LINE - 1e-9, "the S column is too narrow for its Via1"
+
+        # SEN: Via1 on iso_dl's gate pad; the Metal2 line between the two pads comes after the mirror.
+        sen_x = (t_iso.gate.x0 + t_iso.gate.x1) / 2
+        sen_y = (t_iso.gate.y0 + t_iso.gate.y1) / 2
+        d.via(1, sen_x, sen_y, "SEN")
+
+        # DL: a Metal1 stub from iso_dl's source strip out to a Via1 that keeps M2.b from the SEN
+        # via's pad; the Metal2 line from there to the top edge comes once the top is known.
+        dl_x = tech.snap(sen_x - LINE - tech.MX_SPACE)
+        dl_y = tech.snap((t_iso.active.y0 + t_iso.active.y1) / 2)
+        landing = (LINE, tech.VIA_SIZE + 2 * tech.VIA_ENCL)
+        d.via(1, dl_x, dl_y, "DL", lower=landing)
+        d.rect(tech.METAL1, dl_x - LINE / 2, dl_y - landing[1] / 2, t_iso.source.x1, dl_y + landing[1] / 2, "DL")
+
+        # The dummy inverter on S, outside the DL landing: dummy_p in the PMOS row, dummy_n under it
+        # on one gate line, S to its gate on Metal1 at the NMOS pads' height.
+        core_x0 = min(r.x0 for r in d.rects if r.layer in (tech.METAL1, tech.METAL2, tech.ACTIV))
+        x_dp = tech.snap(core_x0 - BUFFER_GAP - dp.footprint()[0])
+        t_dp = dp.draw(d, x_dp, 0.0, gate_pad="bottom", well=False)
+        x_dn = tech.snap(x_dp + _gate_offset(dp) - _gate_offset(dn))
+        t_dn = dn.draw(d, x_dn, y_n - dn.footprint()[1], gate_pad="top")
+        _join_gates(d, t_dp, t_dn, dp, "S")
+        dummy_strap = d.rect(tech.METAL1, t_dp.gate.x0, t_dn.gate.y0, t_dp.gate.x1, t_dp.gate.y1, "S")
+        d.rect(tech.METAL1, dummy_strap.x0, t_dn.gate.y0, column.x1, t_dn.gate.y1, "S")
+        # Its output: a column M1.e clear of its gate strap joining the two drains, with the Via1
+        # that DOUT leaves by on the mirror side.
+        out_x1 = dummy_strap.x0 - m1w
+        out_x0 = out_x1 - LINE
+        d.rect(tech.METAL1, out_x0, t_dn.source.y0, out_x1, t_dp.source.y1, "dout_dummy")
+        d.rect(tech.METAL1, out_x0, t_dn.source.y0, t_dn.source.x1, t_dn.source.y1, "dout_dummy")
+        d.rect(tech.METAL1, out_x0, t_dp.source.y0, t_dp.source.x1, t_dp.source.y1, "dout_dummy")
+        out_x = tech.snap((out_x0 + out_x1) / 2)
+        out_y = tech.snap((t_dn.gate.y0 + t_dp.gate.y1) / 2)
+        d.via(1, out_x, out_y, "dout_dummy", lower=landing)
+        # The Metal2 over it: on the DOUT side the start of the line to the bottom edge, here the
+        # least piece that meets M2.d.
+        d.rect(tech.METAL2, out_x - LINE / 2, out_y + LINE / 2 - DUMMY_LINE, out_x + LINE / 2, out_y + LINE / 2,
+               "dout_dummy")
+
+        # The right half is the mirror image: DL becomes DLB, S and SB change places, and the
+        # dummy becomes the DOUT buffer on SB.
+        d.mirrored_x(centre, {"DL": "DLB", "S": "SB", "SB": "S", "dout_dummy": "DOUT"})
+
+        def mx(x: float) -> float:
+            return tech.snap(2 * centre - x)
+
+        # tail between latch_n_s and latch_n_sb.
+        tail_bridge = d.rect(tech.METAL1, t_ln.drain.x0, t_ln.drain.y0, mx(t_ln.drain.x0),
+                             t_ln.drain.y0 + BRIDGE_HEIGHT, "tail")
+
+        # Crossing on Metal2: S from the left column to the right gate strap, SB a track pitch
+        # higher from the right column to the left gate strap.
+        s_y = tech.snap(t_ln.gate.y0 + VIA_INSET)
+        sb_y = tech.snap(s_y + TRACK_PITCH)
+        assert sb_y <= t_lp.gate.y1 - VIA_INSET + 1e-9
+        column_x = tech.snap((column.x0 + column.x1) / 2)
+        for x in (column_x, mx(gate_x)):
+            d.via(1, x, s_y, "S", lower=landing)
+        for x in (gate_x, mx(column_x)):
+            d.via(1, x, sb_y, "SB", lower=landing)
+        d.rect(tech.METAL2, column_x - LINE / 2, s_y - LINE / 2, mx(gate_x) + LINE / 2, s_y + LINE / 2, "S")
+        d.rect(tech.METAL2, gate_x - LINE / 2, sb_y - LINE / 2, mx(column_x) + LINE / 2, sb_y + LINE / 2, "SB")
+        # A supply line a track pitch beyond each track, over the same span: each track then has the
+        # other on one side and a quiet line on the other. Unshielded, the upper track faced the SEN
+        # line above the PMOS row alone (Magic's sidewall halo is 8 um) and took 0.075 fF more of SEN
+        # than the lower one; SEN's rising edge then pushed the extracted latch's trip point beyond
+        # DL - DLB = +10 mV (tt, 27 C). VDDP above, on the VDDP strap between the latch's PMOS; VSS
+        # below (drawn once the substrate tie is placed), down to the tie at both sides.
+        vddp_shield_y = tech.snap(sb_y + TRACK_PITCH)
+        vss_shield_y = tech.snap(s_y - TRACK_PITCH)
+        # Short isolation devices bring the SEN Via1 on their gate pads down beside the VDDP shield's
+        # ends: there the shield stops M2.b short of them.
+        shield_x0 = column_x - LINE / 2
+        if sen_y - LINE / 2 < vddp_shield_y + LINE / 2 + tech.MX_SPACE - 1e-9:
+            shield_x0 = max(shield_x0, sen_x + LINE / 2 + tech.MX_SPACE)
+        d.rect(tech.METAL2, shield_x0, vddp_shield_y - LINE / 2, mx(shield_x0), vddp_shield_y + LINE / 2, "VDDP")
+        d.via(1, centre, vddp_shield_y, "VDDP", lower=landing)
+        # The VDDP strap (drawn once the rail is placed) reaches down to this Via1, M1.b above the
+        # latch's gate pads.
+        vddp_y0 = min(t_lp.drain.y0, vddp_shield_y - landing[1] / 2)
+        assert vddp_y0 >= t_lp.gate.y1 + m1s - 1e-9, "the VDDP shield's Via1 is too close to the latch's gate pads"
+
+        # Tail device across the centre line under the NMOS row, its gate along x: VSS below it, tail
+        # above it, a SEN pad at each end, so that latch_n_s and latch_n_sb see the same tail. Act.b
+        # from the row's Activ, Gat.d between the row's gate end caps and its Activ, and M1.b from the
+        # row's lowest Metal1 of other nets above it (strips reach below the Activ for M1.d).
+        probe_t = _draw_across(Drawing("probe"), tail, centre, 0.0)
+        row_bottom = min(t_ln.active.y0, y_n - ln.footprint()[1])
+        reach = (probe_t.pads[0].x0 - m1s, probe_t.pads[1].x1 + m1s)
+        row_m1_bottom = min(r.y0 for r in d.rects if r.layer == tech.METAL1 and r.net != "tail"
+                            and r.x1 > reach[0] and r.x0 < reach[1])
+        row_space = max(tech.ACT_SPACE, tech.POLY_ENDCAP + tech.POLY_SPACE_ACTIV)
+        tail_y = tech.snap(min(row_bottom - row_space - probe_t.height,
+                               row_m1_bottom - m1s - max(probe_t.drain.y1, probe_t.pads[0].y1)))
+        t_tail = _draw_across(d, tail, centre, tail_y)
+        # Its drain strip up into the tail bridge.
+        d.rect(tech.METAL1, max(t_tail.drain.x0, tail_bridge.x0), t_tail.drain.y0, min(t_tail.drain.x1, tail_bridge.x1),
+               tail_bridge.y1, "tail")
+        # SEN: Via1 on both gate pads, Metal2 between them, Via2 on the centre line to the spine.
+        tail_gx, tail_gy = centre, t_tail.gate_y
+        for pad in t_tail.pads:
+            d.via(1, (pad.x0 + pad.x1) / 2, tail_gy, "SEN")
+        d.rect(tech.METAL2, (t_tail.pads[0].x0 + t_tail.pads[0].x1) / 2 - LINE / 2, tail_gy - LINE / 2,
+               (t_tail.pads[1].x0 + t_tail.pads[1].x1) / 2 + LINE / 2, tail_gy + LINE / 2, "SEN")
+        d.via(2, tail_gx, tail_gy, "SEN")
+
+        # pSD over the whole PMOS row: the devices' own pSD pieces would leave gaps under pSD.b.
+        psd = [r for r in d.rects if r.layer == tech.PSD]
+        d.rect(tech.PSD, min(r.x0 for r in psd), min(r.y0 for r in psd), max(r.x1 for r in psd),
+               max(r.y1 for r in psd))
+        psd_y1 = max(r.y1 for r in psd)
+        p_top = max(t.active.y1 for t in (t_iso, t_lp, t_dp))
+        p_m1_top = max(r.y1 for r in d.rects if r.layer == tech.METAL1 and r.y0 >= -1e-9)
+        p_poly_top = max(r.y1 for r in d.rects if r.layer == tech.GATPOLY)
+
+        # Cell edges in x: the NWell's NW.c around the outer P+ Activ, and everything drawn; the
+        # drawing is symmetric about the centre line.
+        x0 = tech.snap(min(min(r.x0 for r in d.rects), t_dp.active.x0 - tech.NW_ENCL_PACTIV))
+        x1 = mx(x0)
+
+        # NWell tie along the top: Act.b from the PMOS Activ, pSD.d1 from the pSD, Gat.d from the
+        # poly, and its rail M1.b above the isolation gate pads.
+        ce = tech.CONT_ENCL_ACTIV
+        region = tech.CONT_SIZE + 2 * ce
+        ntap_y0 = tech.snap(max(p_top + tech.ACT_SPACE, psd_y1 + PSD_SPACE_NACTIV_NW,
+                                p_poly_top + tech.POLY_SPACE_ACTIV, p_m1_top + m1s - ce))
+        ntap_x0 = x0 + tech.NW_ENCL_NTAP
+        ntap_x1 = x1 - tech.NW_ENCL_NTAP
+        Tap("ntap", ntap_x1 - ntap_x0, "VDDP").draw(d, ntap_x0, ntap_y0, well=False)
+        ntap_rail = d.rect(tech.METAL1, ntap_x0, ntap_y0 + ce, ntap_x1, ntap_y0 + region - ce, "VDDP")
+        # The SEN line over the isolation gates keeps M2.b above the VDDP shield.
+        sen_line_y = max(sen_y, vddp_shield_y + TRACK_PITCH)
+        top = max(tech.snap(ntap_y0 + region + tech.NW_ENCL_NTAP), tech.snap(sen_line_y + LINE / 2))
+        d.rect(tech.NWELL, x0, -tech.NW_ENCL_PACTIV, x1, top, "VDDP")
+        # VDDP down from the rail into latch_p_s's and latch_p_sb's strips, and into the inverters'.
+        d.rect(tech.METAL1, t_lp.drain.x0, vddp_y0, mx(t_lp.drain.x0), ntap_rail.y1, "VDDP")
+        for xa, xb in ((t_dp.drain.x0, t_dp.drain.x1), (mx(t_dp.drain.x1), mx(t_dp.drain.x0))):
+            d.rect(tech.METAL1, xa, t_dp.drain.y0, xb, ntap_rail.y1, "VDDP")
+
+        # SEN on Metal2 between the two isolation gates, and on Metal3 down the centre line to the
+        # tail gate. Where the isolation devices are short, the line rises from their gate pads' Via1.
+        for x in (sen_x, mx(sen_x)):
+            d.rect(tech.METAL2, x - LINE / 2, sen_y - LINE / 2, x + LINE / 2, sen_line_y + LINE / 2, "SEN")
+        d.rect(tech.METAL2, sen_x - LINE / 2, sen_line_y - LINE / 2, mx(sen_x) + LINE / 2, sen_line_y + LINE / 2, "SEN")
+        d.via(2, centre, sen_line_y, "SEN")
+        d.rect(tech.METAL3, tail_gx - LINE / 2, tail_gy - LINE / 2, tail_gx + LINE / 2, sen_line_y + LINE / 2, "SEN")
+
+        # DL and DLB on Metal2 up to the top edge.
+        d.rect(tech.METAL2, dl_x - LINE / 2, dl_y - LINE / 2, dl_x + LINE / 2, top, "DL")
+        d.rect(tech.METAL2, mx(dl_x) - LINE / 2, dl_y - LINE / 2, mx(dl_x) + LINE / 2, top, "DLB")
+
+        # Substrate tie along the bottom: its rail M1.b under the lowest other Metal1, its Activ
+        # Act.b and Gat.d from the tail's Activ and gate pad, its pSD pSD.j from the tail's gate
+        # and pSD.d from every N+ Activ.
+        low_m1 = min(r.y0 for r in d.rects if r.layer == tech.METAL1 and r.net != "VSS")
+        low_poly = min(r.y0 for r in d.rects if r.layer == tech.GATPOLY)
+        n_act = min(t.active.y0 for t in (t_tail, t_ln, t_dn))
+        ptap_top = min(low_m1 - m1s + ce, n_act - tech.ACT_SPACE, low_poly - tech.POLY_SPACE_ACTIV,
+                       t_tail.gate_y0 - tech.PSD_SPACE_NGATE - tech.PSD_ENCL_PTAP,
+                       n_act - tech.PSD_SPACE_NACTIV - tech.PSD_ENCL_PTAP)
+        ptap_y0 = tech.snap(ptap_top - region)
+        e = tech.PSD_ENCL_PTAP
+        Tap("ptap", x1 - x0 - 2 * e, "VSS").draw(d, x0 + e, ptap_y0)
+        ptap_rail = d.rect(tech.METAL1, x0 + e, ptap_y0 + ce, x1 - e, ptap_y0 + region - ce, "VSS")
+        bottom = tech.snap(ptap_y0 - e)
+        # The tail's and the inverters' sources down to the rail.
+        d.rect(tech.METAL1, t_tail.source.x0, ptap_rail.y0, t_tail.source.x1, t_tail.source.y1, "VSS")
+        for xa, xb in ((t_dn.drain.x0, t_dn.drain.x1), (mx(t_dn.drain.x1), mx(t_dn.drain.x0))):
+            d.rect(tech.METAL1, xa, ptap_rail.y0, xb, t_dn.drain.y1, "VSS")
+        # The VSS shield, and its drops to the substrate tie's rail at both sides, M2.b beyond the
+        # ends of the SEN line across the tail.
+        rail_y = (ptap_rail.y0 + ptap_rail.y1) / 2
+        drop_x = tech.snap(min(column_x, (t_tail.pads[0].x0 + t_tail.pads[0].x1) / 2 - LINE - tech.MX_SPACE))
+        d.rect(tech.METAL2, drop_x - LINE / 2, vss_shield_y - LINE / 2, mx(drop_x) + LINE / 2, vss_shield_y + LINE / 2,
+               "VSS")
+        for x in (drop_x, mx(drop_x)):
+            d.rect(tech.METAL2, x - LINE / 2, rail_y - LINE / 2, x + LINE / 2, vss_shield_y + LINE / 2, "VSS")
+            d.via(1, x, rail_y, "VSS", lower=landing)
+        # SEN and DOUT on Metal2 down to the bottom edge.
+        d.rect(tech.METAL2, tail_gx - LINE / 2, bottom, tail_gx + LINE / 2, tail_gy + LINE / 2, "SEN")
+        dout_x = mx(out_x)
+        d.rect(tech.METAL2, dout_x - LINE / 2, bottom, dout_x + LINE / 2, out_y + LINE / 2, "DOUT")
+
+        # Move the cell to the origin, then the ports: DL and DLB at the top edge, SEN and DOUT at
+        # the bottom edge, the supplies on their rails.
+        dx, dy = -x0, -bottom
+        moved = Drawing(d.name)
+        for r in d.rects:
+            moved.rect(r.layer, r.x0 + dx, r.y0 + dy, r.x1 + dx, r.y1 + dy, r.net)
+        h = top + dy
+        for net, x in (("DL", dl_x), ("DLB", mx(dl_x))):
+            moved.pin("Metal2", x - LINE / 2 + dx, h - PIN_LENGTH, x + LINE / 2 + dx, h, net)
+        moved.pin("Metal2", tail_gx - LINE / 2 + dx, 0.0, tail_gx + LINE / 2 + dx, PIN_LENGTH, "SEN", direction="INPUT")
+        moved.pin("Metal2", dout_x - LINE / 2 + dx, 0.0, dout_x + LINE / 2 + dx, PIN_LENGTH, "DOUT", direction="OUTPUT")
+        moved.pin("Metal1", ntap_rail.x0 + dx, ntap_rail.y0 + dy, ntap_rail.x1 + dx, ntap_rail.y1 + dy, "VDDP",
+                  use="POWER")
+        moved.pin("Metal1", ptap_rail.x0 + dx, ptap_rail.y0 + dy, ptap_rail.x1 + dx, ptap_rail.y1 + dy, "VSS",
+                  use="GROUND")
+        return moved
+
+
+@dataclasses.dataclass(frozen=True)
+class _Across:
+    """Metal1 pads of a transistor drawn with its gate along x (see _draw_across)."""
+
+    source: Rect                # strip over the contacts below the gate
+    drain: Rect                 # strip over the contacts above the gate
+    pads: tuple[Rect, Rect]     # gate pads beyond the left and the right end of the Activ
+    active: Rect
+    gate_y0: float
+    gate_y: float               # the gate's centre line
+    height: float               # of the Activ
+
+
+def _draw_across(d: Drawing, device: Mos, cx: float, y0: float) -> _Across:
+    """One transistor turned a quarter: the channel w wide along x, centred on x = cx, its Activ from
+    y = y0 up; source contacts below the gate, drain contacts above, and a gate contact pad beyond
+    each end of the Activ. The rules are those of Mos.draw (libas.devices lacks this orientation)."""
+    c, ce = tech.CONT_SIZE, tech.CONT_ENCL_ACTIV
+    region = c + 2 * ce
+    narrow = device.w < region - 1e-9
+    # As in Mos.draw: where the Activ widens for the contacts, the wide part keeps Gat.d from the gate.
+    to_gate = max(tech.CONT_SPACE_GATE, tech.POLY_SPACE_ACTIV + ce) if narrow else tech.CONT_SPACE_GATE
+    side = to_gate + c + ce
+    height = tech.snap(2 * side + device.l)
+    ax0 = tech.snap(cx - device.w / 2)
+    active = d.rect(tech.ACTIV, ax0, y0, ax0 + device.w, y0 + height)
+    wide = max(device.w, region)
+    wx0 = tech.snap(cx - wide / 2)
+    wx1 = wx0 + wide
+    gy0, gy1 = y0 + side, y0 + side + device.l
+    if narrow:
+        d.rect(tech.ACTIV, wx0, y0, wx1, gy0 - tech.POLY_SPACE_ACTIV)
+        d.rect(tech.ACTIV, wx0, gy1 + tech.POLY_SPACE_ACTIV, wx1, y0 + height)
+    pitch = c + tech.CONT_SPACE
+    count = max(1, int((wide - 2 * ce - c) / pitch + 1e-9) + 1)
+    span = (count - 1) * pitch
+    first = tech.snap((wx0 + wx1) / 2 - span / 2)
+    strips = []
+    for cy, net in ((y0 + ce + c / 2, device.s), (y0 + height - ce - c / 2, device.d)):
+        for n in range(count):
+            d.contact(first + n * pitch, cy, net)
+        strips.append(d.rect(tech.METAL1, first - c / 2 - tech.M1_ENDCAP_CONT, cy - c / 2,
+                             first + span + c / 2 + tech.M1_ENDCAP_CONT, cy + c / 2, net))
+    # Gate pads: Cnt.e from the Activ, and their Metal1 M1.b beyond the strips' ends.
+    pad = c + 2 * tech.CONT_ENCL_POLY
+    gate_y = tech.snap((gy0 + gy1) / 2)
+    right = tech.snap(max(wx1 + tech.CONT_POLY_SPACE_ACTIV + c / 2, strips[0].x1 + tech.M1_SPACE + pad / 2))
+    left = tech.snap(2 * cx - right)
+    d.rect(tech.GATPOLY, left - pad / 2, gy0, right + pad / 2, gy1, device.g)
+    pads = []
+    for px in (left, right):
+        d.rect(tech.GATPOLY, px - pad / 2, gate_y - pad / 2, px + pad / 2, gate_y + pad / 2, device.g)
+        d.contact(px, gate_y, device.g)
+        pads.append(d.rect(tech.METAL1, px - pad / 2, gate_y - pad / 2, px + pad / 2, gate_y + pad / 2, device.g))
+    return _Across(strips[0], strips[1], (pads[0], pads[1]), active, gy0, gate_y, height)
+
+
+def _join_gates(d: Drawing, upper: Terminals, lower: Terminals, device: Mos, net: str) -> None:
+    """GatPoly from the lower device's top gate pad to the upper device's bottom pad (the two on one
+    gate line), as wide as the wider of pad and gate, so that a gate longer than the pad leaves no
+    notch under Gat.b."""
+    gx0 = upper.active.x0 + _gate_offset(device)
+    d.rect(tech.GATPOLY, min(upper.gate.x0, gx0), lower.gate.y1, max(upper.gate.x1, gx0 + device.l), upper.gate.y0,
+           net)
+
+
+def _probe(device: Mos, pad: Literal["top", "bottom"]) -> Terminals:
+    """The device's Metal1 pads when drawn at the origin, to place it before it is drawn."""
+    return device.draw(Drawing("probe"), 0.0, 0.0, gate_pad=pad, well=False)
+
+
+def _gate_offset(device: Mos) -> float:
+    """From the left edge of the device's Activ to its gate's left edge."""
+    return device.gate_to_contact() + tech.CONT_SIZE + tech.CONT_ENCL_ACTIV
