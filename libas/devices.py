@@ -81,7 +81,8 @@ class Mos:
     def gate_to_contact(self) -> float:
         """Cont to gate: Cnt.f where the Activ is straight, more where it widens for the contact
         (the widened part keeps Gat.d from the poly)."""
-        if self.w >= tech.CONT_SIZE + 2 * tech.CONT_ENCL_ACTIV:
+        # The tolerance: 0.16 + 2 x 0.07 is 0.30000000000000004 in floating point, and w = 0.3 is wide.
+        if self.w >= tech.CONT_SIZE + 2 * tech.CONT_ENCL_ACTIV - 1e-9:
             return tech.CONT_SPACE_GATE
         return max(tech.CONT_SPACE_GATE, tech.POLY_SPACE_ACTIV + tech.CONT_ENCL_ACTIV)
 
@@ -101,7 +102,7 @@ class Mos:
         # 5 nm steps) are snapped here, so that every contact is drawn whole at Cnt.a.
         cy0 = tech.snap(y + (height - self.w) / 2)
         gx0, gx1 = x + side, x + side + self.l
-        narrow = self.w < contact_region
+        narrow = self.w < contact_region - 1e-9
         widen = tech.POLY_SPACE_ACTIV if narrow else 0.0
         active = d.rect(tech.ACTIV, x, cy0, x + length, cy0 + self.w)
         if narrow:

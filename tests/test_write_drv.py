@@ -158,5 +158,8 @@ def test_fits_four_column_pitches(cell: WriteDrv) -> None:
 
 
 def test_a_length_that_overflows_the_pitch_is_refused() -> None:
+    # l = 0.35 um draws exactly 13.44 um; the next grid step over is refused.
+    x0, _, x1, _ = dataclasses.replace(BASE, l=0.35).drawing().bbox()
+    assert x1 - x0 == pytest.approx(13.44)
     with pytest.raises(FieldError, match=r"\.l = .*four bit-cell column pitches"):
-        dataclasses.replace(BASE, l=0.35).drawing()
+        dataclasses.replace(BASE, l=0.355).drawing()
