@@ -79,10 +79,7 @@ def test_sense_amp_resolves_50_mv(netlists, corner_name: str, dl_high: bool) -> 
     folder = OUT / f"sense_amp_{corner_name}_{'dl_high' if dl_high else 'dl_low'}"
     dout = sim.run(folder, render("sense_amp", corner=corner, netlists=netlists, dl_high=dl_high), ("dout_v",))["dout_v"]
     record(folder.name, f"DOUT {dout * 1e3:.0f} mV 1.5 ns after SEN rises (DL {'higher' if dl_high else 'lower'} by 50 mV)")
-    if dl_high:
-        assert dout > 0.9 * corner.vdd
-    else:
-        assert dout < 0.1 * corner.vdd
+    assert wave.logic_level(dout, corner.vdd) == (1 if dl_high else 0)
 
 
 @pytest.mark.parametrize("corner_name", ["tt", "sf_cold"])
@@ -101,7 +98,7 @@ def test_nbl_against_the_hand_equation(netlists, corner_name: str) -> None:
     hand = cbl.nbl_hand(corner.vdd, c_boost, c_bl)
     record(folder.name, f"NBL {simulated * 1e3:.1f} mV simulated, {hand * 1e3:.1f} mV by hand (Cboost "
                         f"{c_boost * 1e15:.2f} fF, CBL {c_bl * 1e15:.2f} fF); ratio {simulated / hand:.3f}")
-    assert abs(simulated - hand) <= 0.25 * abs(hand)
+    assert wave.within(simulated, hand, 0.25)
 
 
 def test_cbl_reader_against_a_charge_simulation(netlists) -> None:

@@ -67,3 +67,22 @@ def test_slowest_in_both_orders() -> None:
     assert wave.slowest({"BL": 3e-9, "BLB": 2e-9}) == ("BL", 3e-9)
     with pytest.raises(MeasureError):
         wave.slowest({})
+
+
+def test_within_just_past_the_band_on_both_sides() -> None:
+    assert wave.within(-0.3245, -0.26, 0.25)      # 24.8 % deeper
+    assert not wave.within(-0.3255, -0.26, 0.25)  # 25.2 % deeper
+    assert wave.within(-0.1955, -0.26, 0.25)      # 24.8 % shallower
+    assert not wave.within(-0.1945, -0.26, 0.25)  # 25.2 % shallower
+    # A swapped sign is far outside.
+    assert not wave.within(0.26, -0.26, 0.25)
+    with pytest.raises(MeasureError):
+        wave.within(0.1, 0.0, 0.25)
+
+
+def test_logic_level_just_past_each_threshold() -> None:
+    assert wave.logic_level(1.081, 1.2) == 1
+    assert wave.logic_level(0.119, 1.2) == 0
+    for v in (1.079, 0.121, 0.6):
+        with pytest.raises(MeasureError, match="neither"):
+            wave.logic_level(v, 1.2)

@@ -83,3 +83,21 @@ def slowest(times: dict[str, float]) -> tuple[str, float]:
         raise MeasureError("no time to compare")
     name = max(times, key=lambda k: times[k])
     return name, times[name]
+
+
+def within(measured: float, predicted: float, fraction: float) -> bool:
+    """Whether measured lies within fraction x |predicted| of predicted; a zero prediction fails."""
+    if predicted == 0 or fraction <= 0:
+        raise MeasureError(f"no relative band around {predicted} with fraction {fraction}")
+    return abs(measured - predicted) <= fraction * abs(predicted)
+
+
+def logic_level(v: float, vdd: float) -> int:
+    """1 above 90 % of the supply, 0 below 10 %; a level between is no logic value and fails."""
+    if vdd <= 0:
+        raise MeasureError(f"supply {vdd} V")
+    if v > 0.9 * vdd:
+        return 1
+    if v < 0.1 * vdd:
+        return 0
+    raise MeasureError(f"{v:.4g} V is neither above 90 % nor below 10 % of {vdd:.4g} V")
