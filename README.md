@@ -1,7 +1,7 @@
 # Libas
 
 Libas sizes and draws the read and write assist of a 6T SRAM on IHP SG13G2 at 1.2 V
-(sg13_lv_nmos, sg13_lv_pmos, cap_cmim): a lowered-wordline generator and, later, a negative-bitline
+(sg13_lv_nmos, sg13_lv_pmos, cap_cmim): a lowered-wordline generator and a negative-bitline
 driver, for a microcontroller team whose retention SRAM sleeps most of the time and must read
 correctly right after wake. The central block is a 16x16 array with a 4:1 column mux, signed off
 after extraction over the specification's corners and mismatch.
@@ -32,8 +32,21 @@ extracted netlists (`python -m libas vwl`, through `signoff sim` of the lwl benc
 
 ## Where it stands
 
-Built: `libas_bitcell` and `libas_lwl_gen`, clean in drc, lvs, pex and lef of `signoff run`. The
-static bench's figures on the extracted netlists, from `make test` (signoff run of 2026-12-23):
+Built: nine cells, each clean alone in drc, lvs, pex and lef of `signoff run` (make test):
+
+| cell | what | width x height, um | against |
+|---|---|---|---|
+| libas_bitcell | 6T, ties on its edge | 3.36 x 3.40 | stretch row at most 8 um2: 11.424 um2, missed |
+| libas_lwl_gen | reference Fig. 2, k = 1, bleeder gated off | 7.54 x 2.84 | |
+| libas_precharge | two PMOS and an equaliser, PRE_N | 3.36 x 2.60 | one column pitch, 3.36 |
+| libas_colmux4 | NMOS write path, PMOS read path, local CSEL inverters | 13.44 x 3.63 | four column pitches, 13.44 |
+| libas_write_drv | pulls DL or DLB to NBL per DIN when WE = 1, holds the other high | 11.24 x 5.45 | four column pitches, 13.44 |
+| libas_sense_amp | latch, PMOS input isolation, SEN, buffered DOUT | 7.39 x 4.84 | four column pitches, 13.44 |
+| libas_nbl_drv | reference Fig. 3: Cboost (cap_cmim, 1.6 x 1.6 um) from K to NBL | 2.80 x 5.15 | four column pitches, 13.44 |
+| libas_wl_drv | select inverter on VDDP, driver on VWL, sleep clamp | 6.535 x 3.40 | one row pitch, 3.40 |
+| libas_header | PMOS VDD to VDDP, gate SLEEP, 4 fingers of 2 um | 4.49 x 3.33 | |
+
+The static bench's figures on the extracted netlists, from `make test` (signoff run of 2026-12-23):
 
 | corner | VWL in a read, mV | read SNM, mV | hold SNM, mV | SNM with WL at VDD, mV | read current, uA |
 |---|---|---|---|---|---|
@@ -43,9 +56,21 @@ static bench's figures on the extracted netlists, from `make test` (signoff run 
 | sf_cold | 1065 | 343.9 | 504.4 | 291.0 | 40.2 |
 | sf_hot | 1186 | 256.6 | 457.5 | 251.7 | 47.8 |
 
-The read-SNM row (at least 120 mV) is met at all five corners. Everything else of the specification
-is open: `signoff/pending` lists each row with its reason, and the last line is SIGNOFF OPEN, which
-is not a sign-off.
+The read-SNM row (at least 120 mV) is met at all five corners.
+
+The periphery's characterisation on the extracted netlists (tests/test_periphery_char.py, run by
+`make test`, which prints these lines from build/char; figures of 2026-12-23):
+
+| case | tt | other corner |
+|---|---|---|
+| precharge: BL and BLB of 16 cells from 0 V to within 10 mV of VDDP | 0.279 ns | 0.284 ns at fs_cold |
+| mux: -250 mV from DL to BL0 of 16 cells within 10 mV, NMOS path | 0.094 ns | 0.092 ns at sf_cold |
+| sense amplifier: 50 mV, DL higher and DL lower | DOUT 1200 mV and 0 mV | the same at sf_cold |
+| negative bitline into 16 cells: simulated against -VDD x Cboost / (Cboost + CBL) | -277.9 against -286.1 mV | -271.0 against -265.2 mV at sf_cold |
+| CBL of 16 cells: reader (wiring and junctions) against a ramp's charge | 11.10 against 12.70 fF | not run |
+
+Everything else of the specification is open, above all the block: `signoff/pending` lists each
+row with its reason, and the last line is SIGNOFF OPEN, which is not a sign-off.
 
 ## Tools the project needs
 
@@ -64,10 +89,11 @@ is not a sign-off.
 |---|---|
 | `libas/tech.py` | layer numbers and the layout rules the generator draws to, each citing its section of the SG13G2 Layout Rules |
 | `libas/devices.py` | a MOS transistor and the well ties: SPICE line and geometry |
-| `libas/cells/` | one frozen dataclass per cell, emitting SPICE, GDS and LEF: `libas_bitcell`, `libas_lwl_gen` |
-| `libas/measure/` | the SNM calculator, the static bench's post script, the operating-point check of bench logs |
+| `libas/cells/` | one frozen dataclass per cell, emitting SPICE, GDS and LEF: the nine cells above |
+| `libas/measure/` | the SNM calculator, the static bench's post script, the operating-point check of bench logs, the CBL reader (DR-7), waveform figures |
+| `libas/sim.py` | ngspice runs of the characterisation benches at a corner of the lock, on netlists from `signoff extract` |
 | `design/sram16x16.toml` | the sizes in use (a hand first cut) |
-| `benches/` | ngspice decks run by signoff on the extracted netlists: `static.sp` (SNM), `lwl.sp` (VWL) |
+| `benches/` | ngspice decks run by signoff on the extracted netlists: `static.sp` (SNM), `lwl.sp` (VWL); `periphery/`: Jinja2 decks of the periphery's characterisation, run by pytest |
 | `signoff/` | the sign-off configuration, the locked limits, and `pending` |
 | `tests/` | pytest; inputs written here in `tests/cases/`, planted faults (later) in `tests/faults/` |
 | `docs/review.md` | the project's review table: each design-review finding and what covers it |
