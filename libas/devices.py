@@ -17,6 +17,12 @@ from .layout import Drawing, Rect
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
+# Metal1 bridge between neighbouring devices in a row: the lowest 0.26 um of the Activ that both
+# share, so the bridge stays at or under 0.3 um (no M1.e) and never reaches a gate pad above or
+# below the row.
+BRIDGE_INSET = tech.CONT_ENCL_ACTIV - tech.M1_ENDCAP_CONT
+BRIDGE_HEIGHT = tech.CONT_SIZE + 2 * tech.CONT_ENCL_ACTIV - 2 * BRIDGE_INSET
+
 
 class FieldError(ValueError):
     """A design field out of range; the message names the cell and the field."""

@@ -90,6 +90,17 @@ class Drawing:
         shape = self.rect(layer, x0, y0, x1, y1, net)
         self.pins.append(Pin(net, metal, shape, direction, use))
 
+    def raised(self, dy: float) -> "Drawing":
+        """The same shapes and pins moved up by dy, in a new drawing of the same name."""
+        moved = Drawing(self.name)
+        for r in self.rects:
+            moved.rect(r.layer, r.x0, r.y0 + dy, r.x1, r.y1 + dy, r.net)
+        for p in self.pins:
+            r = p.rect
+            moved.pins.append(dataclasses.replace(p, rect=Rect(r.layer, r.x0, tech.snap(r.y0 + dy), r.x1,
+                                                                tech.snap(r.y1 + dy), r.net)))
+        return moved
+
     # Whole-cell queries -----------------------------------------------------------------------
     def bbox(self) -> tuple[float, float, float, float]:
         xs0, ys0, xs1, ys1 = zip(*((r.x0, r.y0, r.x1, r.y1) for r in self.rects))

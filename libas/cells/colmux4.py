@@ -45,8 +45,6 @@ COLUMN_PITCH = 3.36
 BL_X0 = 0.04 + 0.22 + tech.MX_SPACE
 BLB_X0 = COLUMN_PITCH - BL_X0 - tech.MX_WIDTH
 
-# Section 5.10, pSD; libas.tech does not carry it (lwl_gen.py keeps the same constant).
-PSD_SPACE_NACTIV_NW = 0.03     # pSD.d1: pSD space to N+Activ in NWell
 
 # Via landing on a 0.16 um source or drain strip: V1.c across it, V1.c1 along it.
 VIA_LANDING = (tech.VIA_SIZE + 2 * tech.VIA_ENCL, tech.VIA_SIZE + 2 * tech.VIA_ENDCAP)
@@ -173,7 +171,7 @@ class Colmux4:
         # CSEL_N poly, and its rail M1.b over the Metal1 under the rail.
         poly_top = max(r.y1 for r in d.rects if r.layer == tech.GATPOLY)
         m1_top = max(r.y1 for r in d.rects if r.layer == tech.METAL1 and r.net != "VDDP")
-        ntap_y0 = tech.snap(max(p_top + tech.ACT_SPACE, psd_top + PSD_SPACE_NACTIV_NW, poly_top + tech.POLY_SPACE_ACTIV,
+        ntap_y0 = tech.snap(max(p_top + tech.ACT_SPACE, psd_top + tech.PSD_SPACE_NACTIV_NW, poly_top + tech.POLY_SPACE_ACTIV,
                                 m1_top + tech.M1_SPACE - ce))
         Tap("ntap", width - 2 * tech.NW_ENCL_NTAP, "VDDP").draw(d, tech.NW_ENCL_NTAP, ntap_y0, well=False)
         vddp_rail = d.rect(tech.METAL1, 0, ntap_y0 + ce, width, ntap_y0 + region - ce, "VDDP")
@@ -218,7 +216,7 @@ class Colmux4:
             gx, gy = column["csel_x"], column["csel_y"]
             d.rect(tech.METAL2, gx - tech.MX_WIDTH / 2, bottom, gx + tech.MX_WIDTH / 2, gy, f"CSEL{i}")
 
-        raised = _raised(d, -bottom)
+        raised = d.raised(-bottom)
         dy = -bottom
         h = top + dy
         for i, column in enumerate(columns):
@@ -339,10 +337,3 @@ def _draw_padless(d: Drawing, device: Mos, x: float, y: float, gate_pad: Literal
         d.rects.append(r)
     return terms
 
-
-def _raised(d: Drawing, dy: float) -> Drawing:
-    """The same shapes moved up by dy, in a new drawing of the same name."""
-    raised = Drawing(d.name)
-    for r in d.rects:
-        raised.rect(r.layer, r.x0, r.y0 + dy, r.x1, r.y1 + dy, r.net)
-    return raised

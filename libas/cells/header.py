@@ -28,8 +28,6 @@ SLEEP_LINE = 0.20
 VIA1_LANDING = (tech.VIA_SIZE + 2 * tech.VIA_ENCL, tech.VIA_SIZE + 2 * tech.VIA_ENDCAP)
 VIA1_PITCH = tech.VIA_SIZE + tech.VIA_SPACE
 
-# Section 5.10, pSD.d1: pSD space to N+Activ in NWell (libas.tech does not carry it).
-PSD_SPACE_NACTIV_NW = 0.03
 
 
 @dataclasses.dataclass(frozen=True)
@@ -96,7 +94,7 @@ class Header:
         # and the rail M1.b under the VDDP columns.
         psd_y0 = min(r.y0 for r in d.rects if r.layer == tech.PSD)
         lowest = min(strip.y0 for _, strip in columns)
-        tap_y0 = tech.snap(min(-tech.ACT_SPACE - region, psd_y0 - PSD_SPACE_NACTIV_NW - region,
+        tap_y0 = tech.snap(min(-tech.ACT_SPACE - region, psd_y0 - tech.PSD_SPACE_NACTIV_NW - region,
                                lowest - tech.M1_SPACE - (region - ce)))
         tap_x0 = tech.NW_ENCL_NTAP
         Tap("ntap", width - 2 * tap_x0, "VDD").draw(d, tap_x0, tap_y0, well=False)
@@ -127,7 +125,7 @@ class Header:
         # NWell: NW.c around the row, NW.e under the tie.
         nw_y0 = tap_y0 - tech.NW_ENCL_NTAP
         d.rect(tech.NWELL, 0.0, nw_y0, width, height + tech.NW_ENCL_PACTIV, "VDD")
-        return _raised(d, -nw_y0)
+        return d.raised(-nw_y0)
 
     def lef(self) -> str:
         return self.drawing().lef()
@@ -135,14 +133,3 @@ class Header:
     def gds(self, path) -> None:
         self.drawing().write_gds(path)
 
-
-def _raised(d: Drawing, dy: float) -> Drawing:
-    """The same shapes and pins moved up by dy, in a new drawing of the same name."""
-    raised = Drawing(d.name)
-    for r in d.rects:
-        raised.rect(r.layer, r.x0, r.y0 + dy, r.x1, r.y1 + dy, r.net)
-    for p in d.pins:
-        r = p.rect
-        raised.pins.append(dataclasses.replace(p, rect=Rect(r.layer, r.x0, tech.snap(r.y0 + dy), r.x1,
-                                                            tech.snap(r.y1 + dy), r.net)))
-    return raised

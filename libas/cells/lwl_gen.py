@@ -30,20 +30,13 @@ import dataclasses
 from typing import Literal
 
 from .. import tech
-from ..devices import Mos, Tap, Terminals, check_count, check_width
+from ..devices import BRIDGE_HEIGHT, BRIDGE_INSET, Mos, Tap, Terminals, check_count, check_width
 from ..layout import Drawing, Rect
 
 CELL = "libas_lwl_gen"
 PORTS = ("VDDP", "VSS", "REN", "VWL")
 
-# Section 5.10, pSD; libas.tech does not carry these two.
-PSD_SPACE = 0.31               # pSD.b: pSD space
-PSD_SPACE_NACTIV_NW = 0.03     # pSD.d1: pSD space to N+Activ in NWell
 
-# Metal1 bridge between neighbours: the lowest 0.26 um of the Activ that both devices share, so the
-# bridge stays at or under 0.3 um (no M1.e) and never reaches a gate pad above or below the row.
-BRIDGE_INSET = tech.CONT_ENCL_ACTIV - tech.M1_ENDCAP_CONT
-BRIDGE_HEIGHT = tech.CONT_SIZE + 2 * tech.CONT_ENCL_ACTIV - 2 * BRIDGE_INSET
 
 # REN line on Metal1: wide enough for M1.a, narrow enough to stay clear of M1.e beside long rails.
 REN_LINE = 0.20
@@ -175,7 +168,7 @@ class LwlGen:
 
         # NWell tie above P1: Act.b from P1's Activ, pSD.d1 from its pSD, and its rail M1.b above
         # P1's VWL strip. P1's VDDP strip runs up into the rail.
-        ntap_y0 = max(p1_h + tech.ACT_SPACE, p1_psd.y1 + PSD_SPACE_NACTIV_NW,
+        ntap_y0 = max(p1_h + tech.ACT_SPACE, p1_psd.y1 + tech.PSD_SPACE_NACTIV_NW,
                       p1.source.y1 + tech.M1_SPACE - ce)
         ntap_y0 = tech.snap(ntap_y0)
         ntap_rail = Tap("ntap", p1_x1 - p1_x0, "VDDP").draw(d, p1_x0, ntap_y0, well=False)
@@ -191,7 +184,7 @@ class LwlGen:
         # NWell, its pSD pSD.b under P1's pSD.
         ptap_y0 = min(ren_y0 - tech.M1_SPACE - (region - ce),
                       nw_y0 - tech.NW_SPACE_PTAP - region,
-                      p1_psd.y0 - PSD_SPACE - tech.PSD_ENCL_PTAP - region)
+                      p1_psd.y0 - tech.PSD_SPACE - tech.PSD_ENCL_PTAP - region)
         ptap_y0 = tech.snap(ptap_y0)
         width = max(max(r.x1 for r in d.rects), vss_x0 + c)
         e = tech.PSD_ENCL_PTAP
@@ -219,7 +212,7 @@ class LwlGen:
 
         # Ports: REN at the left edge and VWL at the top edge, where the block's wiring meets them;
         # the supplies on their rails.
-        raised = _raised(d, -ptap_y0 + e)
+        raised = d.raised(-ptap_y0 + e)
         dy = -ptap_y0 + e
         raised.pin("Metal1", 0.0, ren_y0 + dy, PIN_LENGTH, ren_y1 + dy, "REN", direction="INPUT")
         raised.pin("Metal2", bridge_x - VWL_LINE / 2, top + dy - PIN_LENGTH, bridge_x + VWL_LINE / 2, top + dy, "VWL",
@@ -228,10 +221,3 @@ class LwlGen:
         raised.pin("Metal1", ptap_rail.x0, ptap_rail.y0 + dy, ptap_rail.x1, ptap_rail.y1 + dy, "VSS", use="GROUND")
         return raised
 
-
-def _raised(d: Drawing, dy: float) -> Drawing:
-    """The same shapes moved up by dy, in a new drawing of the same name."""
-    raised = Drawing(d.name)
-    for r in d.rects:
-        raised.rect(r.layer, r.x0, r.y0 + dy, r.x1, r.y1 + dy, r.net)
-    return raised

@@ -47,8 +47,6 @@ PORTS = ("BOOST_EN", "NBL", "K", "VDDP", "VSS")
 # The cell's width: four bit-cell column pitches.
 PITCH_WIDTH = 13.44
 
-# Section 5.10, pSD; libas.tech does not carry this one.
-PSD_SPACE_NACTIV_NW = 0.03     # pSD.d1: pSD space to N+Activ in NWell
 
 # Section 5.17, Metal5 beside a line over 10 um wide (the bottom plate of a large Cboost).
 M5_SPACE_HUGE = 0.60           # M5.f: one line wider than 10 um, parallel run over 10 um
@@ -185,7 +183,7 @@ class NblDrv:
 
         # NWell tie above inv_p: Act.b from its Activ, pSD.d1 from its pSD, its rail M1.b above inv_p's
         # K column. inv_p's VDDP column runs up into the rail.
-        ntap_y0 = tech.snap(max(yp + p_h + tech.ACT_SPACE, p_psd.y1 + PSD_SPACE_NACTIV_NW,
+        ntap_y0 = tech.snap(max(yp + p_h + tech.ACT_SPACE, p_psd.y1 + tech.PSD_SPACE_NACTIV_NW,
                                 tp.source.y1 + tech.M1_SPACE - ce))
         ntap_rail = Tap("ntap", p_len, "VDDP").draw(d, xn, ntap_y0, well=False)
         d.rect(tech.METAL1, tp.drain.x0, tp.drain.y0, tp.drain.x1, ntap_rail.y1, "VDDP")

@@ -37,8 +37,6 @@ PORTS = ("BL", "BLB", "PRE_N", "VDDP")
 PITCH = 3.36
 BL_X0 = 0.47
 
-# Section 5.10, pSD.d1: pSD space to N+Activ in NWell (libas.tech does not carry it).
-PSD_SPACE_NACTIV_NW = 0.03
 
 # PRE_N line on Metal1: M1.a with room, under 0.3 um so that it is not a wide line (M1.e).
 PRE_N_LINE = 0.20
@@ -142,7 +140,7 @@ class Precharge:
         # NWell tie and VDDP rail under the precharge row: Act.b from its Activ, pSD.d1 from the
         # pSD, and the rail M1.b under the BL and BLB strips.
         lowest_strip = min(pre1.source.y0, pre2.drain.y0)
-        tap_y0 = tech.snap(min(-tech.ACT_SPACE - region, psd.y0 - PSD_SPACE_NACTIV_NW - region,
+        tap_y0 = tech.snap(min(-tech.ACT_SPACE - region, psd.y0 - tech.PSD_SPACE_NACTIV_NW - region,
                                lowest_strip - tech.M1_SPACE - (region - ce)))
         tap_inset = tech.NW_ENCL_NTAP   # NW.e holds at the cell's side too, for the cell alone
         Tap("ntap", PITCH - 2 * tap_inset, "VDDP").draw(d, tap_inset, tap_y0, well=False)
@@ -169,7 +167,7 @@ class Precharge:
         d.pin("Metal2", BL_X0, nw_y0, bl_x1, nw_y1, "BL")
         d.pin("Metal2", blb_x0, nw_y0, PITCH - BL_X0, nw_y1, "BLB")
         d.pin("Metal1", 0.0, rail[0], PITCH, rail[1], "VDDP", use="POWER")
-        return _raised(d, -nw_y0)
+        return d.raised(-nw_y0)
 
     def lef(self) -> str:
         return self.drawing().lef()
@@ -187,14 +185,3 @@ def _via_on(d: Drawing, strip: Rect, net: str) -> tuple[float, float]:
     d.via(1, cx, cy, net, lower=VIA1_LANDING, upper=(tech.MX_WIDTH, VIA1_LANDING[1]))
     return cx, cy
 
-
-def _raised(d: Drawing, dy: float) -> Drawing:
-    """The same shapes and pins moved up by dy, in a new drawing of the same name."""
-    raised = Drawing(d.name)
-    for r in d.rects:
-        raised.rect(r.layer, r.x0, r.y0 + dy, r.x1, r.y1 + dy, r.net)
-    for p in d.pins:
-        r = p.rect
-        raised.pins.append(dataclasses.replace(p, rect=Rect(r.layer, r.x0, tech.snap(r.y0 + dy), r.x1,
-                                                            tech.snap(r.y1 + dy), r.net)))
-    return raised

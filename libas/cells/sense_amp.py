@@ -32,7 +32,7 @@ import math
 from typing import Literal
 
 from .. import tech
-from ..devices import Mos, Tap, Terminals, check_width
+from ..devices import BRIDGE_HEIGHT, Mos, Tap, Terminals, check_width
 from ..layout import Drawing, Rect
 
 CELL = "libas_sense_amp"
@@ -46,9 +46,6 @@ PITCH_WIDTH = 4 * 3.36
 LINE = tech.VIA_SIZE + 2 * tech.VIA_ENDCAP
 # Two Metal2 tracks a line and a space apart (M2.b).
 TRACK_PITCH = LINE + tech.MX_SPACE
-# The lowest 0.26 um of a strip's Metal1, where two neighbouring strips are bridged (as in
-# libas_lwl_gen): narrower than 0.3 um, so the bridge itself draws no M1.e.
-BRIDGE_HEIGHT = tech.CONT_SIZE + 2 * tech.CONT_ENCL_ACTIV - 2 * (tech.CONT_ENCL_ACTIV - tech.M1_ENDCAP_CONT)
 # Half a Via1 cut plus its Metal1 enclosure across the line (V1.c): how far a cut's centre stays
 # inside the end of a Metal1 strap along its length.
 VIA_INSET = tech.VIA_SIZE / 2 + tech.VIA_ENCL
@@ -58,8 +55,6 @@ BUFFER_GAP = 0.40
 DUMMY_LINE = tech.snap(math.ceil(tech.MX_AREA / LINE / tech.GRID) * tech.GRID)
 # Length of the port shapes along the edge they sit on.
 PIN_LENGTH = 0.5
-# Section 5.10, pSD; libas.tech does not carry it.
-PSD_SPACE_NACTIV_NW = 0.03     # pSD.d1: pSD space to N+Activ in NWell
 
 
 @dataclasses.dataclass(frozen=True)
@@ -280,7 +275,7 @@ class SenseAmp:
         # poly, and its rail M1.b above the isolation gate pads.
         ce = tech.CONT_ENCL_ACTIV
         region = tech.CONT_SIZE + 2 * ce
-        ntap_y0 = tech.snap(max(p_top + tech.ACT_SPACE, psd_y1 + PSD_SPACE_NACTIV_NW,
+        ntap_y0 = tech.snap(max(p_top + tech.ACT_SPACE, psd_y1 + tech.PSD_SPACE_NACTIV_NW,
                                 p_poly_top + tech.POLY_SPACE_ACTIV, p_m1_top + m1s - ce))
         ntap_x0 = x0 + tech.NW_ENCL_NTAP
         ntap_x1 = x1 - tech.NW_ENCL_NTAP

@@ -24,7 +24,7 @@ import dataclasses
 from typing import Literal
 
 from .. import tech
-from ..devices import FieldError, Mos, Tap, Terminals, check_width
+from ..devices import BRIDGE_HEIGHT, BRIDGE_INSET, FieldError, Mos, Tap, Terminals, check_width
 from ..layout import Drawing, Rect
 
 CELL = "libas_wl_drv"
@@ -37,14 +37,7 @@ ROW_PITCH = 3.40
 WL_TRACK_Y = 0.64
 WL_TRACK = 0.20
 
-# Section 5.10, pSD; libas.tech does not carry these two.
-PSD_SPACE = 0.31               # pSD.b: pSD space
-PSD_SPACE_NACTIV_NW = 0.03     # pSD.d1: pSD space to N+Activ in NWell
 
-# Metal1 bridge between neighbours: the lowest 0.26 um of the Activ that both devices share, so it
-# stays clear of a gate pad below the row (as in libas_lwl_gen).
-BRIDGE_INSET = tech.CONT_ENCL_ACTIV - tech.M1_ENDCAP_CONT
-BRIDGE_HEIGHT = tech.CONT_SIZE + 2 * tech.CONT_ENCL_ACTIV - 2 * BRIDGE_INSET
 
 # Metal2 lines and stubs: a Via1 or Via2 cut with V1.c on both sides; the line runs on past the cut
 # along its length, or ends VIA_ENDCAP beyond it.
@@ -163,7 +156,7 @@ class WlDrv:
         poly_y0 = min(r.y0 for r in trial.rects if r.layer == tech.GATPOLY)
         ptap_top = min(line[1] - tech.M1_SPACE + ce,
                        -tech.NW_ENCL_PACTIV - tech.NW_SPACE_PTAP,
-                       min(r.y0 for r in psd) - PSD_SPACE - tech.PSD_ENCL_PTAP,
+                       min(r.y0 for r in psd) - tech.PSD_SPACE - tech.PSD_ENCL_PTAP,
                        nmos_gate_y0 - tech.PSD_SPACE_NGATE - tech.PSD_ENCL_PTAP,
                        poly_y0 - tech.POLY_SPACE_ACTIV)
         row_y = tech.snap(tech.PSD_ENCL_PTAP + region - ptap_top)
@@ -204,7 +197,7 @@ class WlDrv:
         inside = [r for r in d.rects if r.x1 > nw_x0 and r.x0 < nw_x1]
         ntap_y0 = tech.snap(max(
             max(r.y1 for r in inside if r.layer == tech.ACTIV) + tech.ACT_SPACE,
-            max(r.y1 for r in psd) + PSD_SPACE_NACTIV_NW,
+            max(r.y1 for r in psd) + tech.PSD_SPACE_NACTIV_NW,
             # The VDDP via's landing stands out of the rail by half their difference in height.
             max(r.y1 for r in inside if r.layer == tech.METAL1) + tech.M1_SPACE - ce + (LANDING[1] - c) / 2,
             max(r.y1 for r in inside if r.layer == tech.GATPOLY) + tech.POLY_SPACE_ACTIV))

@@ -39,7 +39,7 @@ import dataclasses
 from typing import Literal
 
 from .. import tech
-from ..devices import FieldError, Mos, Tap, Terminals, check_width
+from ..devices import BRIDGE_HEIGHT, BRIDGE_INSET, FieldError, Mos, Tap, Terminals, check_width
 from ..layout import Drawing, Rect
 
 CELL = "libas_write_drv"
@@ -48,13 +48,7 @@ PORTS = ("DIN", "WE", "DL", "DLB", "NBL", "VDDP", "VSS")
 # Four bit-cell column pitches (libas_bitcell is 3.36 um wide).
 PITCH_WIDTH = 13.44
 
-# Section 5.10, pSD; libas.tech does not carry this one.
-PSD_SPACE_NACTIV_NW = 0.03     # pSD.d1: pSD space to N+Activ in NWell
 
-# Metal1 bridge between neighbours: the lowest 0.26 um of the Activ that both devices share, so the
-# bridge stays at or under 0.3 um (no M1.e) and never reaches a gate pad (as in libas_lwl_gen).
-BRIDGE_INSET = tech.CONT_ENCL_ACTIV - tech.M1_ENDCAP_CONT
-BRIDGE_HEIGHT = tech.CONT_SIZE + 2 * tech.CONT_ENCL_ACTIV - 2 * BRIDGE_INSET
 
 # A line that lands a via: the cut plus V1.c (Vn.c) on its two long sides.
 LINE = tech.VIA_SIZE + 2 * tech.VIA_ENCL
@@ -308,7 +302,7 @@ class WriteDrv:
         p_m1_top = max(max(strip.y1 for term, col in zip(p_terms, columns)
                            for strip, net in ((term.source, col.p.s), (term.drain, col.p.d)) if net != "VDDP"),
                        max(cy + LINE_END for cx, cy, net in p_stacks.values()))
-        ntap_y0 = tech.snap(max(p_activ_top + tech.ACT_SPACE, psd_top + PSD_SPACE_NACTIV_NW,
+        ntap_y0 = tech.snap(max(p_activ_top + tech.ACT_SPACE, psd_top + tech.PSD_SPACE_NACTIV_NW,
                                 p_m1_top + tech.M1_SPACE - ce))
         p_x0 = min(term.active.x0 for term in p_terms)
         p_x1 = max(x_first + index * pitch + slot for index in range(len(columns)))
