@@ -9,7 +9,7 @@ The bleeder's gate is VSS: it bleeds its off current, so the level is set by the
 current to the followers' subthreshold current and lands lowest at mos_fs, where read stability is
 worst, and near VDDP at mos_sf, where the read current is least. A bleeder gated by REN draws
 microamperes even at 0.15/32 um and puts the two threshold drops at strong inversion: VWL 0.29 V at
-sf_cold, where the cell reads 0.01 uA (docs/studies/lwl_sizing, its README names the runs). The
+sf_cold, where the cell reads under 0.01 uA (docs/studies/lwl_sizing, its README names the run). The
 price is settling: after REN rises from the bypass, only the bleeder's off current pulls VWL down
 (architecture, operation table: REN = 0 never precedes a read without the measured settling time).
 

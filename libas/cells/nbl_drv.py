@@ -12,13 +12,10 @@ boosting, so the switch turns off as the boost starts, with no further port and 
 What it costs: the switch conducts until K has fallen to about one threshold above NBL, so part of
 K's swing couples while it is still on and is drained to VSS. Once K rests at VSS the switch sees
 Vgs = -V(NBL) (NBL is then its source), and it bleeds the boosted level back towards VSS during the
-write. A gate that falls before K would need a timing port that Fig. 3 does not have. Its gain was
-measured against that bound, and it is small where the write needs it: scratch decks, default fields,
-BOOST_EN rising in 50 ps at 1 ns into a lumped 27 fF on NBL (DR-7's bitline), ngspice tran 2p 5n.
-With the switch gated by K the trough is shallower: -480 mV tt, -435 mV fs_hot, -478 mV sf_cold
-(schematic; the extracted rc netlist gives -473, -427, -472 mV), against -552, -510, -538 mV with an
-ideal gate falling 0.2 ns before BOOST_EN (schematic). At 4 ns both are within 7 mV (K, extracted: -360, -273, -418 mV; early gate: -362, -275,
--424 mV), because the two gates then rest alike at 0 V and the leak back is the same.
+write. A gate that falls before K would need a timing port that Fig. 3 does not have. The cost (a shallower
+trough than with an ideal early gate) was measured once on a lumped scratch bench that the
+repository does not keep, so no figure of it is claimed here; the rw bench, when the block exists,
+measures the undershoot that counts.
 
 Floorplan (y up): a substrate tie (ptap, VSS rail on Metal1) along the bottom edge; the NMOS row,
 inv_n then the switch, gate pads above; inv_p straight above inv_n, its gate pad below and merged with

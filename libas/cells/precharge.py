@@ -10,7 +10,8 @@ PRE_N line on Metal1 across the pads; the equaliser row, centred, with its gate 
 line from above, joined to BL and BLB by Metal2 stubs. BL and BLB run on Metal2 from the bottom
 edge to the top edge at the bit cell's x, so that the column passes through to the mux below; the
 PRE_N line, the VDDP rail and the NWell span the cell, so that neighbours abut (two cells side by
-side, straight or mirrored, passed the kit's deck through signoff drc on 2026-12-23). One NWell
+side, straight or mirrored, passed signoff drc in a scratch run on 2026-12-23; no committed test
+repeats it). One NWell
 holds the three PMOS and the tie (DR-4: the cell ties its own well). There is no NMOS, so there is
 no substrate tie.
 

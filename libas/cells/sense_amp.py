@@ -215,7 +215,8 @@ class SenseAmp:
         d.rect(tech.METAL2, gate_x - LINE / 2, sb_y - LINE / 2, mx(column_x) + LINE / 2, sb_y + LINE / 2, "SB")
         # A supply line a track pitch beyond each track, over the same span: each track then has the
         # other on one side and a quiet line on the other. Unshielded, the upper track faced the SEN
-        # line above the PMOS row alone (Magic's sidewall halo is 8 um) and took 0.075 fF more of SEN
+        # line above the PMOS row alone (Magic's sidewall halo is 8 um) and, in a scratch extraction and
+        # run made while drawing (not kept), took 0.075 fF more of SEN
         # than the lower one; SEN's rising edge then pushed the extracted latch's trip point beyond
         # DL - DLB = +10 mV (tt, 27 C). VDDP above, on the VDDP strap between the latch's PMOS; VSS
         # below (drawn once the substrate tie is placed), down to the tie at both sides.
