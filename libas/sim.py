@@ -2,7 +2,7 @@
 cells), at a corner of the locked specification, on netlists extracted by `signoff extract`.
 
 A run is one folder: the deck, a .spiceinit that loads the kit's PSP model and holds ngspice to one
-thread (DR-9: this ngspice ignores OMP_NUM_THREADS), and run.log. The deck prints `name = value`
+thread (DR-9: this ngspice ignores OMP_NUM_THREADS) with a fixed seed, and run.log. The deck prints `name = value`
 lines; `run` returns them. A run that fails, prints nothing asked for, or prints a value twice,
 raises SimError; so does an operating point found only by ngspice's pseudo-transient fallback.
 """
@@ -75,7 +75,7 @@ def extract(cells: list[str], out: Path, config: str = "signoff/sram16x16.toml")
 def run(folder: Path, deck: str, names: tuple[str, ...]) -> dict[str, float]:
     folder.mkdir(parents=True, exist_ok=True)
     osdi = pdk_models() / "osdi" / "psp103.osdi"
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset rndseed=1\nosdi {osdi}\n")
     (folder / "run.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
