@@ -28,6 +28,11 @@ class FieldError(ValueError):
     """A design field out of range; the message names the cell and the field."""
 
 
+def subckt(title: str, name: str, ports: tuple[str, ...], cards: list[str]) -> str:
+    """A cell's SPICE: its title comment, the subcircuit line, the device cards, .ends."""
+    return "\n".join([f"* {title}", f".subckt {name} {' '.join(ports)}", *cards, ".ends", ""])
+
+
 def check_width(cell: str, field: str, value: float, minimum: float) -> None:
     if not isinstance(value, (int, float)) or isinstance(value, bool) or math.isnan(value):
         raise FieldError(f"{cell}.{field} = {value!r} is not a number of um")

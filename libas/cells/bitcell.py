@@ -14,7 +14,7 @@ from __future__ import annotations
 import dataclasses
 
 from .. import tech
-from ..devices import Mos, check_width
+from ..devices import Mos, check_width, subckt
 from ..layout import Drawing
 
 CELL = "libas_bitcell"
@@ -49,11 +49,8 @@ class Bitcell:
         ]
 
     def spice(self) -> str:
-        lines = [f"* {self.name}: 6T bit cell, written by libas from its design fields",
-                 f".subckt {self.name} {' '.join(PORTS)}"]
-        lines += [device.spice() for device in self.devices()]
-        lines += [".ends", ""]
-        return "\n".join(lines)
+        title = f"{self.name}: 6T bit cell, written by libas from its design fields"
+        return subckt(title, self.name, PORTS, [device.spice() for device in self.devices()])
 
     # Layout -----------------------------------------------------------------------------------
     def drawing(self) -> Drawing:

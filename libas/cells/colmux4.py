@@ -30,7 +30,7 @@ import dataclasses
 from typing import Literal
 
 from .. import tech
-from ..devices import FieldError, Mos, Tap, Terminals, check_width
+from ..devices import FieldError, Mos, Tap, Terminals, check_width, subckt
 from ..layout import Drawing, Rect
 
 CELL = "libas_colmux4"
@@ -90,12 +90,9 @@ class Colmux4:
         return devices
 
     def spice(self) -> str:
-        lines = [f"* {self.name}: 4:1 column mux of one data bit (NMOS write pair on CSEL, PMOS read pair on "
-                 "CSEL_N, local inverter on VDDP), written by libas from its design fields",
-                 f".subckt {self.name} {' '.join(PORTS)}"]
-        lines += [device.spice() for device in self.devices()]
-        lines += [".ends", ""]
-        return "\n".join(lines)
+        title = (f"{self.name}: 4:1 column mux of one data bit (NMOS write pair on CSEL, PMOS read pair on "
+                 "CSEL_N, local inverter on VDDP), written by libas from its design fields")
+        return subckt(title, self.name, PORTS, [device.spice() for device in self.devices()])
 
     # Layout -----------------------------------------------------------------------------------
     def _slots(self) -> tuple[float, float, float]:

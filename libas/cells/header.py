@@ -15,7 +15,7 @@ from __future__ import annotations
 
 import dataclasses
 from .. import tech
-from ..devices import Mos, Tap, Terminals, check_count, check_width
+from ..devices import Mos, Tap, Terminals, check_count, check_width, subckt
 from ..layout import Drawing, Rect
 
 CELL = "libas_header"
@@ -48,12 +48,9 @@ class Header:
                 for i in range(1, self.fingers + 1)]
 
     def spice(self) -> str:
-        lines = [f"* {self.name}: sleep header, {self.fingers} finger(s) of {self.header_w:g} um from VDD to VDDP, "
-                 "gate SLEEP (1 = off), written by libas from its design fields",
-                 f".subckt {self.name} {' '.join(PORTS)}"]
-        lines += [device.spice() for device in self.devices()]
-        lines += [".ends", ""]
-        return "\n".join(lines)
+        title = (f"{self.name}: sleep header, {self.fingers} finger(s) of {self.header_w:g} um from VDD to VDDP, "
+                 "gate SLEEP (1 = off), written by libas from its design fields")
+        return subckt(title, self.name, PORTS, [device.spice() for device in self.devices()])
 
     # Layout -----------------------------------------------------------------------------------
     def _row(self) -> list[Mos]:

@@ -30,7 +30,7 @@ import dataclasses
 from typing import Literal
 
 from .. import tech
-from ..devices import BRIDGE_HEIGHT, BRIDGE_INSET, Mos, Tap, Terminals, check_count, check_width
+from ..devices import BRIDGE_HEIGHT, BRIDGE_INSET, Mos, Tap, Terminals, check_count, check_width, subckt
 from ..layout import Drawing, Rect
 
 CELL = "libas_lwl_gen"
@@ -86,12 +86,9 @@ class LwlGen:
         return devices
 
     def spice(self) -> str:
-        lines = [f"* {self.name}: lowered-wordline generator (reference Fig. 2) with {self.n_diodes} diode(s), "
-                 "written by libas from its design fields",
-                 f".subckt {self.name} {' '.join(PORTS)}"]
-        lines += [device.spice() for device in self.devices()]
-        lines += [".ends", ""]
-        return "\n".join(lines)
+        title = (f"{self.name}: lowered-wordline generator (reference Fig. 2) with {self.n_diodes} diode(s), "
+                 "written by libas from its design fields")
+        return subckt(title, self.name, PORTS, [device.spice() for device in self.devices()])
 
     # Layout -----------------------------------------------------------------------------------
     def _row(self) -> list[tuple[Mos, Literal["top", "bottom"]]]:

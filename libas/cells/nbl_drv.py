@@ -35,7 +35,7 @@ import dataclasses
 import math
 
 from .. import tech
-from ..devices import FieldError, Mos, Tap, check_width
+from ..devices import FieldError, Mos, Tap, check_width, subckt
 from ..layout import Drawing
 
 CELL = "libas_nbl_drv"
@@ -134,12 +134,9 @@ class NblDrv:
         return f"Xcboost NBL K cap_cmim w={_um(self.cboost_w)} l={_um(self.cboost_l)}"
 
     def spice(self) -> str:
-        lines = [f"* {self.name}: transient negative-bitline driver (reference Fig. 3), Cboost "
-                 f"{self.cboost_w:g} x {self.cboost_l:g} um, written by libas from its design fields",
-                 f".subckt {self.name} {' '.join(PORTS)}"]
-        lines += [device.spice() for device in self.devices()]
-        lines += [self.cboost_card(), ".ends", ""]
-        return "\n".join(lines)
+        title = (f"{self.name}: transient negative-bitline driver (reference Fig. 3), Cboost "
+                 f"{self.cboost_w:g} x {self.cboost_l:g} um, written by libas from its design fields")
+        return subckt(title, self.name, PORTS, [*(device.spice() for device in self.devices()), self.cboost_card()])
 
     # Layout -----------------------------------------------------------------------------------
     def drawing(self) -> Drawing:

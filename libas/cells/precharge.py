@@ -26,7 +26,7 @@ from __future__ import annotations
 import dataclasses
 
 from .. import tech
-from ..devices import FieldError, Mos, Tap, check_width
+from ..devices import FieldError, Mos, Tap, check_width, subckt
 from ..layout import Drawing, Rect
 
 CELL = "libas_precharge"
@@ -76,12 +76,9 @@ class Precharge:
         ]
 
     def spice(self) -> str:
-        lines = [f"* {self.name}: bitline precharge to VDDP and equaliser, gate PRE_N (0 = precharge), "
-                 "written by libas from its design fields",
-                 f".subckt {self.name} {' '.join(PORTS)}"]
-        lines += [device.spice() for device in self.devices()]
-        lines += [".ends", ""]
-        return "\n".join(lines)
+        title = (f"{self.name}: bitline precharge to VDDP and equaliser, gate PRE_N (0 = precharge), "
+                 "written by libas from its design fields")
+        return subckt(title, self.name, PORTS, [device.spice() for device in self.devices()])
 
     # Layout -----------------------------------------------------------------------------------
     def _pre(self, index: int) -> Mos:

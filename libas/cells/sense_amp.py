@@ -32,7 +32,7 @@ import math
 from typing import Literal
 
 from .. import tech
-from ..devices import BRIDGE_HEIGHT, Mos, Tap, Terminals, check_width
+from ..devices import BRIDGE_HEIGHT, Mos, Tap, Terminals, check_width, subckt
 from ..layout import Drawing, Rect
 
 CELL = "libas_sense_amp"
@@ -93,12 +93,9 @@ class SenseAmp:
         ]
 
     def spice(self) -> str:
-        lines = [f"* {self.name}: latch sense amplifier with PMOS input isolation, fired by SEN = 1; "
-                 "DOUT = 1 when DL > DLB; written by libas from its design fields",
-                 f".subckt {self.name} {' '.join(PORTS)}"]
-        lines += [device.spice() for device in self.devices()]
-        lines += [".ends", ""]
-        return "\n".join(lines)
+        title = (f"{self.name}: latch sense amplifier with PMOS input isolation, fired by SEN = 1; "
+                 "DOUT = 1 when DL > DLB; written by libas from its design fields")
+        return subckt(title, self.name, PORTS, [device.spice() for device in self.devices()])
 
     # Layout -----------------------------------------------------------------------------------
     def _mos(self, name: str, left: str, right: str) -> Mos:

@@ -24,7 +24,7 @@ import dataclasses
 from typing import Literal
 
 from .. import tech
-from ..devices import BRIDGE_HEIGHT, BRIDGE_INSET, FieldError, Mos, Tap, Terminals, check_width
+from ..devices import BRIDGE_HEIGHT, BRIDGE_INSET, FieldError, Mos, Tap, Terminals, check_width, subckt
 from ..layout import Drawing, Rect
 
 CELL = "libas_wl_drv"
@@ -91,12 +91,9 @@ class WlDrv:
         ]
 
     def spice(self) -> str:
-        lines = [f"* {self.name}: select inverter on VDDP, word-line driver on VWL, sleep clamp to VSS, "
-                 "written by libas from its design fields",
-                 f".subckt {self.name} {' '.join(PORTS)}"]
-        lines += [device.spice() for device in self.devices()]
-        lines += [".ends", ""]
-        return "\n".join(lines)
+        title = (f"{self.name}: select inverter on VDDP, word-line driver on VWL, sleep clamp to VSS, "
+                 "written by libas from its design fields")
+        return subckt(title, self.name, PORTS, [device.spice() for device in self.devices()])
 
     # Layout -----------------------------------------------------------------------------------
     def _row(self) -> list[tuple[Mos, Literal["top", "bottom"]]]:

@@ -39,7 +39,7 @@ import dataclasses
 from typing import Literal
 
 from .. import tech
-from ..devices import BRIDGE_HEIGHT, BRIDGE_INSET, FieldError, Mos, Tap, Terminals, check_width
+from ..devices import BRIDGE_HEIGHT, BRIDGE_INSET, FieldError, Mos, Tap, Terminals, check_width, subckt
 from ..layout import Drawing, Rect
 
 CELL = "libas_write_drv"
@@ -123,12 +123,9 @@ class WriteDrv:
         ]
 
     def spice(self) -> str:
-        lines = [f"* {self.name}: write driver of one data bit (WE = 1 pulls DL for DIN = 0, DLB for DIN = 1, "
-                 "to NBL, and holds the other line at VDDP), written by libas from its design fields",
-                 f".subckt {self.name} {' '.join(PORTS)}"]
-        lines += [device.spice() for device in self.devices()]
-        lines += [".ends", ""]
-        return "\n".join(lines)
+        title = (f"{self.name}: write driver of one data bit (WE = 1 pulls DL for DIN = 0, DLB for DIN = 1, "
+                 "to NBL, and holds the other line at VDDP), written by libas from its design fields")
+        return subckt(title, self.name, PORTS, [device.spice() for device in self.devices()])
 
     # Layout -----------------------------------------------------------------------------------
     def _columns(self) -> list[Column]:
