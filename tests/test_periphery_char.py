@@ -12,6 +12,7 @@ build/char/<case>.txt, and the figures are printed with `pytest -s`.
 
 from __future__ import annotations
 
+import shutil
 from pathlib import Path
 
 import jinja2
@@ -28,6 +29,8 @@ CELLS = ["libas_bitcell", "libas_precharge", "libas_colmux4", "libas_sense_amp",
 
 @pytest.fixture(scope="module")
 def netlists() -> dict[str, Path]:
+    # A fresh folder, so that make test prints only this run's figures.
+    shutil.rmtree(OUT, ignore_errors=True)
     return sim.extract(CELLS, OUT / "extracted")
 
 

@@ -6,7 +6,7 @@ with the stack the specification keeps) give a word-line level that holds the re
 
 Run: `.venv/bin/python docs/studies/lwl_sizing/sweep.py > docs/studies/lwl_sizing/sweep.txt`
 (schematic netlists written by libas, the bit cell of `design/sram16x16.toml`: pd 0.4, pg 0.2,
-pu 0.15 um, all L 0.13 um; P1 1.0 um; 16 cells on the word line; 39 s on 2 cores). Its output is
+pu 0.15 um, all L 0.13 um; P1 1.0 um; 16 cells on the word line; 33 s on 2 cores). Its output is
 `sweep.txt`, committed beside this note.
 
 What it shows:
