@@ -1,5 +1,6 @@
 # Libas: two set-up commands. `make size` is the main job on the default 16x16 array; `make test`
 # builds from source, runs the tests and `signoff run`, and prints signoff/pending.
+SHELL := /bin/bash
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -28,15 +29,17 @@ pytest: build
 	@echo "== characterisation of the periphery cells on their extracted netlists (build/char) =="
 	@for f in build/char/*.txt; do echo "$$(basename $$f .txt): $$(cat $$f)"; done
 
-# signoff's last line is the verdict; only SIGNOFF PASS is signed off. Its wall time is printed for DR-5.
+# signoff's last line is its verdict, and only SIGNOFF PASS is signed off. The verdict is printed
+# again as the last line of make test, under the wall time (DR-5) and the pending list.
 signoff: build
-	@start=$$(date +%s); signoff run -v $(CONFIG); status=$$?; \
+	@mkdir -p build; start=$$(date +%s); signoff run -v $(CONFIG) | tee build/signoff.out; status=$${PIPESTATUS[0]}; \
 	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; \
-	echo "== signoff/pending (open items, each with its reason) =="; cat signoff/pending; exit $$status
+	echo "== signoff/pending (open items, each with its reason) =="; cat signoff/pending; \
+	echo "== verdict (the last line of signoff run) =="; tail -n 1 build/signoff.out; exit $$status
 
 test: pytest signoff
 
-# VWL of the extracted generator at every corner of the lock (DR-6).
+# VWL of the extracted generator at every corner of the specification (DR-6), a line per corner.
 vwl: build
 	$(PY) -m libas vwl
 

@@ -1,4 +1,4 @@
-* lwl: DC level of libas_lwl_gen's VWL in the lowered mode (REN = 1), its bypass level (REN = 0), and the time VWL takes to come back within 10 mV of the lowered level after REN rises; load: the word lines of 16 cells
+* lwl: VWL of libas_lwl_gen with REN = 1 and REN = 0, and its settling after REN rises
 * xgen_dc holds REN = 1 throughout, so its VWL is the lowered DC level. xgen_tr starts in the bypass
 * (REN = 0, P1 charges VWL to VDDP) and REN rises at 20 ns: only the bleeder's off current pulls VWL back
 * down, so the window is 200 us.

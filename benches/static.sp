@@ -1,4 +1,4 @@
-* static: read, hold and unassisted SNM of libas_bitcell, BL = BLB = VDD; read level from libas_lwl_gen (REN = 1) holding the word lines of a row of 16 cells; read current of a cell at that level
+* static: read, hold and unassisted SNM of libas_bitcell, with the read level and read current from libas_lwl_gen
 * First form: until the block's WLMON pin exists, the generator's VWL drives the 16 word lines directly, held
 * high from the operating point (RSEL held), so the level is the settled one that a read after idle sees.
 * The butterfly cells take their word line from a source set to that level; Q or QB is forced by vs.

@@ -1,16 +1,14 @@
-"""libas: build every view of the design in use, print its sizes, and print VWL at the corners.
-
-    python -m libas build [--design FILE] [--out DIR]    SPICE, GDS and LEF of every cell under DIR
-    python -m libas size  [--design FILE] [--out DIR]    the same, with the table of sizes and areas
-    python -m libas vwl   [--corner NAME,...]            VWL of the extracted generator at corners of the lock
-"""
+"""libas command line: build, size and vwl."""
 
 from __future__ import annotations
 
 import argparse
+import os
 import re
 import subprocess
 import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from . import design as design_file
@@ -48,6 +46,16 @@ def build(design_path: Path, out: Path) -> design_file.Design:
     return design
 
 
+def stretch_area(area: float, limits: Path = design_file.LIMITS) -> str:
+    """The bit cell's area against the specification's stretch row, with its state."""
+    rows = [row for row in tomllib.loads(Path(limits).read_text()).get("spec", []) if row.get("name") == "bitcell_area"]
+    if len(rows) != 1 or "max" not in rows[0]:
+        raise FieldError(f"{limits}: no single bitcell_area row with a max")
+    bound = float(rows[0]["max"])
+    state = "met" if area <= bound else "missed"
+    return f"libas_bitcell area {area:.3f} um2 against the stretch row bitcell_area (at most {bound:g} um2): {state}"
+
+
 def table(design: design_file.Design) -> str:
     lines = [f"design: {design.rows} x {design.cols}, {design.mux}:1 column mux", "",
              "| cell | field | value |", "|---|---|---|"]
@@ -56,33 +64,73 @@ def table(design: design_file.Design) -> str:
             if name != "name":
                 lines.append(f"| {cell.name} | {name} | {value:g}{' um' if isinstance(value, float) else ''} |")
     lines += ["", "| cell | width um | height um | area um2 (bounding box of all layers) |", "|---|---|---|---|"]
+    bitcell_area = None
     for cell in design.cells():
         x0, y0, x1, y1 = cell.drawing().bbox()
-        lines.append(f"| {cell.name} | {x1 - x0:.3f} | {y1 - y0:.3f} | {(x1 - x0) * (y1 - y0):.3f} |")
+        area = (x1 - x0) * (y1 - y0)
+        if cell.name == "libas_bitcell":
+            bitcell_area = area
+        lines.append(f"| {cell.name} | {x1 - x0:.3f} | {y1 - y0:.3f} | {area:.3f} |")
+    if bitcell_area is None:
+        raise FieldError("the design has no libas_bitcell")
+    lines += ["", stretch_area(bitcell_area)]
     return "\n".join(lines)
 
 
-def vwl(corner_names: list[str]) -> list[tuple[str, str]]:
-    """Run the lwl bench through signoff sim at each corner; (corner, printed line) pairs."""
-    rows = []
+def vwl_line(name: str, printed: str) -> str:
+    """One corner's lwl figures, each once and in one unit: levels in mV, times in ns."""
+    figures = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", printed))
+    for needed in ("vwl_mv", "vwl_bypass_mv"):
+        if needed not in figures:
+            raise RuntimeError(f"lwl at {name}: no {needed} in {printed!r}")
+    if "ren_settle_ns" in figures:
+        settle = f"settles within 10 mV {float(figures['ren_settle_ns']):.0f} ns after REN rises"
+    elif "ren_settle_open_ns" in figures:
+        settle = f"not within 10 mV {float(figures['ren_settle_open_ns']):.0f} ns after REN rises (end of the run)"
+    else:
+        raise RuntimeError(f"lwl at {name}: neither ren_settle_ns nor ren_settle_open_ns in {printed!r}")
+    return (f"{name}: VWL {float(figures['vwl_mv']):.1f} mV with REN = 1, "
+            f"{float(figures['vwl_bypass_mv']):.1f} mV with REN = 0; {settle}")
+
+
+def _lwl(name: str) -> str:
+    done = subprocess.run(["signoff", "sim", CONFIG, "lwl", "--corner", name, "--out", f"build/vwl/{name}"],
+                          capture_output=True, text=True, cwd=design_file.ROOT)
+    found = re.search(rf"^lwl {re.escape(name)}: (.*)$", done.stdout, re.M)
+    if done.returncode != 0 or not found:
+        raise RuntimeError(f"signoff sim lwl at {name} gave no figures:\n{done.stdout}{done.stderr}")
+    return vwl_line(name, found[1])
+
+
+def vwl(corner_names: list[str], workers: int) -> int:
+    """The lwl bench at each corner, as many at once as workers (one ngspice thread each); a line
+    per corner as it finishes."""
     for name in corner_names:
         design_file.check_corner(name)
-    for name in corner_names:
-        done = subprocess.run(["signoff", "sim", CONFIG, "lwl", "--corner", name, "--out", f"build/vwl/{name}"],
-                              capture_output=True, text=True)
-        found = re.search(rf"^lwl {re.escape(name)}: (.*)$", done.stdout, re.M)
-        if done.returncode != 0 or not found:
-            raise RuntimeError(f"signoff sim lwl at {name} gave no figures:\n{done.stdout}{done.stderr}")
-        rows.append((name, found[1]))
-    return rows
+    failed = []
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        runs = {pool.submit(_lwl, name): name for name in corner_names}
+        for run in as_completed(runs):
+            try:
+                print(run.result(), flush=True)
+            except RuntimeError as error:
+                failed.append(runs[run])
+                print(f"libas: {error}", file=sys.stderr, flush=True)
+    if failed:
+        raise RuntimeError(f"lwl failed at {', '.join(sorted(failed))}")
+    return 0
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="libas", description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("command", choices=["build", "size", "vwl"])
-    parser.add_argument("--design", type=Path, default=Path("design/sram16x16.toml"))
-    parser.add_argument("--out", type=Path, default=Path("build"))
-    parser.add_argument("--corner", default="", help="corners of the lock, with commas; default all")
+    parser = argparse.ArgumentParser(prog="libas", description="Build and size the Libas views, and print VWL.")
+    parser.add_argument("command", choices=["build", "size", "vwl"],
+                        help="build: SPICE, GDS and LEF of every cell; size: the same and the table of sizes; "
+                             "vwl: the lwl bench at corners of the specification")
+    parser.add_argument("--design", type=Path, default=design_file.DESIGN)
+    parser.add_argument("--out", type=Path, default=design_file.ROOT / "build")
+    parser.add_argument("--corner", default="", help="corners of the specification, with commas; default all")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="vwl: corners run at once (default: the cores this process may use)")
     args = parser.parse_args(argv)
     try:
         if args.command in ("build", "size"):
@@ -94,8 +142,7 @@ def main(argv: list[str] | None = None) -> int:
                 print(table(design))
         else:
             names = [name for name in args.corner.split(",") if name] or design_file.corners()
-            for name, line in vwl(names):
-                print(f"{name}: {line}")
+            vwl(names, args.jobs)
     except (FieldError, RuntimeError) as error:
         print(f"libas: {error}", file=sys.stderr)
         return 2

@@ -23,7 +23,9 @@ from .cells.write_drv import WriteDrv
 from .devices import FieldError, check_count
 
 KIT = "ihp-sg13g2"
-LIMITS = Path("signoff/sram16x16.limits.toml")
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "sram16x16.toml"
+LIMITS = ROOT / "signoff" / "sram16x16.limits.toml"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -75,7 +77,8 @@ def load(path: Path) -> Design:
     try:
         data = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise FieldError(f"no design file at {path}") from None
+        raise FieldError(f"no design file at {path}: give an existing file with --design "
+                         f"(the project's own is {DESIGN})") from None
     except tomllib.TOMLDecodeError as error:
         raise FieldError(f"{path} is not TOML: {error}") from None
     if unknown := sorted(set(data) - {"design", *SECTIONS}):

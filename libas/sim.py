@@ -16,7 +16,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .design import LIMITS
+from .design import LIMITS, ROOT
 from .measure import oplog
 from .measure.snm import MeasureError
 
@@ -28,10 +28,11 @@ class SimError(RuntimeError):
 def pdk_models() -> Path:
     root = os.environ.get("PDK_ROOT", "")
     if not root:
-        raise SimError("PDK_ROOT is not set")
+        raise SimError("PDK_ROOT is not set: export PDK_ROOT as the folder that holds the ihp-sg13g2 kit")
     path = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     if not path.is_dir():
-        raise SimError(f"{path}: the kit's ngspice set-up is not there")
+        raise SimError(f"{path}: the kit's ngspice set-up is not there; PDK_ROOT must be the folder that "
+                       "holds the ihp-sg13g2 kit")
     return path
 
 
@@ -63,8 +64,8 @@ def corner(name: str, limits: Path = LIMITS) -> Corner:
 
 def extract(cells: list[str], out: Path, config: str = "signoff/sram16x16.toml") -> dict[str, Path]:
     """Extracted netlists (rc) of the cells, by `signoff extract`; {cell: path}."""
-    done = subprocess.run(["signoff", "extract", config, *cells, "--to", str(out), "--out", str(out / "log"), "-j", "1"],
-                          capture_output=True, text=True)
+    done = subprocess.run(["signoff", "extract", config, *cells, "--to", str(Path(out).resolve()),
+                           "--out", str(Path(out).resolve() / "log"), "-j", "1"], capture_output=True, text=True, cwd=ROOT)
     paths = {cell: out / f"{cell}.spice" for cell in cells}
     missing = [cell for cell, path in paths.items() if not path.is_file()]
     if done.returncode != 0 or missing:

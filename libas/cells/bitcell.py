@@ -1,13 +1,4 @@
-"""libas_bitcell: the 6T cell, drawn under logic rules with its own well ties.
-
-Floorplan (y up): a substrate tie (ptap, VSS rail on Metal1) along the bottom edge; above it the
-word line in GatPoly joining the two pass gates, with a contact stack up to the Metal3 word line
-at each side; the NMOS row (BL | pg | Q | pd | VSS | pd | QB | pg | BLB) on one Activ strip; a
-gap that holds the cross-coupling (two Metal1 tracks and two gate contacts); the PMOS row
-(Q | pu | VDD | pu | QB); and an NWell tie (ntap, VDD rail) along the top edge. The cell is
-symmetric about its vertical centre line, BL and BLB on Metal2. Mirrored neighbours share the
-rails' edges (DR-4: a cell without ties fails LU.b and LVS alone, so each cell carries its own).
-"""
+"""libas_bitcell: the 6T cell with its own well ties."""
 
 from __future__ import annotations
 

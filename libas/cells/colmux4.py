@@ -1,28 +1,4 @@
-"""libas_colmux4: the 4:1 column mux of one data bit, four bit-cell columns wide, with its own well ties.
-
-Circuit, for each column i in 0..3: an sg13_lv_nmos from BL<i> to DL and one from BLB<i> to DLB,
-gates on CSEL<i> (the write path: an NMOS passes the negative bitline level); an sg13_lv_pmos from
-BL<i> to DL and one from BLB<i> to DLB, gates on CSEL_N<i> (the read path near VDDP); and a local
-inverter on VDDP that makes CSEL_N<i> from CSEL<i>.
-
-Floorplan (y up), one slice per column, the slice of column i over x in [3.36 i, 3.36 (i + 1)]:
-a substrate tie (ptap, VSS rail on Metal1) along the bottom edge; the gate pads of the NMOS mux
-pair above it, CSEL<i> arriving on Metal2 from the bottom edge at the BL device's pad; the NMOS
-row, left to right mux_n_bl (BL | DL), inv_n (VSS | CSEL_N), mux_n_blb (DLB | BLB); a gap that holds
-the CSEL poly bar (the three NMOS gates and the inverter's gate in one poly) and the Metal1 straps
-joining each NMOS terminal to the PMOS terminal above it; the PMOS row in the same order; the
-CSEL_N poly bar over it, joining the two PMOS mux gates, contacted on the inverter's drain; and an
-NWell tie (ntap, VDDP rail) along the top edge. The inverter's source straps cross the gate bars
-on Metal1 to reach the rails, which is why both bars are poly. DL runs on Metal3 at the NMOS row's
-contacts, DLB on Metal3 at the PMOS row's, both leaving at the left and right edges. BL<i> and
-BLB<i> enter on Metal2 at the top edge over libas_bitcell's BL and BLB lines and jog onto the
-PMOS row's outer contacts.
-
-The slices are not quite periodic: each row of twelve devices keeps NW.c inside the NWell's ends
-at the cell's edges, and a slice has less than twice NW.c of room beside its three devices (0.45 um
-at the defaults), so column 0's devices start NW.c (0.31 um) from the slice's left edge, column 3's
-end NW.c from its right edge (0.14 um from its left at the defaults), the two between in equal steps.
-"""
+"""libas_colmux4: 4:1 column mux of one data bit."""
 
 from __future__ import annotations
 

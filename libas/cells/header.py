@@ -1,15 +1,4 @@
-"""libas_header: the PMOS sleep header from VDD to VDDP, gate SLEEP (1 = off), body VDD.
-
-Circuit: fingers x sg13_lv_pmos of header_w each, in parallel: source VDD, drain VDDP. The SPICE
-writes one card per finger (Xh1 .. XhN), so LVS compares N parallel devices with the N drawn ones.
-
-Floorplan (y up): an NWell tie (ntap) under the VDD rail on Metal1 along the bottom edge; one row
-of single-finger devices, drawn in turn VDD | VDDP and VDDP | VDD, so that each pair of neighbours
-shares a net and joins by a Metal1 bridge over the Act.b gap between their Activs; the VDD columns
-run down into the rail; Via1 on each VDDP column up to the VDDP line on Metal2, which spans the
-cell over the row; the gate pads above the row on the SLEEP line on Metal1, edge to edge. One
-NWell holds the devices and the tie (DR-4: the cell ties its own well).
-"""
+"""libas_header: PMOS sleep header from VDD to VDDP."""
 
 from __future__ import annotations
 

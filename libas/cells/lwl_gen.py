@@ -1,28 +1,4 @@
-"""libas_lwl_gen: the lowered-wordline generator of the reference's Fig. 2, with its own well ties.
-
-Circuit: P1 (sg13_lv_pmos) bypasses VDDP to VWL when REN = 0. When REN = 1, N1 passes VDDP less one
-threshold to a0, a stack of k diode-connected NMOS drops it further (diode i from a(i-1) to a(i)),
-N2 passes a(k) to VWL, and the bleeder from VWL to VSS sets the DC level (architecture, section 2:
-without it the follower creeps towards VDDP - V_T at leakage current).
-
-The bleeder's gate is VSS: it bleeds its off current, so the level is set by the ratio of that
-current to the followers' subthreshold current and lands lowest at mos_fs, where read stability is
-worst, and near VDDP at mos_sf, where the read current is least. A bleeder gated by REN draws
-microamperes even at 0.15/32 um and puts the two threshold drops at strong inversion: VWL 0.29 V at
-sf_cold, where the cell reads under 0.01 uA (docs/studies/lwl_sizing, its README names the run). The
-price is settling: after REN rises from the bypass, only the bleeder's off current pulls VWL down
-(architecture, operation table: REN = 0 never precedes a read without the measured settling time).
-
-Floorplan (y up): a substrate tie (ptap, VSS rail on Metal1) along the bottom edge; above it the REN
-line on Metal1, entering at the left edge, which the bottom gate pads of P1, N1 and N2 join; one
-row of single-finger devices, left to right P1 | N1 | diode1 .. diodek | N2 | bleeder, whose
-terminals form one chain (VWL | P1 | VDDP | N1 | a0 | diode1 | a1 .. ak | N2 | VWL | bleeder | VSS),
-so that each pair of neighbours joins by a short Metal1 bridge; the diodes' gate pads above the row,
-each tied to its own drain; the bleeder's gate pad below the row, beyond the end of the REN line,
-strapped down to the VSS rail; P1 in an NWell that also holds the NWell tie (ntap, VDDP rail) above
-P1. VWL leaves the N2-bleeder bridge on Metal2, up to the top edge and across to P1's drain.
-DR-4: the cell ties its own wells, so it passes DRC (LU.a, LU.b) and LVS alone.
-"""
+"""libas_lwl_gen: the lowered-wordline generator of the reference's Fig. 2."""
 
 from __future__ import annotations
 
@@ -81,6 +57,8 @@ class LwlGen:
                     for i in range(1, k + 1)]
         devices += [
             Mos("n2", "nmos", self.n2_w, self.n2_l, f"a{k}", "REN", "VWL", "VSS"),
+            # Gate on VSS: a REN-gated bleeder draws microamperes and puts both drops in strong
+            # inversion, which leaves no read current at sf_cold.
             Mos("bleed", "nmos", self.bleed_w, self.bleed_l, "VWL", "VSS", "VSS", "VSS"),
         ]
         return devices

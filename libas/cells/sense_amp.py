@@ -1,29 +1,4 @@
-"""libas_sense_amp: the latch-type sense amplifier of one data bit, with input isolation and a DOUT
-buffer, fired by SEN, with its own well ties.
-
-Circuit: two cross-coupled inverters on the internal nodes S and SB (latch_p_* sg13_lv_pmos to VDDP,
-latch_n_* sg13_lv_nmos to the common node tail); the tail sg13_lv_nmos from tail to VSS, gate SEN.
-The isolation devices iso_dl (DL to S) and iso_dlb (DLB to SB) are sg13_lv_pmos gated by SEN: on
-while SEN = 0, so S and SB follow the data lines; off once SEN rises, so the latch regenerates
-without the data lines' capacitance. DOUT is SB through an inverter on VDDP (buf_p, buf_n): DL above
-DLB leaves S = 1, SB = 0 after sensing, so DOUT = 1. The same inverter on S (dummy_p, dummy_n, its
-output dout_dummy left open) loads S as the buffer loads SB: without it SB carried the buffer's gate
-and wiring alone, about 1.5 fF more than S, which a dynamic latch turns into offset.
-
-Floorplan (y up): a substrate tie (ptap, VSS rail on Metal1) along the bottom edge; the tail device
-turned a quarter on the centre line above it (VSS below its gate, tail above, a SEN pad at each end);
-the NMOS row (latch_n_s | latch_n_sb, tail between them); a gap that holds the cross-coupling on two
-Metal2 tracks between a VSS and a VDDP shield; the PMOS row (iso_dl | latch_p_s | latch_p_sb |
-iso_dlb, VDDP between the latch devices); the SEN line on Metal2 over the isolation gates; an NWell
-tie (ntap, VDDP rail) along the top edge. The dummy inverter stands left of the core and the DOUT
-buffer right of it. The latch, its isolation and the two inverters are drawn as one half and its
-mirror image about the centre line, so that S and SB see the same devices and the same wires; only
-the two crossing tracks (one a track pitch above the other) and the DOUT line to the bottom edge
-break the mirror. DL and DLB leave at the top edge on Metal2 at the two sides of the core; SEN and
-DOUT at the bottom edge on Metal2; SEN runs the centre line on Metal3 from the isolation gates to the
-tail gate.
-DR-4: the cell ties its own wells, so it passes DRC (LU.a, LU.b) and LVS alone.
-"""
+"""libas_sense_amp: latch sense amplifier of one data bit."""
 
 from __future__ import annotations
 
@@ -88,6 +63,7 @@ class SenseAmp:
             Mos("buf_p", "pmos", self.buf_p_w, self.l, "DOUT", "SB", "VDDP", "VDDP"),
             Mos("buf_n", "nmos", self.buf_n_w, self.l, "DOUT", "SB", "VSS", "VSS"),
             # The same inverter on S, its output left open: it loads S as the buffer loads SB.
+            # Dummy load on S, equal to the DOUT buffer on SB, so the latch sees no offset from it.
             Mos("dummy_p", "pmos", self.buf_p_w, self.l, "dout_dummy", "S", "VDDP", "VDDP"),
             Mos("dummy_n", "nmos", self.buf_n_w, self.l, "dout_dummy", "S", "VSS", "VSS"),
         ]

@@ -1,22 +1,4 @@
-"""libas_wl_drv: the row periphery of one word line, with its own well ties.
-
-Circuit: a select inverter on VDDP (sel_p from VDDP, sel_n to VSS, input RSEL, output SEL_N) drives
-the word-line driver, an inverter on the lowered rail VWL (drv_p from VWL, drv_n to VSS, input
-SEL_N, output WL). RSEL = 1 lifts WL to VWL. The sleep clamp (NMOS, gate SLEEP) holds WL at VSS in
-sleep, when VDDP is cut by the header and SEL_N can no longer be trusted (architecture, section 1).
-drv_p's source is VWL but its body is the NWell at VDDP: VWL never exceeds VDDP, so the junction
-never forward-biases, and LVS compares all four terminals.
-
-Floorplan (y up): a substrate tie (ptap, VSS on Metal1) along the bottom edge; above it the SEL_N
-line on Metal1; one row of single-finger devices, left to right sel_n | sel_p | drv_p | drv_n |
-clamp, whose terminals are VSS | sel_n | SEL_N | sel_p | VDDP, VWL | drv_p | WL | drv_n | VSS |
-clamp | WL, so that neighbours on the same net join by a short Metal1 bridge; sel_p and drv_p in
-one NWell, with its NWell tie (ntap, VDDP) above them. RSEL enters at the left edge on Metal1,
-above the row, into the top gate pads of the select pair; SEL_N runs under the row into the bottom
-gate pads of the driver pair. SLEEP, VDDP, VWL and VSS run the full row pitch on Metal2, so a
-column of cells joins them by abutment; WL leaves at the right edge on Metal3, on the bit cell's
-word-line track. DR-4: the cell ties its own wells, so it passes DRC (LU.a, LU.b) and LVS alone.
-"""
+"""libas_wl_drv: row periphery of one word line."""
 
 from __future__ import annotations
 
@@ -85,6 +67,7 @@ class WlDrv:
         return [
             Mos("sel_p", "pmos", self.sel_p_w, self.l, "SEL_N", "RSEL", "VDDP", "VDDP"),
             Mos("sel_n", "nmos", self.sel_n_w, self.l, "SEL_N", "RSEL", "VSS", "VSS"),
+            # Body on VDDP, source on VWL: never forward-biased, because VWL stays under VDDP.
             Mos("drv_p", "pmos", self.drv_p_w, self.l, "WL", "SEL_N", "VWL", "VDDP"),
             Mos("drv_n", "nmos", self.drv_n_w, self.l, "WL", "SEL_N", "VSS", "VSS"),
             Mos("clamp", "nmos", self.clamp_w, self.l, "WL", "SLEEP", "VSS", "VSS"),

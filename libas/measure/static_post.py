@@ -1,25 +1,4 @@
-"""Post script of the static bench: SNM of the bit cell at three word-line conditions.
-
-    python -m libas.measure.static_post [DIR]
-
-DIR is the run folder and defaults to $SIGNOFF_DIR. It must hold the bench's three wrdata files
-(format in libas.measure.snm):
-
-    butterfly_read.txt        word line at the lowered read level
-    butterfly_hold.txt        word line at 0 V
-    butterfly_unassisted.txt  word line at VDD
-
-On success it prints, in mV with 2 decimals and in this order,
-
-    read_snm_mv = X
-    hold_snm_mv = X
-    unassisted_snm_mv = X
-
-and exits 0. First it checks the bench's run.log (libas.measure.oplog): an operating point that
-ngspice found only by its pseudo-transient fallback gives no figure. All three figures are computed
-before any is printed: on a fault in the log or in any file it prints the fault to stderr, prints
-no figure and exits 1. It applies no limit.
-"""
+"""Static bench post script: read, hold and unassisted SNM from the run folder's butterflies."""
 
 from __future__ import annotations
 
@@ -45,6 +24,7 @@ def figures(folder: Path) -> list[tuple[str, float]]:
 
 
 def main(argv: list[str] | None = None) -> int:
+    # Every figure is computed before any is printed, so a fault in one file prints none.
     try:
         folder = run_dir(sys.argv[1:] if argv is None else argv)
         oplog.check(folder)

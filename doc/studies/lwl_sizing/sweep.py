@@ -8,7 +8,7 @@ libas.measure.snm computes. The bleeder gated by REN is the first form of the ce
 edited for it. It is a pre-layout study that picked the hand first cut; the figures that count come
 from `signoff run` on the extracted netlists. Two ngspice processes at once, one thread each.
 
-    .venv/bin/python docs/studies/lwl_sizing/sweep.py > docs/studies/lwl_sizing/sweep.txt
+    .venv/bin/python doc/studies/lwl_sizing/sweep.py > doc/studies/lwl_sizing/sweep.txt
 """
 
 from __future__ import annotations

@@ -1,0 +1,186 @@
+Design review table
+==================
+
+Each row is a finding against the plan or the built cells: the case that fails, how much it
+matters, the fix (or why there is none) and the test or run that covers it now. DR-1 to DR-12 come
+from the first review of the plan, DR-13 to DR-20 from the second (the word line under access);
+DR-19 and DR-20 are the two cases of a second reading of the plan. P-1 onwards are findings against
+the drawn cells. A row that is not yet covered names its line in ``signoff/pending``.
+
+Severity: *high* loses data or voids a sign-off figure, *medium* gives a figure that is wrong but
+not on the safe side, *low* costs time or margin.
+
+Runs named below: ``make test`` is the README's test command (pytest, then ``signoff run
+signoff/sram16x16.toml``); ``make vwl`` runs the lwl bench through ``signoff sim`` on the extracted
+generator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - The write margin is taken against the boost node. The NBL pin swings 18 to 32 % further than
+       the bitline at the cell, so a cell that cannot write passes the 150 mV row.
+     - high
+     - V_NBL is the written bitline at the farthest cell (BLMON) when the word line falls. The NBL
+       pin is printed for information only.
+     - Not yet: the static bench's write half needs the block's BLMON. The periphery case
+       ``test_boost_holds_until_the_word_line_falls`` (tests/test_periphery_char.py) reads the
+       bitline, not the pin, when the word line would fall. Pending
+       ``sram16x16:spec:write_margin``, ``brief:block:libas_sram16x16``.
+   * - DR-2
+     - The first read after wake ran with the word line at full VDDP, because P1 charged VWL in
+       sleep and only the bleeder pulled it down.
+     - high
+     - Superseded by DR-14: the plan now recharges the rail through P1 while every word line is
+       down, and an access lands at the charge-shared level. The wake bench prints the first
+       read's word-line level and the half-selected flips.
+     - Not yet: no wake bench. ``make vwl`` shows the old scheme's hazard (VWL 1200 mV with REN = 0,
+       still more than 10 mV above its lowered level 200 us after REN rises at tt). Pending
+       ``sram16x16:spec:wake_to_read``, ``sram16x16:spec:wake_flips``, ``brief:bench:wake``.
+   * - DR-3
+     - Planted faults void their runs instead of failing rows, because signoff probes only labelled
+       nets under a layout fault.
+     - high
+     - Monitor labels WLMON, BLMON, BLBMON, VWL and NBL[3:0] in the top cell. Layout faults are
+       judged on figures read from them. DOUT is strobed at fixed times and access_ns is in
+       may_fail.
+     - Not yet: no block and no planted fault. Pending ``brief:block:libas_sram16x16``,
+       ``brief:fault:*``.
+   * - DR-4
+     - A cell without its own well ties fails DRC (LU.b) and LVS alone.
+     - high
+     - Every cell ties its own wells. The bit cell's ties sit on its edge and its area includes them.
+     - ``make test``: drc and lvs of all nine cells pass alone. Abutment in the block is not built
+       (``brief:block:libas_sram16x16``).
+   * - DR-5
+     - Sign-off cannot finish on 2 cores (113 block transients at 2 to 5 CPU-s per ns).
+     - high
+     - Budget of runs x ns x rate in the plan. Short ``.ic`` starts, the 16x4 trim for the march,
+       and the rate measured on the first block transient.
+     - Partly: ``make test`` prints the sign-off's wall time (9 s for the nine cells and the static
+       bench in the last clean-clone CI run). The block's rate is not measured. Pending
+       ``brief:block:libas_sram16x16``, ``brief:bench:rw``.
+   * - DR-6
+     - The diode stack is too deep for SG13G2, and the word-line level moves against the cell.
+     - medium
+     - Level computed at every corner from device sweeps. k = 1 kept, bleeder gated off, k = 0 as
+       a reported rival only.
+     - ``doc/studies/lwl_sizing`` (schematic sweep with its output) and ``make vwl`` on the
+       extracted cell at all eleven corners. The k = 0 rival is not run (``brief:study:lwl_access``).
+   * - DR-7
+     - CBL read from the extraction misses the device capacitance, so Cboost comes out half size.
+     - high
+     - CBL is the wiring plus the junctions from the extracted AD, AS, PD and PS, checked once
+       against a simulated boost.
+     - ``libas/measure/cbl.py`` with tests/test_cbl.py; tests/test_periphery_char.py compares the
+       reader with a ramp's charge on 16 extracted cells and the NBL hand equation with a boost.
+       The block's CBL comes with the block (``brief:study:hand_equations``).
+   * - DR-8
+     - Probes on split nets of an rc extraction land on NET__n pieces that change between builds.
+     - medium
+     - Labels WLMON, BLMON and BLBMON fix the probe points (with DR-3).
+     - Not yet: the static bench probes the cell ports and the generator's VWL port only. Pending
+       ``brief:block:libas_sram16x16``.
+   * - DR-9
+     - The sizer would take 40 min or more, and this ngspice ignores OMP_NUM_THREADS.
+     - low
+     - Inner loop on the bit cell's DC and one column with lumped wiring, ask/tell in fixed batches
+       of 8, ``set num_threads=1`` in every run folder's ``.spiceinit``.
+     - Partly: ``libas/sim.py`` and the study sweep write ``set num_threads=1``. The sizer is not
+       built (``brief:sizer``).
+   * - DR-10
+     - The Liberty check had no budget (at least 360 block runs).
+     - low
+     - Run count written down before the characteriser is built, vectors limited to the operation
+       table.
+     - Not yet: no Liberty view (``brief:view:liberty``).
+   * - DR-11
+     - The sizer's leakage objective drove the array over the stretch row, with nothing left for
+       the header.
+     - medium
+     - Objective is standby leakage with the 8 um2 area as a constraint. NMOS at the shortest L.
+     - Not yet: no leak bench and no sizer (``brief:bench:leak``, ``brief:sizer``,
+       ``brief:stretch:standby_leakage``).
+   * - DR-12
+     - The MIM corner was paired the easy way round for write.
+     - medium
+     - fs and sf acceptance corners carry cap_bcs, the ``*_cw`` copies cap_wcs.
+     - The lock's corners are used as locked (signoff's lock check, ``make test``). The periphery
+       boost cases run at fs_hot and tt, so at cap_bcs and cap_typ.
+   * - DR-13
+     - The static level of VWL is not what an access sees: the word line's peak falls from 875 mV at
+       rest to 556, 111 and -38 mV at the 1st, 2nd and 5th access at tt.
+     - high
+     - P1 recharges the rail while every word line is down, and an access lands at
+       VDDP C_res / (C_res + C_WL). The lwl bench measures the first and the steady access.
+     - Not yet: the lwl bench measures the DC level only. Pending ``brief:study:lwl_access``,
+       ``brief:lwl:access``.
+   * - DR-14
+     - Wake at ss_cold cannot meet 10 ns with REN held at 1: the ramp couples VWL to 595 mV and the
+       chain sources under 1 nA above 400 mV.
+     - high
+     - Wake with REN = 0 and every RSEL = 0, so P1 charges the rail as VDDP rises.
+     - Not yet: no vwl_wake figure and no wake bench. Pending ``brief:lwl:access``,
+       ``brief:bench:wake``.
+   * - DR-15
+     - The budget ignored the cycle time and the steady access (about 800 CPU-min).
+     - high
+     - Every access starts from the same state, so rows run single accesses at a 10 ns cycle.
+     - Not yet: the block's rate is not measured. Pending ``brief:block:libas_sram16x16``,
+       ``brief:bench:rw``.
+   * - DR-16
+     - Two planted faults cannot fail their rows: the pass-gate fault leaves 297 mV of read SNM,
+       and a full word line flips no half-selected cell of today's cell at nominal.
+     - medium
+     - Expected misses are listed with their figures. The diode short also meets a row bounding
+       the read level from above at the fs corners. Nothing is weakened.
+     - Not yet: no planted fault. Pending ``brief:fault:*``.
+   * - DR-17
+     - bl_diff was measured on an undefined access with an undefined sign.
+     - medium
+     - Taken on the first read, of a word the bench set, before any write, signed by the expected
+       data and timed from half of that access's own peak.
+     - Not yet: no rw bench (``brief:bench:rw``).
+   * - DR-18
+     - Halving Cboost can leave the undershoot inside -80 to -250 mV, so the fault is not caught.
+     - medium
+     - Its entries run where the undershoot is shallowest (cap_bcs). The sizer prints each entry's
+       catch condition, and a miss is listed.
+     - Not yet: no rw bench and no fault (``brief:fault:cboost_halved``).
+   * - DR-19
+     - Read SNM taken at a sagged word-line level and write margin at a rested one: after a write
+       the rail is still low when the read is measured, and back-to-back writes see a lower level
+       than the one measured.
+     - high
+     - The read level is the highest word-line level over the row's data (all 0, all 1,
+       alternating), the write level the lowest during a boosted write, and the lwl bench shows the
+       first and the steady access.
+     - Partly: the static bench takes its read level from the operating point with the word lines
+       held (RSEL held), so no write precedes it. Its data is alternating only, and at sf_cold that
+       level (1065 mV, ``make test``) is 127 mV under the lwl bench's (1192 mV, ``make vwl``), whose
+       cells hold other data. Pending ``brief:static:data_patterns``, ``brief:lwl:access``,
+       ``sram16x16:spec:write_margin``.
+   * - DR-20
+     - REN = 0 before or during a write lets P1 charge VWL to VDDP, so the next access runs near
+       full VDD and can flip half-selected cells, and the Verilog model stays clean.
+     - high
+     - Every phase of the operation table states REN. REN changes only while every word line is
+       down. The Verilog model gives X on the row for an access with REN = 0 or a REN edge while a
+       word line is up.
+     - Shown by ``make vwl``: with REN = 0 VWL is at 1200 mV, and after REN rises it stays more than
+       10 mV above its lowered level for the whole 200 us window at tt (25.7 us at fs_hot). The
+       operation table with REN in every phase is in the README. No Verilog model and no REN
+       set-up and hold figures yet. Pending ``brief:view:verilog``, ``brief:lwl:ren_timing``.
+   * - P-1
+     - In libas_write_drv the idle pull-down has its source on NBL and its gate at VSS, and
+       libas_nbl_drv's switch is gated by K at VSS, so both conduct while NBL is boosted and bleed
+       the boost before the word line falls.
+     - high
+     - (filled in below when the cells are mended)
+     - ``test_boost_holds_until_the_word_line_falls`` (tests/test_periphery_char.py).

@@ -4,7 +4,7 @@ Question: which bleeder and which widths of N1, N2 and the one diode (k = 1, the
 with the stack the specification keeps) give a word-line level that holds the read-SNM row
 (at least 120 mV) at fs_hot and still reads at sf_cold?
 
-Run: `.venv/bin/python docs/studies/lwl_sizing/sweep.py > docs/studies/lwl_sizing/sweep.txt`
+Run: `.venv/bin/python doc/studies/lwl_sizing/sweep.py > doc/studies/lwl_sizing/sweep.txt`
 (schematic netlists written by libas, the bit cell of `design/sram16x16.toml`: pd 0.4, pg 0.2,
 pu 0.15 um, all L 0.13 um; P1 1.0 um; 16 cells on the word line; 33 s on 2 cores). Its output is
 `sweep.txt`, committed beside this note.
