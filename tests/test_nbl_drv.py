@@ -1,6 +1,4 @@
-"""Tests of libas_nbl_drv: the schematic it writes (Fig. 3 of the reference: Cboost from K to NBL,
-the inverter on VDDP driving K from BOOST_EN, the switch from NBL to VSS gated by K), the refusal of
-bad fields, its ports in both views, and its fit in four column pitches."""
+"""Tests of libas_nbl_drv."""
 
 from __future__ import annotations
 

@@ -1,33 +1,4 @@
-"""libas_nbl_drv: the transient negative-bitline driver of the reference's Fig. 3 (section 3.3), with
-its own well ties.
-
-Circuit: Cboost, the kit's MIM (cap_cmim), from K to NBL. Its bottom plate (Metal5) is on K, the
-driven node, because the bottom plate has the larger parasitic to the substrate; its top plate (the
-MIM, contacted by TopVia1 to TopMetal1) is on NBL (architecture, section 4). An inverter on VDDP
-drives K from BOOST_EN: BOOST_EN = 0 holds K at VDDP; BOOST_EN rising pulls K to VSS, and Cboost
-couples NBL below ground. The switch (sg13_lv_nmos) holds NBL at VSS while not boosting.
-
-The switch's gate is K. K is the only node of the cell that is high while BOOST_EN = 0 and low while
-boosting, so the switch turns off as the boost starts, with no further port and no timing of its own.
-What it costs: the switch conducts until K has fallen to about one threshold above NBL, so part of
-K's swing couples while it is still on and is drained to VSS. Once K rests at VSS the switch sees
-Vgs = -V(NBL) (NBL is then its source), and it bleeds the boosted level back towards VSS during the
-write. A gate that falls before K would need a timing port that Fig. 3 does not have. The cost (a shallower
-trough than with an ideal early gate) was measured once on a lumped scratch bench that the
-repository does not keep, so no figure of it is claimed here; the rw bench, when the block exists,
-measures the undershoot that counts.
-
-Floorplan (y up): a substrate tie (ptap, VSS rail on Metal1) along the bottom edge; the NMOS row,
-inv_n then the switch, gate pads above; inv_p straight above inv_n, its gate pad below and merged with
-inv_n's into the BOOST_EN pad, which a Metal1 line takes to the left edge; the NWell tie (ntap, VDDP
-rail) above inv_p. The MIM lies over all of this: its Metal5 bottom plate starts at the bottom edge,
-where K climbs Via2 to Via4 into its lower-left corner; K runs on Metal2 from there over the left
-contact columns of inv_n and inv_p and branches to the switch's gate pad. NBL leaves the switch's
-drain on Metal3, runs up under the plate to a Metal5 island above it, and reaches TopMetal1 there by
-TopVia1; one TopMetal1 rectangle covers the MIM and that island. K (Metal2) and NBL (Metal3) are
-pinned at the bottom edge, BOOST_EN (Metal1) at the left edge, the supplies on their rails.
-DR-4: the cell ties its own wells, so it passes DRC (LU.a, LU.b) and LVS alone.
-"""
+"""libas_nbl_drv: the transient negative-bitline driver of the reference's Fig. 3."""
 
 from __future__ import annotations
 
@@ -221,6 +192,8 @@ class NblDrv:
         mim_y0 = tech.snap(stack_y + tech.VIA_SIZE / 2 + MIM_SPACE_VIA4)
         mim_x1, mim_y1 = mim_x0 + self.cboost_w, mim_y0 + self.cboost_l
         plate_y0 = stack_y - STACK_PAD / 2
+        # The bottom plate goes on K, the driven node, because it has the larger parasitic to the
+        # substrate. NBL gets the top plate.
         plate = d.rect(tech.METAL5, 0.0, plate_y0, mim_x1 + tech.M5_ENCL_MIM, mim_y1 + tech.M5_ENCL_MIM, "K")
         d.rect(tech.MIM, mim_x0, mim_y0, mim_x1, mim_y1, "NBL")
 
