@@ -1,13 +1,8 @@
 """Characterisation of the periphery cells on their extracted netlists (`signoff extract`), at tt
 and at one extreme corner of the lock, one ngspice thread a run. Each case writes its figures to
-build/char/<case>.txt, and the figures are printed with `pytest -s`.
-
-  precharge   BL and BLB of 16 cells from 0 V to within 10 mV of VDDP: the time, at tt and fs_cold
-              (mos_fs: the slow PMOS).
-  colmux4     -250 mV on DL reaches BL0 within 10 mV on the NMOS path, at tt and sf_cold (slow NMOS).
-  sense_amp   a 50 mV differential, DL higher and DL lower, gives the right DOUT, at tt and sf_cold.
-  nbl_drv     the most negative bitline level against -VDD x Cboost / (Cboost + CBL) within 25 %, CBL
-              the wiring of the extraction plus the junctions on the net (DR-7), at tt and sf_cold.
+build/char/<case>.txt, and the figures are printed with `pytest -s`. Delays count from the 50 %
+point of the control edge, read from the waveform, and each deck's own meas reading must agree with
+the one in Python.
 """
 
 from __future__ import annotations
@@ -24,7 +19,16 @@ from libas.measure import cbl, wave
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "periphery"
 OUT = ROOT / "build" / "char"
-CELLS = ["libas_bitcell", "libas_precharge", "libas_colmux4", "libas_sense_amp", "libas_nbl_drv"]
+CELLS = ["libas_bitcell", "libas_precharge", "libas_colmux4", "libas_sense_amp", "libas_nbl_drv", "libas_write_drv"]
+
+# Limits
+PRECHARGE_S = 1.0e-9        # the precharge phase of a 10 ns cycle
+MUX_S = 0.5e-9              # well inside the word line's window
+SENSE_S = 1.5e-9            # DOUT strobed this long after SEN
+SENSE_FRACTION = 0.05       # of VDDP, from the rail DOUT should reach
+WL_FALL_S = 2.0e-9          # the word line falls this long after BOOST_EN
+BOOST_DEPTH = -0.080        # the nbl_undershoot row's shallow side
+BOOST_BLEED = 0.10          # of the trough's magnitude, lost by the word line's fall
 
 
 @pytest.fixture(scope="module")
@@ -50,16 +54,22 @@ def test_precharge_restores_the_bitlines(netlists, corner_name: str) -> None:
     corner = sim.corner(corner_name)
     folder = OUT / f"precharge_{corner_name}"
     figures = sim.run(folder, render("precharge", corner=corner, netlists=netlists), ("vddp_v", "t_bl_cross_ns"))
-    t, (bl, blb) = wave.read_wrdata(folder / "precharge.txt", 2)
-    times = {name: wave.settle_time(t, v, figures["vddp_v"], 0.010, 0.15e-9) for name, v in (("BL", bl), ("BLB", blb))}
+    t, (bl, blb, pre_n) = wave.read_wrdata(folder / "precharge.txt", 3)
+    vddp = figures["vddp_v"]
+    start = wave.crossing(t, pre_n, vddp / 2, "fall")
+    lines = {"BL": bl, "BLB": blb}
+    times = {name: wave.settle_time(t, v, vddp, 0.010, start) for name, v in lines.items()}
     name, slowest = wave.slowest(times)
     load = cbl.read(netlists["libas_bitcell"])
     cbl_ff = 16 * (cbl.wiring_cap(load, "BL") + cbl.junction_cap(load, "BL")) * 1e15
-    record(f"precharge_{corner_name}", f"t_pre_ns = {slowest * 1e9:.3f} ({name}, within 10 mV of VDDP from PRE_N "
-                                       f"reaching 0 V at 0.15 ns); bitline load {cbl_ff:.2f} fF (16 cells, wiring and "
-                                       f"junctions at 0 V); ngspice's own crossing of BL {figures['t_bl_cross_ns']:.3f} ns")
+    record(f"precharge_{corner_name}", f"t_pre_ns = {slowest * 1e9:.3f} ({name}, within 10 mV of VDDP from PRE_N's "
+                                       f"50 % point at {start * 1e9:.3f} ns; limit {PRECHARGE_S * 1e9:.1f} ns); bitline "
+                                       f"load {cbl_ff:.2f} fF (16 cells, wiring and junctions at 0 V); ngspice's own "
+                                       f"crossing of BL {figures['t_bl_cross_ns']:.3f} ns")
     # BL rises monotonically, so its first crossing is its settling: the two readings agree to 5 ps.
     assert abs(times["BL"] * 1e9 - figures["t_bl_cross_ns"]) < 0.005
+    for name, v in lines.items():
+        assert wave.settled_by(t, v, vddp, 0.010, start, PRECHARGE_S), f"{name} {times[name] * 1e9:.3f} ns"
 
 
 @pytest.mark.parametrize("corner_name", ["tt", "sf_cold"])
@@ -67,12 +77,14 @@ def test_mux_passes_minus_250_mv(netlists, corner_name: str) -> None:
     corner = sim.corner(corner_name)
     folder = OUT / f"colmux4_{corner_name}"
     cross = sim.run(folder, render("colmux4", corner=corner, netlists=netlists), ("t_bl0_cross_ns",))["t_bl0_cross_ns"]
-    t, (bl0, dl) = wave.read_wrdata(folder / "colmux4.txt", 2)
-    settle = wave.settle_time(t, bl0, -0.25, 0.010, 0.15e-9)
+    t, (bl0, _dl, csel0) = wave.read_wrdata(folder / "colmux4.txt", 3)
+    start = wave.crossing(t, csel0, corner.vdd / 2, "rise")
+    settle = wave.settle_time(t, bl0, -0.25, 0.010, start)
     record(f"colmux4_{corner_name}", f"BL0 {wave.level_at(t, bl0, t[-1]) * 1e3:.1f} mV at 5 ns; within 10 mV of "
-                                     f"-250 mV {settle * 1e9:.3f} ns after CSEL0 reaches VDDP at 0.15 ns; ngspice's own "
-                                     f"crossing of -240 mV {cross:.3f} ns")
+                                     f"-250 mV {settle * 1e9:.3f} ns after CSEL0's 50 % point at {start * 1e9:.3f} ns "
+                                     f"(limit {MUX_S * 1e9:.1f} ns); ngspice's own crossing of -240 mV {cross:.3f} ns")
     assert abs(settle * 1e9 - cross) < 0.005
+    assert wave.settled_by(t, bl0, -0.25, 0.010, start, MUX_S)
 
 
 @pytest.mark.parametrize("corner_name", ["tt", "sf_cold"])
@@ -80,9 +92,17 @@ def test_mux_passes_minus_250_mv(netlists, corner_name: str) -> None:
 def test_sense_amp_resolves_50_mv(netlists, corner_name: str, dl_high: bool) -> None:
     corner = sim.corner(corner_name)
     folder = OUT / f"sense_amp_{corner_name}_{'dl_high' if dl_high else 'dl_low'}"
-    dout = sim.run(folder, render("sense_amp", corner=corner, netlists=netlists, dl_high=dl_high), ("dout_v",))["dout_v"]
-    record(folder.name, f"DOUT {dout * 1e3:.0f} mV 1.5 ns after SEN rises (DL {'higher' if dl_high else 'lower'} by 50 mV)")
-    assert wave.logic_level(dout, corner.vdd) == (1 if dl_high else 0)
+    deck = render("sense_amp", corner=corner, netlists=netlists, dl_high=dl_high)
+    measured = sim.run(folder, deck, ("dout_v",))["dout_v"]
+    t, (dout, sen) = wave.read_wrdata(folder / "sense_amp.txt", 2)
+    start = wave.crossing(t, sen, corner.vdd / 2, "rise")
+    level = wave.level_at(t, dout, start + SENSE_S)
+    rail = corner.vdd if dl_high else 0.0
+    record(folder.name, f"DOUT {level * 1e3:.1f} mV 1.5 ns after SEN's 50 % point at {start * 1e9:.3f} ns (DL "
+                        f"{'higher' if dl_high else 'lower'} by 50 mV; limit within {SENSE_FRACTION * corner.vdd * 1e3:.0f} "
+                        f"mV of {rail * 1e3:.0f} mV); ngspice's own reading {measured * 1e3:.1f} mV")
+    assert abs(level - measured) < 0.001
+    assert wave.near_rail(level, rail, corner.vdd, SENSE_FRACTION)
 
 
 @pytest.mark.parametrize("corner_name", ["tt", "sf_cold"])
@@ -116,3 +136,29 @@ def test_cbl_reader_against_a_charge_simulation(netlists) -> None:
     record("cbl_tt", f"CBL of 16 cells {hand:.2f} fF by the reader, {simulated:.2f} fF from the ramp's charge; "
                      f"ratio {hand / simulated:.3f}")
     assert 0.7 * simulated <= hand <= 1.1 * simulated
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "fs_hot"])
+def test_boost_holds_until_the_word_line_falls(netlists, corner_name: str) -> None:
+    """A write of 0 into column 0 through the write driver, the NBL driver and the mux into four
+    columns of 16 cells, word lines off and every cell storing Q = 1. BL0 must reach the
+    nbl_undershoot row's -80 mV and keep 90 % of its trough until the word line would fall, where
+    the write margin is taken."""
+    corner = sim.corner(corner_name)
+    folder = OUT / f"boost_hold_{corner_name}"
+    ngspice = sim.run(folder, render("boost_hold", corner=corner, netlists=netlists), ("bl0_least_v", "bl0_fall_v"))
+    t, (bl0, nbl, boost_en) = wave.read_wrdata(folder / "boost_hold.txt", 3)
+    start = wave.crossing(t, boost_en, corner.vdd / 2, "rise")
+    fall = start + WL_FALL_S
+    t_least, least = wave.trough(t, bl0, start, fall)
+    later = wave.level_at(t, bl0, fall)
+    bleed = later - least
+    record(folder.name, f"BL0 trough {least * 1e3:.1f} mV at {t_least * 1e9:.3f} ns, {later * 1e3:.1f} mV when the "
+                        f"word line would fall at {fall * 1e9:.3f} ns (BOOST_EN's 50 % point + 2 ns); NBL pin "
+                        f"{wave.level_at(t, nbl, t_least) * 1e3:.1f} and {wave.level_at(t, nbl, fall) * 1e3:.1f} mV; "
+                        f"bleed {bleed * 1e3:.1f} mV, {100 * bleed / abs(least):.1f} % of the trough (limits: trough at "
+                        f"most {BOOST_DEPTH * 1e3:.0f} mV, bleed at most {100 * BOOST_BLEED:.0f} %); ngspice's own "
+                        f"{ngspice['bl0_least_v'] * 1e3:.1f} and {ngspice['bl0_fall_v'] * 1e3:.1f} mV")
+    assert abs(least - ngspice["bl0_least_v"]) < 0.001 and abs(later - ngspice["bl0_fall_v"]) < 0.001
+    assert wave.boost_held(least, later, BOOST_DEPTH, BOOST_BLEED), \
+        f"trough {least * 1e3:.1f} mV, bleed {bleed * 1e3:.1f} mV by {fall * 1e9:.3f} ns"

@@ -17,12 +17,28 @@ def ramp() -> tuple[np.ndarray, list[np.ndarray]]:
     return wave.read_wrdata(CASES / "ramp.txt", 2)
 
 
+def bench_like(begin: float, target: float, delay: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """A control edge from 0 to 1.2 V between 0.1 and 0.15 ns (50 % at 0.125 ns), and a line that
+    ramps from begin at 0.125 ns to target, entering target +- 10 mV delay seconds after."""
+    t = np.arange(3001) * 1e-12
+    control = np.interp(t, [0.1e-9, 0.15e-9], [0.0, 1.2])
+    reach = target - np.copysign(0.010, target - begin)
+    end = 0.125e-9 + delay * (target - begin) / (reach - begin)
+    line = np.interp(t, [0.125e-9, end], [begin, target])
+    return t, control, line
+
+
 def test_settle_time_of_a_ramp_by_hand() -> None:
     t, (up, down) = ramp()
     # Within 10 mV of 1.2 V from 1.19 V, reached at 1.19 / 1.2 ns.
     assert wave.settle_time(t, up, 1.2, 0.010, 0.0) == pytest.approx(1.19 / 1.2 * 1e-9, rel=1e-6)
     # The falling copy reaches 0 V +- 10 mV at the same time: the sense of the edge does not matter.
     assert wave.settle_time(t, down, 0.0, 0.010, 0.0) == pytest.approx(1.19 / 1.2 * 1e-9, rel=1e-6)
+
+
+def test_settle_time_counts_from_start() -> None:
+    t, (up, _) = ramp()
+    assert wave.settle_time(t, up, 1.2, 0.010, 0.5e-9) == pytest.approx((1.19 / 1.2 - 0.5) * 1e-9, rel=1e-6)
 
 
 def test_settle_just_past_the_tolerance() -> None:
@@ -38,7 +54,72 @@ def test_lowest_picks_the_least_in_either_order() -> None:
     assert wave.lowest(t, up, 0.0, 2e-9) == 0.0
     assert wave.lowest(t, down, 0.0, 2e-9) == pytest.approx(0.0, abs=1e-9)
     assert wave.lowest(t, down, 0.0, 0.5e-9) == pytest.approx(0.6, rel=1e-6)
-    assert wave.lowest(t[::-1].copy()[::-1], up, 0.5e-9, 2e-9) == pytest.approx(0.6, rel=1e-6)
+    # The least at the window's start, then at its end.
+    assert wave.lowest(t, up, 0.5e-9, 2e-9) == pytest.approx(0.6, rel=1e-6)
+    assert wave.lowest(t, up[::-1].copy(), 0.0, 1.5e-9) == pytest.approx(0.6, rel=1e-6)
+
+
+def test_trough_of_two_unequal_dips_in_both_orders() -> None:
+    t, (deeper_last, deeper_first) = wave.read_wrdata(CASES / "dips.txt", 2)
+    assert wave.trough(t, deeper_last, 0.0, 2e-9) == pytest.approx((1.6e-9, -0.25))
+    assert wave.trough(t, deeper_first, 0.0, 2e-9) == pytest.approx((0.4e-9, -0.25))
+    assert wave.trough(t, deeper_last, 0.0, 1e-9) == pytest.approx((0.4e-9, -0.20))
+    assert wave.lowest(t, deeper_first, 1e-9, 2e-9) == pytest.approx(-0.20)
+    with pytest.raises(MeasureError, match="no sample"):
+        wave.trough(t, deeper_last, 2.5e-9, 3e-9)
+
+
+def test_crossing_of_both_edges_by_hand() -> None:
+    t, (up, down) = ramp()
+    assert wave.crossing(t, up, 0.6, "rise") == pytest.approx(0.5e-9, rel=1e-9)
+    assert wave.crossing(t, up, 0.27, "rise") == pytest.approx(0.225e-9, rel=1e-9)
+    assert wave.crossing(t, down, 0.6, "fall") == pytest.approx(0.5e-9, rel=1e-9)
+    assert wave.crossing(t, down, 0.27, "fall") == pytest.approx(0.775e-9, rel=1e-9)
+
+
+def test_crossing_takes_the_first_of_two() -> None:
+    t, (deeper_last, deeper_first) = wave.read_wrdata(CASES / "dips.txt", 2)
+    assert wave.crossing(t, deeper_last, -0.1, "fall") == pytest.approx(0.3e-9)
+    assert wave.crossing(t, deeper_last, -0.1, "rise") == pytest.approx(0.5e-9)
+    # Only the second dip of deeper_last reaches -0.22 V.
+    assert wave.crossing(t, deeper_last, -0.22, "fall") == pytest.approx(1.576e-9)
+    assert wave.crossing(t, deeper_first, -0.22, "fall") == pytest.approx(0.376e-9)
+
+
+@pytest.mark.parametrize("level, edge", [(1.3, "rise"), (-0.1, "fall"), (0.6, "fall")])
+def test_crossing_of_a_level_never_crossed_fails(level: float, edge: str) -> None:
+    t, (up, _) = ramp()
+    with pytest.raises(MeasureError, match=f"no {edge} through"):
+        wave.crossing(t, up, level, edge)
+
+
+def test_crossing_of_garbled_input_fails() -> None:
+    t, (up, _) = ramp()
+    with_nan = up.copy()
+    with_nan[3] = np.nan
+    cases = [(t, with_nan, "rise", "not finite"), (t[:-1], up, "rise", "shape"), (t[::-1].copy(), up, "rise", "increase"),
+             (t[:1], up[:1], "rise", "fewer than 2"), (t, up, "up", "expected 'rise' or 'fall'")]
+    for times, v, edge, match in cases:
+        with pytest.raises(MeasureError, match=match):
+            wave.crossing(times, v, 0.6, edge)
+
+
+@pytest.mark.parametrize("begin, target, limit", [(0.0, 1.2, 1.0e-9), (1.2, -0.25, 0.5e-9)])
+def test_settled_by_just_inside_and_just_past_the_limit(begin: float, target: float, limit: float) -> None:
+    # The precharge (0 V to VDDP within 1 ns) and the mux (VDDP to -250 mV within 0.5 ns), each from
+    # the control's 50 % point.
+    for delay, inside in ((0.99 * limit, True), (1.01 * limit, False)):
+        t, control, line = bench_like(begin, target, delay)
+        start = wave.crossing(t, control, 0.6, "rise")
+        assert start == pytest.approx(0.125e-9)
+        assert wave.settle_time(t, line, target, 0.010, start) == pytest.approx(delay, rel=1e-6)
+        assert wave.settled_by(t, line, target, 0.010, start, limit) is inside
+
+
+def test_settled_by_fails_when_never_settled() -> None:
+    t, (up, _) = ramp()
+    with pytest.raises(MeasureError, match="not settled"):
+        wave.settled_by(t, up, 1.25, 0.010, 0.0, 1e-9)
 
 
 def test_level_at_interpolates_and_refuses_outside() -> None:
@@ -86,3 +167,32 @@ def test_logic_level_just_past_each_threshold() -> None:
     for v in (1.079, 0.121, 0.6):
         with pytest.raises(MeasureError, match="neither"):
             wave.logic_level(v, 1.2)
+
+
+def test_near_rail_just_past_five_percent_of_each_rail() -> None:
+    # 5 % of 1.2 V is 60 mV.
+    assert wave.near_rail(1.141, 1.2, 1.2, 0.05)
+    assert not wave.near_rail(1.139, 1.2, 1.2, 0.05)
+    assert wave.near_rail(0.059, 0.0, 1.2, 0.05)
+    assert not wave.near_rail(0.061, 0.0, 1.2, 0.05)
+    # The other rail is far outside.
+    assert not wave.near_rail(1.2, 0.0, 1.2, 0.05)
+    assert not wave.near_rail(0.0, 1.2, 1.2, 0.05)
+    for rail, vdd, fraction in ((0.6, 1.2, 0.05), (0.0, 0.0, 0.05), (1.2, 1.2, 0.0)):
+        with pytest.raises(MeasureError):
+            wave.near_rail(0.0, rail, vdd, fraction)
+
+
+def test_boost_held_just_past_the_depth_and_the_bleed() -> None:
+    # Depth: the trough at -80.5 mV and at -79.5 mV, no bleed.
+    assert wave.boost_held(-0.0805, -0.0805, -0.080, 0.10)
+    assert not wave.boost_held(-0.0795, -0.0795, -0.080, 0.10)
+    # Bleed: 10 % of a -135 mV trough is 13.5 mV.
+    assert wave.boost_held(-0.135, -0.1216, -0.080, 0.10)
+    assert not wave.boost_held(-0.135, -0.1214, -0.080, 0.10)
+    # A later level deeper than the trough loses nothing; a trough above ground is no boost.
+    assert wave.boost_held(-0.135, -0.140, -0.080, 0.10)
+    assert not wave.boost_held(0.010, 0.010, -0.080, 0.10)
+    for depth, fraction in ((0.080, 0.10), (-0.080, 0.0), (-0.080, 1.0)):
+        with pytest.raises(MeasureError):
+            wave.boost_held(-0.135, -0.130, depth, fraction)

@@ -20,10 +20,12 @@ xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 csel0 csel1 csel2 csel3 dl dlb vddp 0 l
 .ic v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(bl2)={vdd} v(blb2)={vdd} v(bl3)={vdd} v(blb3)={vdd}
 .control
 tran 5p 5n
-wrdata colmux4.txt v(bl0) v(dl)
-* A second reading of the time, by ngspice: BL0's first crossing of -240 mV, from 0.15 ns.
+wrdata colmux4.txt v(bl0) v(dl) v(csel0)
+* A second reading of the time, by ngspice: BL0's first crossing of -240 mV, from CSEL0's 50 % point.
+* Levels are filled in by the template: in .control, {vdd} would be read as node vdd.
+meas tran t_csel0_half when v(csel0)={{ '%g' % (corner.vdd / 2) }} rise=1
 meas tran t_bl0_cross when v(bl0)=-0.24 fall=1
-let t_bl0_cross_ns = (t_bl0_cross - 0.15n) * 1e9
+let t_bl0_cross_ns = (t_bl0_cross - t_csel0_half) * 1e9
 print t_bl0_cross_ns
 .endc
 .end

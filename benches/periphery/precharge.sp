@@ -17,11 +17,13 @@ xpre bl blb pre_n vddp libas_precharge
 {% endfor %}
 .control
 tran 5p 5n
-wrdata precharge.txt v(bl) v(blb)
+wrdata precharge.txt v(bl) v(blb) v(pre_n)
 let vddp_v = v(vddp)[0]
-* A second reading of the time, by ngspice: BL's first crossing of VDDP - 10 mV, from 0.15 ns.
-meas tran t_bl_cross when v(bl)={vdd-0.01} rise=1
-let t_bl_cross_ns = (t_bl_cross - 0.15n) * 1e9
+* A second reading of the time, by ngspice: BL's first crossing of VDDP - 10 mV, from PRE_N's 50 % point.
+* Levels are filled in by the template: in .control, {vdd} would be read as node vdd.
+meas tran t_pre_half when v(pre_n)={{ '%g' % (corner.vdd / 2) }} fall=1
+meas tran t_bl_cross when v(bl)={{ '%g' % (corner.vdd - 0.01) }} rise=1
+let t_bl_cross_ns = (t_bl_cross - t_pre_half) * 1e9
 print vddp_v t_bl_cross_ns
 .endc
 .end

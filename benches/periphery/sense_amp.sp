@@ -12,7 +12,12 @@ vsen sen 0 pwl(0 0 1n 0 1.05n {vdd})
 xsa dl dlb sen dout vddp 0 libas_sense_amp
 .control
 tran 5p 3n
-meas tran dout_at find v(dout) at=2.5n
+wrdata sense_amp.txt v(dout) v(sen)
+* A second reading of DOUT, by ngspice: 1.5 ns after SEN's 50 % point.
+* Levels are filled in by the template: in .control, {vdd} would be read as node vdd.
+meas tran t_sen_half when v(sen)={{ '%g' % (corner.vdd / 2) }} rise=1
+let t_strobe = t_sen_half + 1.5e-9
+meas tran dout_at find v(dout) at=$&t_strobe
 let dout_v = dout_at
 print dout_v
 .endc
