@@ -1,37 +1,4 @@
-"""libas_write_drv: the write driver of one data bit, with its own well ties.
-
-Circuit (static CMOS on VDDP, sg13_lv devices only): local inverters make we_n from WE and din_n
-from DIN. NOR2(we_n, DIN) drives dl_pull, the gate of pd_dl, the NMOS from DL to NBL; NOR2(we_n,
-din_n) drives dlb_pull, the gate of pd_dlb, from DLB to NBL. When WE = 1, DIN = 0 pulls DL to NBL
-and DIN = 1 pulls DLB. An inverter of each pull signal drives the gate of the other line's hold
-PMOS (hold_dlb from dl_pull, hold_dl from dlb_pull), which holds that line at VDDP. When WE = 0
-both pull signals sit at VSS and both hold gates at VDDP: the driver leaves DL and DLB alone.
-
-The pull-downs' sources are on NBL, which the negative-bitline driver takes below ground; the
-NOR's NMOS holds the idle pull-down's gate at VSS (not at a logic level above it), and the
-pull-downs' body is VSS, the substrate.
-
-Truth table (1: on):
-    WE DIN | pd_dl pd_dlb hold_dl hold_dlb
-     0  x  |   0     0      0       0
-     1  0  |   1     0      0       1
-     1  1  |   0     1      1       0
-
-Floorplan (y up): a substrate tie (ptap, VSS rail on Metal1) along the bottom edge; the NMOS row;
-a routing channel; the PMOS row; an NWell tie (ntap, VDDP rail on Metal1); over its top the data
-lines NBL, DL and DLB on Metal3, each from side edge to side edge (DL under DLB, on the layer of
-libas_colmux4's data lines). Both rows hold ten single-finger devices in ten columns at one pitch,
-a PMOS above an NMOS: the two inverters, the two NORs (series PMOS over parallel NMOS), the two hold
-inverters, and the hold PMOS over the pull-down of each line. Neighbours in a row that share a net
-are joined by a short Metal1 bridge; supply strips run on Metal1 to their rail. In the channel,
-Metal2 tracks run along x, one net each, and nets whose spans do not overlap share a track; a gate
-joins its track by a Metal1 line from its pad and a Via1; a source or drain strip joins its track
-by a Via1 and Via2 stack on the strip and a Metal3 line along y, which also joins the PMOS and NMOS
-strips of one net in one column. DL and DLB rise from their hold PMOS's stack on Metal2 to their
-lines; NBL rises from pd_dl's stack on Metal3. DIN and WE enter at the bottom edge on Metal3 lines
-left of the devices.
-DR-4: the cell ties its own wells, so it passes DRC (LU.a, LU.b) and LVS alone.
-"""
+"""libas_write_drv: the write driver of one data bit, with its own well ties."""
 
 from __future__ import annotations
 
@@ -47,8 +14,6 @@ PORTS = ("DIN", "WE", "DL", "DLB", "NBL", "VDDP", "VSS")
 
 # Four bit-cell column pitches (libas_bitcell is 3.36 um wide).
 PITCH_WIDTH = 13.44
-
-
 
 # A line that lands a via: the cut plus V1.c (Vn.c) on its two long sides.
 LINE = tech.VIA_SIZE + 2 * tech.VIA_ENCL
@@ -81,13 +46,14 @@ class Column:
 class WriteDrv:
     wd_n_w: float = 1.0      # pd_dl, pd_dlb: the pull-downs to NBL
     wd_p_w: float = 0.5      # hold_dl, hold_dlb: the hold PMOS to VDDP
-    logic_p_w: float = 0.3   # PMOS of the inverters and NORs
-    logic_n_w: float = 0.3   # NMOS of the inverters and NORs
+    logic_p_w: float = 0.3   # PMOS of the inverters and NANDs
+    logic_n_w: float = 0.3   # NMOS of the DIN inverter and the NANDs
+    gate_n_w: float = 0.15   # NMOS of the pull inverters, source on NBL
     l: float = 0.13          # every device
     name: str = CELL
 
     def __post_init__(self) -> None:
-        for field in ("wd_n_w", "wd_p_w", "logic_p_w", "logic_n_w"):
+        for field in ("wd_n_w", "wd_p_w", "logic_p_w", "logic_n_w", "gate_n_w"):
             check_width(self.name, field, getattr(self, field), tech.MOS_MIN_W)
         check_width(self.name, "l", self.l, tech.MOS_MIN_L)
 
@@ -95,31 +61,34 @@ class WriteDrv:
     def devices(self) -> list[Mos]:
         lp, ln, l = self.logic_p_w, self.logic_n_w, self.l
         return [
-            # we_n = not WE, din_n = not DIN.
-            Mos("we_inv_p", "pmos", lp, l, "we_n", "WE", "VDDP", "VDDP"),
-            Mos("we_inv_n", "nmos", ln, l, "we_n", "WE", "VSS", "VSS"),
+            # DIN inverter
             Mos("din_inv_p", "pmos", lp, l, "din_n", "DIN", "VDDP", "VDDP"),
             Mos("din_inv_n", "nmos", ln, l, "din_n", "DIN", "VSS", "VSS"),
-            # dl_pull = NOR(we_n, DIN): high only for WE = 1, DIN = 0.
-            Mos("dl_nor_p1", "pmos", lp, l, "dl_pull_mid", "DIN", "VDDP", "VDDP"),
-            Mos("dl_nor_p2", "pmos", lp, l, "dl_pull", "we_n", "dl_pull_mid", "VDDP"),
-            Mos("dl_nor_n1", "nmos", ln, l, "dl_pull", "DIN", "VSS", "VSS"),
-            Mos("dl_nor_n2", "nmos", ln, l, "dl_pull", "we_n", "VSS", "VSS"),
-            # dlb_pull = NOR(we_n, din_n): high only for WE = 1, DIN = 1.
-            Mos("dlb_nor_p1", "pmos", lp, l, "dlb_pull_mid", "din_n", "VDDP", "VDDP"),
-            Mos("dlb_nor_p2", "pmos", lp, l, "dlb_pull", "we_n", "dlb_pull_mid", "VDDP"),
-            Mos("dlb_nor_n1", "nmos", ln, l, "dlb_pull", "din_n", "VSS", "VSS"),
-            Mos("dlb_nor_n2", "nmos", ln, l, "dlb_pull", "we_n", "VSS", "VSS"),
-            # Hold gates, low (on) when the other line is pulled.
-            Mos("dl_hold_inv_p", "pmos", lp, l, "dl_hold_n", "dlb_pull", "VDDP", "VDDP"),
-            Mos("dl_hold_inv_n", "nmos", ln, l, "dl_hold_n", "dlb_pull", "VSS", "VSS"),
-            Mos("dlb_hold_inv_p", "pmos", lp, l, "dlb_hold_n", "dl_pull", "VDDP", "VDDP"),
-            Mos("dlb_hold_inv_n", "nmos", ln, l, "dlb_hold_n", "dl_pull", "VSS", "VSS"),
-            # The line drivers.
+
+            # dl_pull_n = NAND(WE, din_n)
+            Mos("dl_nand_p1", "pmos", lp, l, "dl_pull_n", "din_n", "VDDP", "VDDP"),
+            Mos("dl_nand_p2", "pmos", lp, l, "dl_pull_n", "WE", "VDDP", "VDDP"),
+            Mos("dl_nand_n1", "nmos", ln, l, "dl_pull_n", "din_n", "dl_nand_mid", "VSS"),
+            Mos("dl_nand_n2", "nmos", ln, l, "dl_nand_mid", "WE", "VSS", "VSS"),
+
+            # dlb_pull_n = NAND(WE, DIN)
+            Mos("dlb_nand_p1", "pmos", lp, l, "dlb_pull_n", "DIN", "VDDP", "VDDP"),
+            Mos("dlb_nand_p2", "pmos", lp, l, "dlb_pull_n", "WE", "VDDP", "VDDP"),
+            Mos("dlb_nand_n1", "nmos", ln, l, "dlb_pull_n", "DIN", "dlb_nand_mid", "VSS"),
+            Mos("dlb_nand_n2", "nmos", ln, l, "dlb_nand_mid", "WE", "VSS", "VSS"),
+
+            # Pull inverters from VDDP to NBL. Their NMOS source is on NBL so that the idle
+            # pull-down's gate follows NBL below ground, and that pull-down stays off in the boost.
+            Mos("dl_pull_inv_p", "pmos", lp, l, "dl_pull", "dl_pull_n", "VDDP", "VDDP"),
+            Mos("dl_pull_inv_n", "nmos", self.gate_n_w, l, "dl_pull", "dl_pull_n", "NBL", "VSS"),
+            Mos("dlb_pull_inv_p", "pmos", lp, l, "dlb_pull", "dlb_pull_n", "VDDP", "VDDP"),
+            Mos("dlb_pull_inv_n", "nmos", self.gate_n_w, l, "dlb_pull", "dlb_pull_n", "NBL", "VSS"),
+
+            # Line drivers
             Mos("pd_dl", "nmos", self.wd_n_w, l, "DL", "dl_pull", "NBL", "VSS"),
             Mos("pd_dlb", "nmos", self.wd_n_w, l, "DLB", "dlb_pull", "NBL", "VSS"),
-            Mos("hold_dl", "pmos", self.wd_p_w, l, "DL", "dl_hold_n", "VDDP", "VDDP"),
-            Mos("hold_dlb", "pmos", self.wd_p_w, l, "DLB", "dlb_hold_n", "VDDP", "VDDP"),
+            Mos("hold_dl", "pmos", self.wd_p_w, l, "DL", "dlb_pull_n", "VDDP", "VDDP"),
+            Mos("hold_dlb", "pmos", self.wd_p_w, l, "DLB", "dl_pull_n", "VDDP", "VDDP"),
         ]
 
     def spice(self) -> str:
@@ -129,9 +98,9 @@ class WriteDrv:
 
     # Layout -----------------------------------------------------------------------------------
     def _columns(self) -> list[Column]:
-        """The ten columns left to right. Each device is given its left net as source and its right
-        net as drain (the channel is symmetric; LVS permutes source and drain), so that neighbours
-        in a row meet on a shared net where they can."""
+        """The nine columns left to right. Each device is given its left net as source and its right
+        net as drain (LVS permutes source and drain), so that neighbours in a row meet on a shared
+        net where they can."""
         by_name = {device.name: device for device in self.devices()}
 
         def placed(name: str, left: str, right: str) -> Mos:
@@ -140,18 +109,17 @@ class WriteDrv:
             return dataclasses.replace(device, s=left, d=right)
 
         return [
-            Column(placed("we_inv_p", "we_n", "VDDP"), placed("we_inv_n", "we_n", "VSS"), "left"),
             Column(placed("din_inv_p", "VDDP", "din_n"), placed("din_inv_n", "VSS", "din_n"), "right"),
-            Column(placed("dl_nor_p1", "VDDP", "dl_pull_mid"), placed("dl_nor_n1", "dl_pull", "VSS"), "left"),
-            Column(placed("dl_nor_p2", "dl_pull_mid", "dl_pull"), placed("dl_nor_n2", "VSS", "dl_pull"), "right"),
-            Column(placed("dlb_nor_p2", "dlb_pull", "dlb_pull_mid"), placed("dlb_nor_n2", "dlb_pull", "VSS"), "left"),
-            Column(placed("dlb_nor_p1", "dlb_pull_mid", "VDDP"), placed("dlb_nor_n1", "VSS", "dlb_pull"), "right"),
-            Column(placed("dlb_hold_inv_p", "VDDP", "dlb_hold_n"), placed("dlb_hold_inv_n", "VSS", "dlb_hold_n"),
+            Column(placed("dl_nand_p1", "dl_pull_n", "VDDP"), placed("dl_nand_n1", "dl_pull_n", "dl_nand_mid"),
+                   "left"),
+            Column(placed("dl_nand_p2", "VDDP", "dl_pull_n"), placed("dl_nand_n2", "dl_nand_mid", "VSS"), "right"),
+            Column(placed("dl_pull_inv_p", "dl_pull", "VDDP"), placed("dl_pull_inv_n", "dl_pull", "NBL"), "left"),
+            Column(placed("hold_dl", "VDDP", "DL"), placed("pd_dl", "NBL", "DL"), "right"),
+            Column(placed("hold_dlb", "DLB", "VDDP"), placed("pd_dlb", "DLB", "NBL"), "left"),
+            Column(placed("dlb_pull_inv_p", "VDDP", "dlb_pull"), placed("dlb_pull_inv_n", "NBL", "dlb_pull"), "right"),
+            Column(placed("dlb_nand_p2", "dlb_pull_n", "VDDP"), placed("dlb_nand_n2", "VSS", "dlb_nand_mid"), "left"),
+            Column(placed("dlb_nand_p1", "VDDP", "dlb_pull_n"), placed("dlb_nand_n1", "dlb_nand_mid", "dlb_pull_n"),
                    "right"),
-            Column(placed("dl_hold_inv_p", "VDDP", "dl_hold_n"), placed("dl_hold_inv_n", "VSS", "dl_hold_n"),
-                   "right"),
-            Column(placed("hold_dl", "DL", "VDDP"), placed("pd_dl", "DL", "NBL"), "left"),
-            Column(placed("hold_dlb", "VDDP", "DLB"), placed("pd_dlb", "NBL", "DLB"), "right"),
         ]
 
     def drawing(self) -> Drawing:
@@ -163,17 +131,16 @@ class WriteDrv:
         c, ce = tech.CONT_SIZE, tech.CONT_ENCL_ACTIV
         region = c + 2 * ce
 
-        # Tracks from the bottom of the channel up. The hold gates' tracks lie above the pull
-        # signals' tracks, because in the last two columns the PMOS gate reaches its track from
-        # above and the NMOS gate from below along the same x. Nets whose spans along x do not
+        # Tracks from the bottom of the channel up. In the two line-driver columns the PMOS gate
+        # reaches its track from above and the NMOS gate from below along the same x, so the hold
+        # gates' tracks lie at least two above the pull signals'. Nets whose spans along x do not
         # overlap share a track.
         tracks: list[tuple[str, ...]] = [
-            ("WE", "dl_pull"), ("DIN", "dlb_pull"),
-            ("we_n", "dl_hold_n"), ("din_n", "dlb_hold_n"),
+            ("din_n", "dl_pull", "dlb_pull"), ("WE",), ("DIN",), ("dl_pull_n",), ("dlb_pull_n",),
         ]
         track_of = {net: index for index, nets in enumerate(tracks) for net in nets}
         # Metal3 lines edge to edge above the PMOS row, from the bottom up (DL under DLB, as in
-        # libas_colmux4). NBL is lowest because its Metal3 rises from pd_dl's strip into it.
+        # libas_colmux4). NBL is lowest because its Metal3 rises from the pull-downs' strips into it.
         data_lines = ("NBL", "DL", "DLB")
         for col in columns:
             if col.p.g != col.n.g:
@@ -306,7 +273,7 @@ class WriteDrv:
         nw_x0, nw_x1 = p_x0 - tech.NW_ENCL_PACTIV, p_x1 + tech.NW_ENCL_PACTIV
         width = tech.snap(nw_x1)
         if width > PITCH_WIDTH + 1e-9:
-            # Only the gate length widens the rows (ten device lengths side by side).
+            # Nine device lengths side by side, so the gate length sets the width.
             raise FieldError(f"{self.name}.l = {self.l} um makes the cell {width:g} um wide, over the "
                              f"{PITCH_WIDTH} um of four bit-cell column pitches")
         ntap_x0, ntap_x1 = nw_x0 + tech.NW_ENCL_NTAP, nw_x1 - tech.NW_ENCL_NTAP
@@ -370,16 +337,15 @@ class WriteDrv:
 
     @staticmethod
     def _bridged_only(columns: list[Column], index: int, side: str, row: str) -> bool:
-        """A strip needs no stack when the column's Metal3 is on the other side: its net reaches
-        the channel through a neighbour (a NOR's middle node or NBL's second strip)."""
+        """A strip needs no stack when its net reaches the channel through a bridged neighbour (a
+        NAND's middle node, or a pull inverter's NBL source beside its pull-down's)."""
         col = columns[index]
         device = col.p if row == "p" else col.n
         net = device.s if side == "left" else device.d
-        if net in ("dl_pull_mid", "dlb_pull_mid"):
+        if net in ("dl_nand_mid", "dlb_nand_mid"):
             return True
         if net == "NBL":
-            # NBL reaches its track once, from pd_dl's strip; pd_dlb's strip joins it by a bridge.
-            return side == "left"
+            return not device.name.startswith("pd_")
         return False
 
     @staticmethod
