@@ -25,7 +25,7 @@ size: setup
 	$(PY) -m libas size
 
 pytest: build
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -rxX tests
 	@echo "== characterisation of the periphery cells on their extracted netlists (build/char) =="
 	@for f in build/char/*.txt; do echo "$$(basename $$f .txt): $$(cat $$f)"; done
 

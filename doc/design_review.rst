@@ -182,5 +182,30 @@ generator.
        libas_nbl_drv's switch is gated by K at VSS, so both conduct while NBL is boosted and bleed
        the boost before the word line falls.
      - high
-     - (filled in below when the cells are mended)
-     - ``test_boost_holds_until_the_word_line_falls`` (tests/test_periphery_char.py).
+     - Mended in libas_write_drv: the pull signals swing from VDDP down to NBL (a NAND2 and an
+       inverter whose NMOS source is on NBL), so the idle pull-down has Vgs = 0. Scratch DC run at
+       mos_fs 120 C with NBL at -0.28 V (deck not kept): 2.46 uA into NBL before, 0.81 uA after
+       with the inverter NMOS at 0.15 um, 0.59 uA at 0.2 um, the width now in the design file.
+       Not mended in libas_nbl_drv: a second inverter that takes the switch's gate to NBL was tried
+       in a scratch deck and halved the trough (-131.5 against -257.8 mV at mos_fs 120 C), because
+       the gate's charge goes into NBL. What is left is mostly the off cells' pass gates. Scratch
+       runs of the boost hold case at fs_hot (ideal sources, not kept): 15.0 mV lost as built,
+       6.9 mV with the word lines at -0.6 V, 10.8 mV with those word lines and the switch's gate
+       also driven to -0.4 V during the boost.
+     - ``test_boost_holds_until_the_word_line_falls`` (tests/test_periphery_char.py, bleed at most
+       10 % of the trough): met at tt (1.9 mV of -140.8 mV), a listed miss at fs_hot (15.0 mV of
+       -125.6 mV, 11.9 %), ``make test``. Pending ``brief:periphery:boost_hold``.
+   * - P-2
+     - A boosted write puts about 1.48 V (VDDP minus NBL) across thin-oxide sg13_lv devices: the
+       active pull-down and the idle pull inverter in libas_write_drv, the column mux's NMOS and
+       the written cell's pass gate.
+     - medium
+     - None yet. The negative bitline brings this by its nature (the reference's section 3.3). The
+       kit's limit on the voltage across an sg13_lv device was not read here (the SG13G2 Process
+       Specification was not opened), and signoff does not check voltages across devices.
+     - Not covered. Pending ``brief:device:boost_stress``.
+
+Left open by the first review and not yet covered: the sense amplifier's offset under mismatch
+against the 100 mV differential (``brief:sense_amp:offset``), the header's in-rush on wake
+(``brief:header:inrush``), and whether a level set by off currents holds over a 3 ns read window,
+which the plan's second scheme replaces (``brief:lwl:access``).

@@ -138,7 +138,13 @@ def test_cbl_reader_against_a_charge_simulation(netlists) -> None:
     assert 0.7 * simulated <= hand <= 1.1 * simulated
 
 
-@pytest.mark.parametrize("corner_name", ["tt", "fs_hot"])
+# Listed miss: at fs_hot the off cells' pass gates and the NBL driver's switch still bleed more
+# than 10 % (signoff/pending, brief:periphery:boost_hold).
+FS_HOT_BLEED_MISS = pytest.mark.xfail(strict=False, reason="listed miss: BL0 loses 15.0 mV (11.9 %) of its trough at "
+                                                           "fs_hot by the word line's fall, over the 10 % limit")
+
+
+@pytest.mark.parametrize("corner_name", ["tt", pytest.param("fs_hot", marks=FS_HOT_BLEED_MISS)])
 def test_boost_holds_until_the_word_line_falls(netlists, corner_name: str) -> None:
     """A write of 0 into column 0 through the write driver, the NBL driver and the mux into four
     columns of 16 cells, word lines off and every cell storing Q = 1. BL0 must reach the

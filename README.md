@@ -18,21 +18,47 @@ Sreenivasulu, Veerabadra Chary).
 Both set up the Python environment (`.venv`, Python 3.11, from `pyproject.toml`) first.
 
 `make size` builds every view (SPICE, GDS, LEF) of the committed design, `design/sram16x16.toml`, and
-prints its sizes and cell areas. **The optuna sizer is not built yet**: the design file holds a hand
-first cut (`docs/studies/lwl_first_cut/`), and `make size` does not search.
+prints its sizes and cell areas, with the bit cell's area against its stretch row (at most 8 um2)
+and whether that row is met. **The optuna sizer is not built yet**: the design file holds a hand
+first cut (`doc/studies/lwl_sizing/` for the generator), and `make size` does not search.
 
-`make test` runs the tests, then the sign-off. The sign-off's last line is its verdict: **only a
-last line of `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means that everything that failed is
-listed in `signoff/pending` with its reason; CI prints that list. The run's wall time is printed
-after it.
+`make test` runs the tests, then the sign-off, then prints the sign-off's wall time and
+`signoff/pending`. **Only a verdict of `SIGNOFF PASS` is signed off.** The verdict is the last line
+of `signoff run`, and `make test` prints it again as its own last line, under the pending list.
+`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
+pytest prints its listed misses (cases that fail and stay in, marked xfail) in its summary.
 
-Other targets: `make vwl` prints the generator's VWL at every corner of the specification, on the
-extracted netlists (`python -m libas vwl`, through `signoff sim` of the lwl bench; about 3.5 min on
-2 cores), with its bypass level and the time it takes to settle after REN rises.
+`make vwl` prints the generator's VWL at every corner of the specification on the extracted
+netlists, a line per corner as it finishes: the level with REN = 1 and with REN = 0, and the time VWL
+takes to come back within 10 mV after REN rises. It runs `signoff sim` of the lwl bench, as many
+corners at once as the process may use cores (`python -m libas vwl --jobs N`); all eleven took 53 s
+with four at once on 2026-12-23.
+
+Every command finds the project's root from its own files, so `python -m libas` may be run from any
+folder. The tests that simulate need `PDK_ROOT` set to the folder that holds the ihp-sg13g2 kit.
+
+## Operation
+
+Every phase states REN. REN changes only while every word line is down: an access with REN = 0
+runs its word line at full VDDP, and a REN edge while a word line is up moves it.
+
+| phase | controls |
+|---|---|
+| precharge | PRE_N = 0, every RSEL = 0, SEN = 0, BOOST_EN = 0, REN = 0 (P1 recharges the VWL rail to VDDP) |
+| read | PRE_N = 1, REN = 1, then RSEL[r] = 1 and CSEL[c] = 1; SEN = 1 once the differential is developed; DOUT valid after SEN; RSEL falls, then REN |
+| write | PRE_N = 1, WE = 1, DIN, REN = 1, then RSEL[r] = 1 and CSEL[c] = 1; the write driver pulls the data line low; BOOST_EN = 1 drives it below ground while the word line is up; RSEL falls, then BOOST_EN and REN |
+| sleep | SLEEP = 1, every other input at 0 (REN = 0) |
+| wake | SLEEP = 0 with REN = 0 and every RSEL = 0, so P1 charges the rail as VDDP rises; precharge; then a read |
+
+Note that today's libas_lwl_gen is still the DC-level generator of the first cut: after REN = 0 its
+rail stays near VDDP for microseconds once REN rises (`make vwl`), so the table's REN = 0 in
+precharge needs the reservoir scheme of the plan's second review, which is not built yet
+(`signoff/pending`, `brief:lwl:access`). The REN set-up and hold times are not measured yet.
 
 ## Where it stands
 
-Built: nine cells, each clean alone in drc, lvs, pex and lef of `signoff run` (make test):
+Built: nine cells, each clean alone in drc, lvs, pex and lef of `signoff run` (`make test`). The
+circuits and floorplans are described in `doc/cells/`.
 
 | cell | what | width x height, um | against |
 |---|---|---|---|
@@ -40,7 +66,7 @@ Built: nine cells, each clean alone in drc, lvs, pex and lef of `signoff run` (m
 | libas_lwl_gen | reference Fig. 2, k = 1, bleeder gated off | 7.54 x 2.84 | |
 | libas_precharge | two PMOS and an equaliser, PRE_N | 3.36 x 2.60 | one column pitch, 3.36 |
 | libas_colmux4 | NMOS write path, PMOS read path, local CSEL inverters | 13.44 x 3.63 | four column pitches, 13.44 |
-| libas_write_drv | pulls DL or DLB to NBL per DIN when WE = 1, holds the other high | 11.24 x 5.45 | four column pitches, 13.44 |
+| libas_write_drv | pulls DL or DLB to NBL per DIN when WE = 1, holds the other high; pull signals swing VDDP to NBL | 10.76 x 5.87 | four column pitches, 13.44 |
 | libas_sense_amp | latch, PMOS input isolation, SEN, buffered DOUT | 7.39 x 4.84 | four column pitches, 13.44 |
 | libas_nbl_drv | reference Fig. 3: Cboost (cap_cmim, 1.6 x 1.6 um) from K to NBL | 2.80 x 5.15 | four column pitches, 13.44 |
 | libas_wl_drv | select inverter on VDDP, driver on VWL, sleep clamp | 6.535 x 3.40 | one row pitch, 3.40 |
@@ -59,15 +85,17 @@ The static bench's figures on the extracted netlists, from `make test` (signoff 
 The read-SNM row (at least 120 mV) is met at all five corners.
 
 The periphery's characterisation on the extracted netlists (tests/test_periphery_char.py, run by
-`make test`, which prints these lines from build/char; figures of 2026-12-23):
+`make test`, which prints these lines from build/char; figures of 2026-12-23). Delays count from
+the 50 % point of the control edge.
 
-| case | tt | other corner |
-|---|---|---|
-| precharge: BL and BLB of 16 cells from 0 V to within 10 mV of VDDP | 0.279 ns | 0.284 ns at fs_cold |
-| mux: -250 mV from DL to BL0 of 16 cells within 10 mV, NMOS path | 0.094 ns | 0.092 ns at sf_cold |
-| sense amplifier: 50 mV, DL higher and DL lower | DOUT 1200 mV and 0 mV | the same at sf_cold |
-| negative bitline into 16 cells: simulated against -VDD x Cboost / (Cboost + CBL) | -277.9 against -286.1 mV | -271.0 against -265.2 mV at sf_cold |
-| CBL of 16 cells: reader (wiring and junctions) against a ramp's charge | 11.10 against 12.70 fF | not run |
+| case | limit | tt | other corner |
+|---|---|---|---|
+| precharge: BL and BLB of 16 cells from 0 V to within 10 mV of VDDP | 1 ns | 0.304 ns | 0.309 ns at fs_cold |
+| mux: -250 mV from DL to BL0 of 16 cells within 10 mV, NMOS path | 0.5 ns | 0.119 ns | 0.117 ns at sf_cold |
+| sense amplifier: 50 mV, DL higher and DL lower, DOUT 1.5 ns after SEN | within 60 mV of the rail | 1200.0 and 0.0 mV | the same at sf_cold |
+| negative bitline into 16 cells: simulated against -VDD x Cboost / (Cboost + CBL) | 25 % | -277.9 against -286.1 mV | -271.0 against -265.2 mV at sf_cold |
+| CBL of 16 cells: reader (wiring and junctions) against a ramp's charge | 0.7 to 1.1 of the ramp's | 11.10 against 12.70 fF | not run |
+| boost hold: a write through the write driver, NBL driver and mux into 4 x 16 cells; BL0's trough and its loss 2 ns after BOOST_EN | trough under -80 mV, loss at most 10 % | -140.8 mV, 1.9 mV lost (1.3 %) | -125.6 mV, 15.0 mV lost (11.9 %) at fs_hot: a listed miss |
 
 Everything else of the specification is open, above all the block: `signoff/pending` lists each
 row with its reason, and the last line is SIGNOFF OPEN, which is not a sign-off.
@@ -91,12 +119,13 @@ row with its reason, and the last line is SIGNOFF OPEN, which is not a sign-off.
 | `libas/devices.py` | a MOS transistor and the well ties: SPICE line and geometry |
 | `libas/cells/` | one frozen dataclass per cell, emitting SPICE, GDS and LEF: the nine cells above |
 | `libas/measure/` | the SNM calculator, the static bench's post script, the operating-point check of bench logs, the CBL reader (DR-7), waveform figures |
-| `libas/sim.py` | ngspice runs of the characterisation benches at a corner of the lock, on netlists from `signoff extract` |
+| `libas/sim.py` | ngspice runs of the characterisation benches at a corner of the specification, on netlists from `signoff extract` |
 | `design/sram16x16.toml` | the sizes in use (a hand first cut) |
 | `benches/` | ngspice decks run by signoff on the extracted netlists: `static.sp` (SNM), `lwl.sp` (VWL); `periphery/`: Jinja2 decks of the periphery's characterisation, run by pytest |
 | `signoff/` | the sign-off configuration, the locked limits, and `pending` |
-| `tests/` | pytest; inputs written here in `tests/cases/`, planted faults (later) in `tests/faults/` |
-| `docs/review.md` | the project's review table: each design-review finding and what covers it |
-| `docs/studies/lwl_sizing/` | the schematic sweep that picked the generator's first cut, with its output |
+| `tests/` | pytest; inputs written here in `tests/cases/`, planted faults (later) in `tests/faults/`; `tests/listed_misses.md` lists what the tests know they miss |
+| `doc/design_review.rst` | the project's review table: each finding, its severity, its fix and what covers it |
+| `doc/cells/` | each cell's circuit, ports and floorplan |
+| `doc/studies/lwl_sizing/` | the schematic sweep that picked the generator's first cut, with its output |
 
 Nothing under `build/` is committed: GDS, extracted netlists and waveforms are rebuilt.

@@ -70,7 +70,11 @@ driven only by the cell, deck not kept) gave these currents into NBL:
 
 Of the 0.81 uA, 0.80 uA flows through dl_pull_inv_n. Note that the kit's minimum width does not
 give the least leakage. In single-device scratch runs under the same bias, a 0.15 um NMOS leaked
-0.80 uA and a 0.21 um one 0.58 uA.
+0.80 uA and a 0.21 um one 0.58 uA, and the whole cell with `gate_n_w` = 0.2 um drew 0.59 uA. So the
+design file sets `gate_n_w` to 0.2 um (the field's default stays at the kit minimum). In the boost
+hold case of the periphery characterisation (tests/test_periphery_char.py, fs_hot) the change from
+0.15 to 0.2 um moved the bleed from 15.2 to 15.0 mV. At that trough (-126 mV) the off cells' pass
+gates on the boosted bitline leak more than this device (doc/design_review.rst, P-1).
 
 The boost also puts about 1.48 V from gate to source on the active pull-down and on the idle pull
 inverter's NMOS, and from gate to drain on the idle inverter's PMOS. Sign-off does not check
