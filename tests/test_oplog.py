@@ -3,6 +3,7 @@ static bench's post script."""
 
 from __future__ import annotations
 
+import os
 import shutil
 import subprocess
 import sys
@@ -13,7 +14,8 @@ import pytest
 from libas.measure import oplog
 from libas.measure.snm import MeasureError
 
-CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_clean_log_passes() -> None:
@@ -41,8 +43,34 @@ def test_missing_log_fails(tmp_path: Path) -> None:
         oplog.check(tmp_path)
 
 
+def test_run_folder_from_one_argument_or_the_environment(monkeypatch: pytest.MonkeyPatch) -> None:
+    folder = CASES / "oplog" / "clean"
+    assert oplog.run_dir([str(folder)]) == folder
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert oplog.run_dir([]) == folder
+
+
+def test_two_arguments_fail() -> None:
+    folder = str(CASES / "oplog" / "clean")
+    with pytest.raises(MeasureError, match="2 arguments given"):
+        oplog.run_dir([folder, folder])
+
+
+def test_missing_run_folder_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    with pytest.raises(MeasureError, match="not a folder"):
+        oplog.run_dir([str(tmp_path / "none")])
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasureError, match="no run folder"):
+        oplog.run_dir([])
+
+
 def _post(module: str, folder: Path) -> subprocess.CompletedProcess:
-    return subprocess.run([sys.executable, "-m", module, str(folder)], capture_output=True, text=True)
+    # Run from this checkout with its own libas first on the path. From any other folder the
+    # interpreter would take the libas of its editable install, which may be another checkout.
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
+    env["PYTHONPATH"] = str(ROOT)
+    return subprocess.run([sys.executable, "-m", module, str(folder)], capture_output=True, text=True,
+                          env=env, cwd=ROOT, timeout=60)
 
 
 def test_oplog_command_prints_its_figure() -> None:

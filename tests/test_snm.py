@@ -1,9 +1,4 @@
-"""Tests of the SNM calculator (libas.measure.snm) and the static bench's post script.
-
-Inputs are in tests/cases/snm/, written by tests/cases/snm/make_cases.py. Run from /work/main:
-
-    PYTHONPATH=/work/main /work/main/.venv/bin/python -m pytest -q tests/test_snm.py
-"""
+"""Tests of the SNM calculator (libas.measure.snm) and the static bench's post script."""
 
 from __future__ import annotations
 
@@ -117,6 +112,25 @@ def test_hand_case_both_methods() -> None:
     assert abs(left - HAND_LEFT_V) < 0.01 * MV
 
 
+@pytest.mark.parametrize(
+    ("case", "right_v", "left_v"),
+    [("hand_steps", HAND_RIGHT_V, HAND_LEFT_V), ("hand_steps_swapped", HAND_LEFT_V, HAND_RIGHT_V)],
+    ids=["hand_steps", "hand_steps_swapped"],
+)
+def test_lobes_closed_past_the_ends_of_a_short_sweep(case: str, right_v: float, left_v: float) -> None:
+    # Cut the hand case to 0.200 V .. 0.605 V. Both stable points now lie past the ends of the
+    # sweep, and the sweep stops on the last point of the later ramp (0.600 V to 0.605 V), so one
+    # curve still switches in its last segment. The flat extension rebuilds exactly the curves of
+    # the full sweep, and the hand figures must hold in either order of the curves.
+    b = read_butterfly(CASES / f"{case}.txt")
+    keep = (b.s > 0.200 - 1e-9) & (b.s < 0.605 + 1e-9)
+    short = Butterfly(b.s[keep], b.qb_of_q[keep], b.q_of_qb[keep])
+    assert short.s[0] > 0.0 and short.s[-1] < 1.2
+    right, left = lobe_sides(short)
+    assert abs(right - right_v) < 0.01 * MV
+    assert abs(left - left_v) < 0.01 * MV
+
+
 @pytest.mark.parametrize("case", ["hand_steps", "tanh_unequal"])
 def test_smaller_lobe_picked_in_either_order(case: str) -> None:
     b = read_butterfly(CASES / f"{case}.txt")
@@ -156,6 +170,18 @@ def test_monostable_has_no_lobe() -> None:
     assert right == 0.0
     assert snm(b) == 0.0
     assert square_search_sides(b)[1] == 0.0
+
+
+def test_fewest_lines() -> None:
+    # Three lines are the fewest the search takes, and they never see a lobe. The two ends of the
+    # grid lie in the open regions beyond the stable points, where the gaps have opposite signs,
+    # and three lines then hold a single crossing.
+    b = read_butterfly(CASES / "monostable.txt")
+    mirrored = Butterfly(b.s, b.q_of_qb, b.qb_of_q)
+    assert lobe_sides(b, 3) == (0.0, 0.0)
+    assert lobe_sides(mirrored, 3) == (0.0, 0.0)
+    with pytest.raises(ValueError, match="at least 3"):
+        lobe_sides(b, 2)
 
 
 BAD_FILES = [

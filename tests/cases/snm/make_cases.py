@@ -1,6 +1,6 @@
 """Generates the butterfly files in tests/cases/snm/ that tests/test_snm.py reads.
 
-    /work/main/.venv/bin/python tests/cases/snm/make_cases.py [OUT_DIR]
+    python tests/cases/snm/make_cases.py [OUT_DIR]
 
 OUT_DIR defaults to this file's folder. The files are in the layout ngspice-45 `wrdata` writes
 with wr_singlescale off: per line ` s  QB(Q=s)  s  Q(QB=s) `, each value `% .8e` and one space,

@@ -2,7 +2,7 @@
 
 Every `.txt` file in this folder and its subfolders is written by `make_cases.py`:
 
-    /work/main/.venv/bin/python tests/cases/snm/make_cases.py
+    python tests/cases/snm/make_cases.py
 
 None comes from a simulation. The curves are built in `make_cases.py` from ideal step inverters
 and tanh inverters; `tests/test_snm.py::test_case_files_match_generator` fails if a file here

@@ -1,0 +1,41 @@
+# Listed misses
+
+A listed miss is a fault that the tests do not catch. It stays open here with its reason.
+
+## Mutants of the measurement code
+
+At review, a mutation score of `libas/measure` was run (seed 20261223, 40 single-point mutants:
+a comparison or arithmetic operator swapped, min and max swapped, or a number doubled), with
+`test_snm.py`, `test_wave.py`, `test_cbl.py` and `test_oplog.py` as the tests. We tried every
+mutant of that kind on the lines of its survivors, one at a time, on a scratch copy of the
+checkout. The mutants below still survive those four files. Each change of figure in the table
+is the largest change of `lobe_sides` over every butterfly in `tests/cases/snm` and the two
+short sweeps of `test_lobes_closed_past_the_ends_of_a_short_sweep`, measured on that copy.
+
+Most of them touch the ends of the grid of lines in `lobe_sides`. On curve 1, QB stays between
+`f[-1]` and `f[0]`, and on curve 2, Q stays between `g[-1]` and `g[0]`, flat extensions included.
+Every crossing of the curves therefore lies on a line y = x + c with
+`f[-1] - g[0] <= c <= f[0] - g[-1]`. These bounds are the third terms of `c_lo` and `c_hi`. A
+mutant that pulls one of them inward can cut off a crossing, and the short-sweep test kills each
+such mutant. A mutant of the first two terms, or one that pushes a third term outward, moves an
+end of the grid but never inside that range. The crossings stay covered and only the grid step
+changes, by far less than the 10 µV that `static_post` prints.
+
+| Place | Mutation | Why it survives | Slower test that catches it |
+| --- | --- | --- | --- |
+| `snm.py:29` | `ROTATION_LINES` 2001 to 4002 | Finer grid. The largest change is 0.007 µV | None. Only the run time changes |
+| `snm.py:205` | `f[-1]` to `f[+1]` in the first term | Grid end only, no change | None |
+| `snm.py:205` | `f[-1]` to `f[-2]` in the first term | Grid end only, no change | None |
+| `snm.py:205` | `f[-1] - s[-1]` to `f[-1] + s[-1]` | Grid end only, no change | None |
+| `snm.py:205` | `s[-1]` to `s[+1]` in the first term | Grid end only, no change | None |
+| `snm.py:205` | `s[-1]` to `s[-2]` in the first term | Grid end only, no change | None |
+| `snm.py:205` | `s[0] - g[0]` to `s[0] + g[0]` | Grid end only. The largest change is 0.006 µV | None |
+| `snm.py:206` | `f[0] - s[0]` to `f[0] + s[0]` | Grid end only. The largest change is 0.002 µV | None |
+| `snm.py:206` | `s[-1]` to `s[+1]` in the second term | Grid end only, no change | None |
+| `snm.py:206` | `s[-1]` to `s[-2]` in the second term | Grid end only, no change | None |
+| `snm.py:206` | `s[-1] - g[-1]` to `s[-1] + g[-1]` | Grid end only. The largest change is 0.004 µV | None |
+| `snm.py:206` | `g[-1]` to `g[+1]` in the second term | Grid end only, no change | None |
+| `snm.py:206` | `g[-1]` to `g[-2]` in the second term | Grid end only, no change | None |
+| `snm.py:206` | `f[0] - g[-1]` to `f[0] + g[-1]` | Moves the upper end outward. The largest change is 0.008 µV | None |
+| `snm.py:216` | start index of the right lobe -1 to -2 | The index is only compared by `j > 0`, which both fail. Equivalent | None |
+| `snm.py:216` | start index of the left lobe -1 to -2 | As above. Equivalent | None |
