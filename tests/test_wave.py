@@ -31,14 +31,14 @@ def bench_like(begin: float, target: float, delay: float) -> tuple[np.ndarray, n
 def test_settle_time_of_a_ramp_by_hand() -> None:
     t, (up, down) = ramp()
     # Within 10 mV of 1.2 V from 1.19 V, reached at 1.19 / 1.2 ns.
-    assert wave.settle_time(t, up, 1.2, 0.010, 0.0) == pytest.approx(1.19 / 1.2 * 1e-9, rel=1e-6)
+    assert wave.settle_time(t, up, 1.2, 0.010, 0.0) == pytest.approx(1.19 / 1.2 * 1e-9, rel=1e-6, abs=0)
     # The falling copy reaches 0 V +- 10 mV at the same time: the sense of the edge does not matter.
-    assert wave.settle_time(t, down, 0.0, 0.010, 0.0) == pytest.approx(1.19 / 1.2 * 1e-9, rel=1e-6)
+    assert wave.settle_time(t, down, 0.0, 0.010, 0.0) == pytest.approx(1.19 / 1.2 * 1e-9, rel=1e-6, abs=0)
 
 
 def test_settle_time_counts_from_start() -> None:
     t, (up, _) = ramp()
-    assert wave.settle_time(t, up, 1.2, 0.010, 0.5e-9) == pytest.approx((1.19 / 1.2 - 0.5) * 1e-9, rel=1e-6)
+    assert wave.settle_time(t, up, 1.2, 0.010, 0.5e-9) == pytest.approx((1.19 / 1.2 - 0.5) * 1e-9, rel=1e-6, abs=0)
 
 
 def test_settle_just_past_the_tolerance() -> None:
@@ -53,37 +53,37 @@ def test_lowest_picks_the_least_in_either_order() -> None:
     t, (up, down) = ramp()
     assert wave.lowest(t, up, 0.0, 2e-9) == 0.0
     assert wave.lowest(t, down, 0.0, 2e-9) == pytest.approx(0.0, abs=1e-9)
-    assert wave.lowest(t, down, 0.0, 0.5e-9) == pytest.approx(0.6, rel=1e-6)
+    assert wave.lowest(t, down, 0.0, 0.5e-9) == pytest.approx(0.6, rel=1e-6, abs=0)
     # The least at the window's start, then at its end.
-    assert wave.lowest(t, up, 0.5e-9, 2e-9) == pytest.approx(0.6, rel=1e-6)
-    assert wave.lowest(t, up[::-1].copy(), 0.0, 1.5e-9) == pytest.approx(0.6, rel=1e-6)
+    assert wave.lowest(t, up, 0.5e-9, 2e-9) == pytest.approx(0.6, rel=1e-6, abs=0)
+    assert wave.lowest(t, up[::-1].copy(), 0.0, 1.5e-9) == pytest.approx(0.6, rel=1e-6, abs=0)
 
 
 def test_trough_of_two_unequal_dips_in_both_orders() -> None:
     t, (deeper_last, deeper_first) = wave.read_wrdata(CASES / "dips.txt", 2)
-    assert wave.trough(t, deeper_last, 0.0, 2e-9) == pytest.approx((1.6e-9, -0.25))
-    assert wave.trough(t, deeper_first, 0.0, 2e-9) == pytest.approx((0.4e-9, -0.25))
-    assert wave.trough(t, deeper_last, 0.0, 1e-9) == pytest.approx((0.4e-9, -0.20))
-    assert wave.lowest(t, deeper_first, 1e-9, 2e-9) == pytest.approx(-0.20)
+    assert wave.trough(t, deeper_last, 0.0, 2e-9) == pytest.approx((1.6e-9, -0.25), abs=0)
+    assert wave.trough(t, deeper_first, 0.0, 2e-9) == pytest.approx((0.4e-9, -0.25), abs=0)
+    assert wave.trough(t, deeper_last, 0.0, 1e-9) == pytest.approx((0.4e-9, -0.20), abs=0)
+    assert wave.lowest(t, deeper_first, 1e-9, 2e-9) == pytest.approx(-0.20, abs=0)
     with pytest.raises(MeasureError, match="no sample"):
         wave.trough(t, deeper_last, 2.5e-9, 3e-9)
 
 
 def test_crossing_of_both_edges_by_hand() -> None:
     t, (up, down) = ramp()
-    assert wave.crossing(t, up, 0.6, "rise") == pytest.approx(0.5e-9, rel=1e-9)
-    assert wave.crossing(t, up, 0.27, "rise") == pytest.approx(0.225e-9, rel=1e-9)
-    assert wave.crossing(t, down, 0.6, "fall") == pytest.approx(0.5e-9, rel=1e-9)
-    assert wave.crossing(t, down, 0.27, "fall") == pytest.approx(0.775e-9, rel=1e-9)
+    assert wave.crossing(t, up, 0.6, "rise") == pytest.approx(0.5e-9, rel=1e-9, abs=0)
+    assert wave.crossing(t, up, 0.27, "rise") == pytest.approx(0.225e-9, rel=1e-9, abs=0)
+    assert wave.crossing(t, down, 0.6, "fall") == pytest.approx(0.5e-9, rel=1e-9, abs=0)
+    assert wave.crossing(t, down, 0.27, "fall") == pytest.approx(0.775e-9, rel=1e-9, abs=0)
 
 
 def test_crossing_takes_the_first_of_two() -> None:
     t, (deeper_last, deeper_first) = wave.read_wrdata(CASES / "dips.txt", 2)
-    assert wave.crossing(t, deeper_last, -0.1, "fall") == pytest.approx(0.3e-9)
-    assert wave.crossing(t, deeper_last, -0.1, "rise") == pytest.approx(0.5e-9)
+    assert wave.crossing(t, deeper_last, -0.1, "fall") == pytest.approx(0.3e-9, abs=0)
+    assert wave.crossing(t, deeper_last, -0.1, "rise") == pytest.approx(0.5e-9, abs=0)
     # Only the second dip of deeper_last reaches -0.22 V.
-    assert wave.crossing(t, deeper_last, -0.22, "fall") == pytest.approx(1.576e-9)
-    assert wave.crossing(t, deeper_first, -0.22, "fall") == pytest.approx(0.376e-9)
+    assert wave.crossing(t, deeper_last, -0.22, "fall") == pytest.approx(1.576e-9, abs=0)
+    assert wave.crossing(t, deeper_first, -0.22, "fall") == pytest.approx(0.376e-9, abs=0)
 
 
 @pytest.mark.parametrize("level, edge", [(1.3, "rise"), (-0.1, "fall"), (0.6, "fall")])
@@ -111,8 +111,8 @@ def test_settled_by_just_inside_and_just_past_the_limit(begin: float, target: fl
     for delay, inside in ((0.99 * limit, True), (1.01 * limit, False)):
         t, control, line = bench_like(begin, target, delay)
         start = wave.crossing(t, control, 0.6, "rise")
-        assert start == pytest.approx(0.125e-9)
-        assert wave.settle_time(t, line, target, 0.010, start) == pytest.approx(delay, rel=1e-6)
+        assert start == pytest.approx(0.125e-9, abs=0)
+        assert wave.settle_time(t, line, target, 0.010, start) == pytest.approx(delay, rel=1e-6, abs=0)
         assert wave.settled_by(t, line, target, 0.010, start, limit) is inside
 
 
@@ -124,7 +124,7 @@ def test_settled_by_fails_when_never_settled() -> None:
 
 def test_level_at_interpolates_and_refuses_outside() -> None:
     t, (up, _) = ramp()
-    assert wave.level_at(t, up, 0.25e-9) == pytest.approx(0.3)
+    assert wave.level_at(t, up, 0.25e-9) == pytest.approx(0.3, abs=0)
     with pytest.raises(MeasureError, match="outside"):
         wave.level_at(t, up, 3e-9)
 

@@ -39,3 +39,12 @@ changes, by far less than the 10 µV that `static_post` prints.
 | `snm.py:206` | `f[0] - g[-1]` to `f[0] + g[-1]` | Moves the upper end outward. The largest change is 0.008 µV | None |
 | `snm.py:216` | start index of the right lobe -1 to -2 | The index is only compared by `j > 0`, which both fail. Equivalent | None |
 | `snm.py:216` | start index of the left lobe -1 to -2 | As above. Equivalent | None |
+
+## Cases that fail
+
+Each is marked xfail in its test, so pytest lists it in its summary (`make test`) without failing
+CI, and each has its row in `signoff/pending`.
+
+| Test | What misses | Figure (make test, 2026-12-23) | Pending row |
+| --- | --- | --- | --- |
+| `test_boost_holds_until_the_word_line_falls[fs_hot]` (tests/test_periphery_char.py) | BL0 keeps at least 90 % of its trough until the word line would fall | 15.0 mV lost of -125.6 mV, 11.9 % | `brief:periphery:boost_hold` |
