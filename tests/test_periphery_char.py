@@ -140,7 +140,11 @@ def test_cbl_reader_against_a_charge_simulation(netlists) -> None:
 
 # Listed miss: at fs_hot the off cells' pass gates and the NBL driver's switch still bleed more
 # than 10 % (signoff/pending, brief:periphery:boost_hold).
-FS_HOT_BLEED_MISS = pytest.mark.xfail(strict=False, reason="listed miss: BL0 loses 15.0 mV (11.9 %) of its trough at "
+class BoostBleed(AssertionError):
+    """The boost-hold limit missed; only this counts as the listed miss, so a crash still fails."""
+
+
+FS_HOT_BLEED_MISS = pytest.mark.xfail(strict=False, raises=BoostBleed, reason="listed miss: BL0 loses 15.0 mV (11.9 %) of its trough at "
                                                            "fs_hot by the word line's fall, over the 10 % limit")
 
 
@@ -166,5 +170,5 @@ def test_boost_holds_until_the_word_line_falls(netlists, corner_name: str) -> No
                         f"most {BOOST_DEPTH * 1e3:.0f} mV, bleed at most {100 * BOOST_BLEED:.0f} %); ngspice's own "
                         f"{ngspice['bl0_least_v'] * 1e3:.1f} and {ngspice['bl0_fall_v'] * 1e3:.1f} mV")
     assert abs(least - ngspice["bl0_least_v"]) < 0.001 and abs(later - ngspice["bl0_fall_v"]) < 0.001
-    assert wave.boost_held(least, later, BOOST_DEPTH, BOOST_BLEED), \
-        f"trough {least * 1e3:.1f} mV, bleed {bleed * 1e3:.1f} mV by {fall * 1e9:.3f} ns"
+    if not wave.boost_held(least, later, BOOST_DEPTH, BOOST_BLEED):
+        raise BoostBleed(f"trough {least * 1e3:.1f} mV, bleed {bleed * 1e3:.1f} mV by {fall * 1e9:.3f} ns")
