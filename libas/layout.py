@@ -91,8 +91,8 @@ class Drawing:
         self.pins.append(Pin(net, metal, shape, direction, use))
 
     def raised(self, dy: float) -> "Drawing":
-        """The same shapes and pins moved up by dy, in a new drawing of the same name."""
-        moved = Drawing(self.name)
+        """The same shapes and pins moved up by dy, in a new drawing of the same name and kind."""
+        moved = type(self)(self.name)
         for r in self.rects:
             moved.rect(r.layer, r.x0, r.y0 + dy, r.x1, r.y1 + dy, r.net)
         for p in self.pins:

@@ -5,9 +5,10 @@ from __future__ import annotations
 import dataclasses
 from typing import Literal
 
-from .. import tech
+from .. import mim, tech
 from ..devices import BRIDGE_HEIGHT, BRIDGE_INSET, Mos, Tap, Terminals, check_count, check_width, subckt
-from ..layout import Drawing, Rect
+from ..layout import Rect
+from ..mim import MIM_SPACE_VIA4, STACK_PAD
 
 CELL = "libas_lwl_gen"
 PORTS = ("VDDP", "VSS", "REN", "VWL")
@@ -33,6 +34,8 @@ class LwlGen:
     n2_w: float
     bleed_w: float
     bleed_l: float
+    cres_w: float
+    cres_l: float
     p1_l: float = 0.13
     n1_l: float = 0.13
     diode_l: float = 0.13
@@ -45,6 +48,7 @@ class LwlGen:
             check_width(self.name, field, getattr(self, field), tech.MOS_MIN_W)
         for field in ("p1_l", "n1_l", "diode_l", "n2_l", "bleed_l"):
             check_width(self.name, field, getattr(self, field), tech.MOS_MIN_L)
+        mim.check_size(self.name, "cres_w", "cres_l", self.cres_w, self.cres_l)
 
     # Schematic --------------------------------------------------------------------------------
     def devices(self) -> list[Mos]:
@@ -63,10 +67,13 @@ class LwlGen:
         ]
         return devices
 
+    def cres_card(self) -> str:
+        return mim.card("cres", "VWL", "VSS", self.cres_w, self.cres_l)
+
     def spice(self) -> str:
-        title = (f"{self.name}: lowered-wordline generator (reference Fig. 2) with {self.n_diodes} diode(s), "
-                 "written by libas from its design fields")
-        return subckt(title, self.name, PORTS, [device.spice() for device in self.devices()])
+        title = (f"{self.name}: lowered-wordline generator (reference Fig. 2) with {self.n_diodes} diode(s) and a "
+                 f"{self.cres_w:g} x {self.cres_l:g} um reservoir, written by libas from its design fields")
+        return subckt(title, self.name, PORTS, [*(device.spice() for device in self.devices()), self.cres_card()])
 
     # Layout -----------------------------------------------------------------------------------
     def _row(self) -> list[tuple[Mos, Literal["top", "bottom"]]]:
@@ -82,10 +89,10 @@ class LwlGen:
             left = right
         return row
 
-    def drawing(self) -> Drawing:
+    def drawing(self) -> mim.MimDrawing:
         """Draw with the NMOS row's Activ bottom at y = 0, then raise the whole so that the cell's
         lower-left corner is the origin."""
-        d = Drawing(self.name)
+        d = mim.MimDrawing(self.name)
         c, ce = tech.CONT_SIZE, tech.CONT_ENCL_ACTIV
         region = c + 2 * ce
         row = self._row()
@@ -169,8 +176,7 @@ class LwlGen:
         # The bleeder's gate pad straight down to the rail: its gate is VSS (see the module docstring).
         d.rect(tech.METAL1, bleed.gate.x0, ptap_rail.y0, bleed.gate.x1, bleed.gate.y1, "VSS")
 
-        # VWL: Via1 on the N2-bleeder bridge and on P1's VWL strip, Metal2 between them and up to
-        # the top edge.
+        # VWL: Via1 on the N2-bleeder bridge and on P1's VWL strip, Metal2 between them.
         vwl_bridge = bridges[-1]
         # The Metal1 under each cut is V1.c inside the bridge's height and V1.c1 along x, so it
         # stays within the bridge and, on P1's strip, keeps M1.b from P1's gate pad below.
@@ -180,9 +186,43 @@ class LwlGen:
         landing = (VWL_LINE, tech.VIA_SIZE + 2 * tech.VIA_ENCL)
         d.via(1, bridge_x, via_y, "VWL", lower=landing)
         d.via(1, p1_x, via_y, "VWL", lower=landing)
-        top = max(r.y1 for r in d.rects)
         d.rect(tech.METAL2, p1_x - VWL_LINE / 2, via_y - VWL_LINE / 2, bridge_x + VWL_LINE / 2, via_y + VWL_LINE / 2,
                "VWL")
+
+        # VSS stack from the bleeder's gate strap up to the bottom plate, kept below VWL's Metal2.
+        pad = (STACK_PAD, STACK_PAD)
+        vss_x = tech.snap((bleed.gate.x0 + bleed.gate.x1) / 2)
+        stack_y = ptap_rail.y0 + STACK_PAD / 2
+        assert stack_y + STACK_PAD / 2 + tech.MX_SPACE <= via_y - VWL_LINE / 2, "the VSS stack meets VWL's Metal2"
+        d.via(1, vss_x, stack_y, "VSS", upper=pad)
+        for level in (2, 3, 4):
+            d.via(level, vss_x, stack_y, "VSS", lower=pad, upper=pad)
+
+        # Reservoir. The bottom plate (Metal5, VSS) lies over the row, flush with its right edge and
+        # MIM_SPACE_VIA4 above the stack. VWL's island sits left of the plate on VWL's Metal2 line,
+        # so the plate starts far enough right for the island and its TopMetal1.
+        plate_w = self.cres_w + 2 * tech.M5_ENCL_MIM
+        plate_y0 = stack_y - STACK_PAD / 2
+        mim_y0 = tech.snap(stack_y + tech.VIA_SIZE / 2 + MIM_SPACE_VIA4)
+        plate_y1 = mim_y0 + self.cres_l + tech.M5_ENCL_MIM
+        gap = mim.plate_gap(plate_w, plate_y1 - plate_y0)
+        island_x_min = max(p1_x, tech.TOPVIA1_SIZE / 2 + tech.TM1_ENCL_TOPVIA1)
+        row_x1 = max(r.x1 for r in d.rects)
+        plate_x0 = tech.snap(max(min(row_x1 - plate_w, vss_x - STACK_PAD / 2), island_x_min + mim.ISLAND_HALF + gap))
+        plate = d.rect(tech.METAL5, plate_x0, plate_y0, plate_x0 + plate_w, plate_y1, "VSS")
+        assert plate.x0 <= vss_x - STACK_PAD / 2 and vss_x + STACK_PAD / 2 <= plate.x1
+        cap = mim.draw_mim(d, plate_x0 + tech.M5_ENCL_MIM, mim_y0, self.cres_w, self.cres_l, "VWL")
+
+        # VWL island, its stack on VWL's Metal2 line, TopMetal1 over it and the MIM
+        island_x = min(tech.snap(plate_x0 - gap - mim.ISLAND_HALF), tech.snap(bridge_x))
+        via4_y, tv_y0 = mim.draw_island(d, island_x, via_y - STACK_PAD / 2, "VWL")
+        d.via(2, island_x, via4_y, "VWL", lower=(VWL_LINE, VWL_LINE), upper=pad)
+        d.via(3, island_x, via4_y, "VWL", lower=pad, upper=pad)
+        d.via(4, island_x, via4_y, "VWL", lower=pad, upper=pad)
+        mim.draw_top_plate(d, cap, island_x, tv_y0, "VWL")
+
+        # VWL's Metal2 from the bridge up to the top edge, under the plate
+        top = max(r.y1 for r in d.rects)
         d.rect(tech.METAL2, bridge_x - VWL_LINE / 2, via_y - VWL_LINE / 2, bridge_x + VWL_LINE / 2, top, "VWL")
 
         # Ports: REN at the left edge and VWL at the top edge, where the block's wiring meets them;

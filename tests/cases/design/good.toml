@@ -21,6 +21,8 @@ diode_w = 2.0
 n2_w = 1.0
 bleed_w = 0.3
 bleed_l = 2.0
+cres_w = 3.0
+cres_l = 3.0
 
 [precharge]
 pre_w = 0.5

@@ -63,7 +63,7 @@ circuits and floorplans are described in `doc/cells/`.
 | cell | what | width x height, um | against |
 |---|---|---|---|
 | libas_bitcell | 6T, ties on its edge | 3.36 x 3.40 | stretch row at most 8 um2: 11.424 um2, missed |
-| libas_lwl_gen | reference Fig. 2, k = 1, bleeder gated off | 7.54 x 2.84 | |
+| libas_lwl_gen | reference Fig. 2, k = 1, bleeder gated off, reservoir MIM 3.0 x 3.0 um | 7.54 x 4.805 | |
 | libas_precharge | two PMOS and an equaliser, PRE_N | 3.36 x 2.60 | one column pitch, 3.36 |
 | libas_colmux4 | NMOS write path, PMOS read path, local CSEL inverters | 13.44 x 3.63 | four column pitches, 13.44 |
 | libas_write_drv | pulls DL or DLB to NBL per DIN when WE = 1, holds the other high; pull signals swing VDDP to NBL | 10.76 x 5.87 | four column pitches, 13.44 |
