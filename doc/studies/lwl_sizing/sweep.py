@@ -101,8 +101,11 @@ def main() -> None:
     jobs = []
     for key in CANDIDATES:
         gate, n1_w, diode_w, bw, bl = key
-        gen = LwlGen(p1_w=1.0, n1_w=n1_w, n_diodes=1, diode_w=diode_w, n2_w=n1_w, bleed_w=bw, bleed_l=bl)
-        text = gen.spice().replace("Xbleed VWL VSS VSS", f"Xbleed VWL {gate} VSS")
+        gen = LwlGen(p1_w=1.0, n1_w=n1_w, n_diodes=1, diode_w=diode_w, n2_w=n1_w, bleed_w=bw, bleed_l=bl,
+                     cres_w=design.lwl_gen.cres_w, cres_l=design.lwl_gen.cres_l)
+        # The reservoir is dropped: a capacitor sets no DC level, and these decks load no MIM corner.
+        text = "\n".join(line for line in gen.spice().splitlines() if not line.startswith("Xcres"))
+        text = text.replace("Xbleed VWL VSS VSS", f"Xbleed VWL {gate} VSS")
         for corner, (lib, temp) in CORNERS.items():
             jobs.append((key, corner, deck(text, cell_spice, lib, temp)))
     with ThreadPoolExecutor(2) as pool:
