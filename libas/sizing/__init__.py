@@ -1,0 +1,1 @@
+"""First-cut sizing: hand equations and the capacitances they take from the extraction."""
