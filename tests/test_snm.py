@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from libas.measure import static_post
 from libas.measure.snm import (
     Butterfly,
     MeasureError,
@@ -279,3 +280,75 @@ def test_static_post_fails_without_folder() -> None:
     assert run.returncode == 1
     assert run.stdout == ""
     assert "SIGNOFF_DIR" in run.stderr
+
+
+# Read level against the patterns' levels
+
+def _levels_log(folder: Path, all0: str, all1: str, alt: str, read: str) -> Path:
+    lines = [f"wl_read_all0_mv = {all0}", f"wl_read_all1_mv = {all1}", f"wl_read_alt_mv = {alt}",
+             f"wl_read_mv = {read}"]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+@pytest.mark.parametrize("all0, all1, alt", [
+    ("5.9306830000e+02", "5.9306180000e+02", "5.9306480000e+02"),
+    ("5.9306180000e+02", "5.9306830000e+02", "5.9306480000e+02"),
+    ("5.9306180000e+02", "5.9306480000e+02", "5.9306830000e+02"),
+])
+def test_read_level_is_the_highest_pattern(tmp_path: Path, all0: str, all1: str, alt: str) -> None:
+    static_post.check_read_level(_levels_log(tmp_path, all0, all1, alt, "5.9306830000e+02"))
+
+
+@pytest.mark.parametrize("all0, all1", [("601.42", "589.85"), ("589.85", "601.42")])
+def test_read_level_at_the_lower_pattern_fails(tmp_path: Path, all0: str, all1: str) -> None:
+    with pytest.raises(MeasureError, match="not the highest pattern level"):
+        static_post.check_read_level(_levels_log(tmp_path, all0, all1, "500.0", "589.85"))
+
+
+@pytest.mark.parametrize("all0, all1, alt", [
+    ("601.42", "601.42", "589.85"),
+    ("589.85", "601.42", "601.42"),
+    ("601.42", "601.42", "601.42"),
+])
+def test_read_level_on_a_tie(tmp_path: Path, all0: str, all1: str, alt: str) -> None:
+    static_post.check_read_level(_levels_log(tmp_path, all0, all1, alt, "601.42"))
+
+
+@pytest.mark.parametrize("read", ["601.41", "601.43"])
+def test_read_level_just_off_the_highest_fails(tmp_path: Path, read: str) -> None:
+    with pytest.raises(MeasureError, match="not the highest pattern level"):
+        static_post.check_read_level(_levels_log(tmp_path, "601.42", "589.85", "595.0", read))
+
+
+def test_missing_pattern_level_fails(tmp_path: Path) -> None:
+    _levels_log(tmp_path, "601.42", "589.85", "595.0", "601.42")
+    text = (tmp_path / "run.log").read_text().replace("wl_read_alt_mv = 595.0\n", "")
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(MeasureError, match="wl_read_alt_mv printed 0 times"):
+        static_post.check_read_level(tmp_path)
+
+
+def test_read_level_printed_twice_fails(tmp_path: Path) -> None:
+    _levels_log(tmp_path, "601.42", "589.85", "595.0", "601.42")
+    with (tmp_path / "run.log").open("a") as log:
+        log.write("wl_read_mv = 601.42\n")
+    with pytest.raises(MeasureError, match="wl_read_mv printed 2 times"):
+        static_post.check_read_level(tmp_path)
+
+
+@pytest.mark.parametrize("garbled", ["nan", "inf", "6.0141910000e+0x", "-"])
+def test_garbled_level_fails(tmp_path: Path, garbled: str) -> None:
+    with pytest.raises(MeasureError, match="wl_read_all1_mv"):
+        static_post.check_read_level(_levels_log(tmp_path, "601.42", garbled, "595.0", "601.42"))
+
+
+def test_static_post_refuses_a_wrong_read_level(tmp_path: Path) -> None:
+    for path in (CASES / "static").iterdir():
+        shutil.copy(path, tmp_path / path.name)
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace("wl_read_mv = 5.9306830000e+02", "wl_read_mv = 5.9306180000e+02"))
+    run = _post(tmp_path, None)
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert "not the highest pattern level, wl_read_all0_mv" in run.stderr

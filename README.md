@@ -72,15 +72,22 @@ circuits and floorplans are described in `doc/cells/`.
 | libas_wl_drv | select inverter on VDDP, driver on VWL, sleep clamp | 6.535 x 3.40 | one row pitch, 3.40 |
 | libas_header | PMOS VDD to VDDP, gate SLEEP, 4 fingers of 2 um | 4.49 x 3.33 | |
 
-The static bench's figures on the extracted netlists, from `make test` (signoff run of 2026-12-23):
+The static bench's figures on the extracted netlists, from `signoff sim signoff/sram16x16.toml static
+--corner X` at each acceptance corner, with the generator as drawn today (no reservoir MIM on VWL). The
+bench gives each data pattern its own row and takes the peak of row 15's word line during one access.
+The all-0 row is the highest at every corner, by at most 0.02 mV, and its cell 15 gives the read current.
 
-| corner | VWL in a read, mV | read SNM, mV | hold SNM, mV | SNM with WL at VDD, mV | read current, uA |
-|---|---|---|---|---|---|
-| tt | 870 | 375.0 | 482.6 | 252.5 | 25.2 |
-| fs_cold | 836 | 381.0 | 490.0 | 244.3 | 24.9 |
-| fs_hot | 821 | 325.7 | 433.0 | 196.1 | 25.4 |
-| sf_cold | 1065 | 343.9 | 504.4 | 291.0 | 40.2 |
-| sf_hot | 1186 | 256.6 | 457.5 | 251.7 | 47.8 |
+| corner | word line, all 0, mV | all 1, mV | alternating, mV | read SNM, mV | hold SNM, mV | SNM with WL at VDD, mV | read current, uA |
+|---|---|---|---|---|---|---|---|
+| tt | 593.07 | 593.06 | 593.06 | 461.1 | 482.6 | 252.5 | 4.41 |
+| fs_cold | 586.14 | 586.13 | 586.14 | 464.0 | 490.0 | 244.3 | 4.34 |
+| fs_hot | 601.42 | 601.40 | 601.41 | 391.2 | 433.0 | 196.1 | 9.18 |
+| sf_cold | 589.85 | 589.84 | 589.84 | 497.8 | 504.4 | 291.0 | 1.77 |
+| sf_hot | 593.00 | 593.00 | 593.00 | 439.4 | 457.5 | 251.7 | 4.67 |
+
+Without the reservoir the word line shares the rail's own charge and lands near 590 mV, well under
+the 850 mV target, so these read currents are low. The peak is the kick when RSEL falls, 10 to 14 mV
+over the level that the word line holds just before it (tt, fs_hot and sf_cold).
 
 The read-SNM row (at least 120 mV) is met at all five corners.
 
