@@ -39,7 +39,7 @@ signoff: build
 
 test: pytest signoff
 
-# VWL of the extracted generator at every corner of the specification (DR-6), a line per corner.
+# The lwl bench on the extracted cells at every corner of the specification, a line per corner.
 vwl: build
 	$(PY) -m libas vwl
 

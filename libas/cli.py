@@ -77,20 +77,26 @@ def table(design: design_file.Design) -> str:
     return "\n".join(lines)
 
 
+LWL_FIGURES = ("wl_first_mv", "wl_steady_mv", "accesses_to_steady", "vwl_dc_mv", "vwl_wake_ns")
+
+
 def vwl_line(name: str, printed: str) -> str:
     """One corner's lwl figures, each once and in one unit: levels in mV, times in ns."""
-    figures = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", printed))
-    for needed in ("vwl_mv", "vwl_bypass_mv"):
-        if needed not in figures:
+    found = dict(re.findall(r"(\w+)=([-+0-9.eE]+)(?=,|$)", printed))
+    figures = {}
+    for needed in LWL_FIGURES:
+        if needed not in found:
             raise RuntimeError(f"lwl at {name}: no {needed} in {printed!r}")
-    if "ren_settle_ns" in figures:
-        settle = f"settles within 10 mV {float(figures['ren_settle_ns']):.0f} ns after REN rises"
-    elif "ren_settle_open_ns" in figures:
-        settle = f"not within 10 mV {float(figures['ren_settle_open_ns']):.0f} ns after REN rises (end of the run)"
-    else:
-        raise RuntimeError(f"lwl at {name}: neither ren_settle_ns nor ren_settle_open_ns in {printed!r}")
-    return (f"{name}: VWL {float(figures['vwl_mv']):.1f} mV with REN = 1, "
-            f"{float(figures['vwl_bypass_mv']):.1f} mV with REN = 0; {settle}")
+        try:
+            figures[needed] = float(found[needed])
+        except ValueError:
+            raise RuntimeError(f"lwl at {name}: {needed} = {found[needed]!r} is not a number") from None
+    steady_from = figures["accesses_to_steady"]
+    if steady_from != int(steady_from) or steady_from < 1:
+        raise RuntimeError(f"lwl at {name}: accesses_to_steady = {found['accesses_to_steady']} is not an access number")
+    return (f"{name}: word line {figures['wl_first_mv']:.1f} mV at the first access, "
+            f"{figures['wl_steady_mv']:.1f} mV steady from access {int(steady_from)}; "
+            f"VWL {figures['vwl_dc_mv']:.1f} mV with REN held at 1; wake {figures['vwl_wake_ns']:.2f} ns")
 
 
 def _lwl(name: str) -> str:

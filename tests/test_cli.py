@@ -9,26 +9,39 @@ import pytest
 from libas import cli
 from libas.devices import FieldError
 
-SETTLED = "vwl_level=0.8205, vwl_bypass=1.2, vwl_mv=820.5, vwl_bypass_mv=1200, t_settled=2.5682e-05, ren_settle_ns=25662, op_newton=1"
-OPEN = "vwl_level=0.87153, vwl_bypass=1.2, vwl_mv=871.53, vwl_bypass_mv=1200, ren_settle_open_ns=1.9998e+05, op_newton=1"
+# signoff sim's line of the lwl bench at tt, with the deck's and the post script's figures
+PRINTED = ("vwl_dc_mv=845.91, vddp_woke=1.2, wake_gap_end=1.8053e-06, vwl_woke=1.2831e-09, vwl_wake_ns=0.2831, "
+           "wl_peak_1_mv=589.75, wl_peak_2_mv=589.21, wl_peak_16_mv=589.28, op_newton=1, "
+           "wl_first_mv=589.75, wl_steady_mv=589.28, accesses_to_steady=1")
 
 
 def test_vwl_line_gives_each_figure_once_in_one_unit() -> None:
-    line = cli.vwl_line("fs_hot", SETTLED)
-    assert line == "fs_hot: VWL 820.5 mV with REN = 1, 1200.0 mV with REN = 0; settles within 10 mV 25662 ns after REN rises"
-    assert " V " not in line and "e-05" not in line
+    line = cli.vwl_line("tt", PRINTED)
+    assert line == ("tt: word line 589.8 mV at the first access, 589.3 mV steady from access 1; "
+                    "VWL 845.9 mV with REN held at 1; wake 0.28 ns")
+    assert " V " not in line and "e-" not in line
 
 
-def test_vwl_line_of_a_run_that_never_settles() -> None:
-    assert cli.vwl_line("tt", OPEN).endswith("not within 10 mV 199980 ns after REN rises (end of the run)")
+def test_vwl_line_of_a_run_that_settles_late() -> None:
+    printed = PRINTED.replace("accesses_to_steady=1", "accesses_to_steady=9").replace("wl_steady_mv=589.28", "wl_steady_mv=412.5")
+    assert "412.5 mV steady from access 9;" in cli.vwl_line("sf_cold", printed)
+
+
+@pytest.mark.parametrize("figure", cli.LWL_FIGURES)
+def test_vwl_line_refuses_a_missing_figure(figure: str) -> None:
+    printed = ", ".join(item for item in PRINTED.split(", ") if not item.startswith(f"{figure}="))
+    with pytest.raises(RuntimeError, match=f"no {figure}"):
+        cli.vwl_line("tt", printed)
 
 
 @pytest.mark.parametrize("printed, match", [
-    (SETTLED.replace("vwl_mv=820.5, ", ""), "no vwl_mv"),
-    (SETTLED.replace("ren_settle_ns=25662, ", ""), "neither"),
-    ("garbled", "no vwl_mv"),
+    ("garbled", "no wl_first_mv"),
+    (PRINTED.replace("vwl_wake_ns=0.2831", "vwl_wake_ns=0.28x1"), "no vwl_wake_ns"),
+    (PRINTED.replace("wl_first_mv=589.75", "wl_first_mv=5.8e"), "wl_first_mv = '5.8e' is not a number"),
+    (PRINTED.replace("accesses_to_steady=1", "accesses_to_steady=1.5"), "not an access number"),
+    (PRINTED.replace("accesses_to_steady=1", "accesses_to_steady=0"), "not an access number"),
 ])
-def test_vwl_line_refuses_missing_or_garbled_figures(printed: str, match: str) -> None:
+def test_vwl_line_refuses_garbled_figures(printed: str, match: str) -> None:
     with pytest.raises(RuntimeError, match=match):
         cli.vwl_line("tt", printed)
 

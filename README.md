@@ -28,11 +28,11 @@ of `signoff run`, and `make test` prints it again as its own last line, under th
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
 pytest prints its listed misses (cases that fail and stay in, marked xfail) in its summary.
 
-`make vwl` prints the generator's VWL at every corner of the specification on the extracted
-netlists, a line per corner as it finishes: the level with REN = 1 and with REN = 0, and the time VWL
-takes to come back within 10 mV after REN rises. It runs `signoff sim` of the lwl bench, as many
-corners at once as the process may use cores (`python -m libas vwl --jobs N`); all eleven took 53 s
-with four at once on 2026-12-23.
+`make vwl` runs the lwl bench (`signoff sim` on the extracted netlists) at every corner of the
+specification and prints a line per corner as it finishes: the word-line peak of the first and of the
+16th access at a 10 ns cycle, the access from which the peaks stay within 5 mV of each other, VWL
+with REN held at 1, and the wake time of the rail with REN = 0. It runs as many corners at once as
+the process may use cores (`python -m libas vwl --jobs N`).
 
 Every command finds the project's root from its own files, so `python -m libas` may be run from any
 folder. The tests that simulate need `PDK_ROOT` set to the folder that holds the ihp-sg13g2 kit.
@@ -118,10 +118,10 @@ row with its reason, and the last line is SIGNOFF OPEN, which is not a sign-off.
 | `libas/tech.py` | layer numbers and the layout rules the generator draws to, each citing its section of the SG13G2 Layout Rules |
 | `libas/devices.py` | a MOS transistor and the well ties: SPICE line and geometry |
 | `libas/cells/` | one frozen dataclass per cell, emitting SPICE, GDS and LEF: the nine cells above |
-| `libas/measure/` | the SNM calculator, the static bench's post script, the operating-point check of bench logs, the CBL reader (DR-7), waveform figures |
+| `libas/measure/` | the SNM calculator, the static and lwl benches' post scripts, the operating-point check of bench logs, the CBL reader (DR-7), waveform figures |
 | `libas/sim.py` | ngspice runs of the characterisation benches at a corner of the specification, on netlists from `signoff extract` |
 | `design/sram16x16.toml` | the sizes in use (a hand first cut) |
-| `benches/` | ngspice decks run by signoff on the extracted netlists: `static.sp` (SNM), `lwl.sp` (VWL); `periphery/`: Jinja2 decks of the periphery's characterisation, run by pytest |
+| `benches/` | ngspice decks run by signoff on the extracted netlists: `static.sp` (SNM), `lwl.sp` (the word line under access, wake and DC level); `periphery/`: Jinja2 decks of the periphery's characterisation, run by pytest |
 | `signoff/` | the sign-off configuration, the locked limits, and `pending` |
 | `tests/` | pytest; inputs written here in `tests/cases/`, planted faults (later) in `tests/faults/`; `tests/listed_misses.md` lists what the tests know they miss |
 | `doc/design_review.rst` | the project's review table: each finding, its severity, its fix and what covers it |
