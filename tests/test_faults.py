@@ -1,0 +1,70 @@
+"""The planted fault patches in tests/faults."""
+
+from __future__ import annotations
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+DIODE_SHORT = ROOT / "tests" / "faults" / "diode_stack_shorted.patch"
+LWL_GEN = Path("libas") / "cells" / "lwl_gen.py"
+
+
+def applies_cleanly(patch: Path, folder: Path) -> bool:
+    """patch -p1 --dry-run succeeds with no fuzz: a fuzzed hunk can land on the wrong lines."""
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=folder, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, check=False)
+    return result.returncode == 0 and "fuzz" not in result.stdout and "FAILED" not in result.stdout
+
+
+def lwl_gen_copy(folder: Path, text: str | None = None) -> Path:
+    target = folder / LWL_GEN
+    target.parent.mkdir(parents=True)
+    target.write_text((ROOT / LWL_GEN).read_text() if text is None else text)
+    return folder
+
+
+def test_diode_short_says_it_is_a_deliberate_test_bug() -> None:
+    assert "deliberate test bug" in DIODE_SHORT.read_text().splitlines()[0]
+
+
+def test_diode_short_changes_lwl_gen_only() -> None:
+    targets = {line[len("+++ b/"):].split()[0] for line in DIODE_SHORT.read_text().splitlines()
+               if line.startswith("+++ ")}
+    assert targets == {str(LWL_GEN)}
+
+
+def test_diode_short_applies_to_the_current_lwl_gen(tmp_path: Path) -> None:
+    assert applies_cleanly(DIODE_SHORT, lwl_gen_copy(tmp_path))
+
+
+def test_a_fuzzed_hunk_is_not_clean(tmp_path: Path) -> None:
+    text = (ROOT / LWL_GEN).read_text().replace("PIN_LENGTH = 0.5", "PIN_LENGTH = 0.6")
+    assert not applies_cleanly(DIODE_SHORT, lwl_gen_copy(tmp_path, text))
+
+
+def test_a_changed_line_under_a_hunk_is_not_clean(tmp_path: Path) -> None:
+    text = (ROOT / LWL_GEN).read_text().replace("self.cres_card()])", "self.cres_card()],)")
+    assert not applies_cleanly(DIODE_SHORT, lwl_gen_copy(tmp_path, text))
+
+
+def test_a_missing_lwl_gen_is_not_clean(tmp_path: Path) -> None:
+    assert not applies_cleanly(DIODE_SHORT, tmp_path)
+
+
+def test_patched_generator_carries_the_bypass_in_both_views(tmp_path: Path) -> None:
+    shutil.copytree(ROOT / "libas", tmp_path / "libas", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "design", tmp_path / "design")
+    subprocess.run(["patch", "-p1", "-i", str(DIODE_SHORT)], cwd=tmp_path, capture_output=True, check=True)
+    probe = ("from libas import design\n"
+             "gen = design.load(design.DESIGN).lwl_gen\n"
+             "print([line for line in gen.spice().splitlines() if ' rsil ' in line])\n"
+             "print(sorted({r.net for r in gen.drawing().rects if r.layer == (5, 0)} & {'VDDP', 'VWL'}))\n"
+             "print(sum(r.layer == (24, 0) for r in gen.drawing().rects))\n")
+    result = subprocess.run([sys.executable, "-c", probe], cwd=tmp_path, capture_output=True, text=True, check=True)
+    cards, heads, bodies = result.stdout.splitlines()
+    assert cards == "['Xshort VDDP VWL VSS rsil w=1u l=0.5u']"
+    assert heads == "['VDDP', 'VWL']"
+    assert bodies == "1"
