@@ -164,21 +164,22 @@ print wl_read_all0_mv wl_read_all1_mv wl_read_alt_mv
 
 * Read level and current
 * Cell 15 of the highest row reads on its 0 side (BL in the all-0 row, BLB in the others), at the
-* last time step at that row's peak. On a tie the first of all 0, all 1 and alternating is taken.
+* last time step within 1 uV of that row's peak (meas max can differ from every stored point in the
+* last digits). On a tie the first of all 0, all 1 and alternating is taken.
 let levels = vector(3)
 let levels[0] = wl_all0
 let levels[1] = wl_all1
 let levels[2] = wl_alt
 let wl_read = vecmax(levels)
 if wl_all0 >= wl_read
-  let at_peak = vecmax((v(wl_zero_15) ge wl_all0) * time)
+  let at_peak = vecmax((v(wl_zero_15) ge wl_all0 - 1e-6) * time)
   set reader = vbl_zero
 else
   if wl_all1 >= wl_read
-    let at_peak = vecmax((v(wl_one_15) ge wl_all1) * time)
+    let at_peak = vecmax((v(wl_one_15) ge wl_all1 - 1e-6) * time)
     set reader = vblb_one
   else
-    let at_peak = vecmax((v(wl_alt_15) ge wl_alt) * time)
+    let at_peak = vecmax((v(wl_alt_15) ge wl_alt - 1e-6) * time)
     set reader = vblb_alt
   end
 end

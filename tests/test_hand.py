@@ -269,15 +269,6 @@ def record(case: str, text: str) -> None:
 def netlists() -> dict[str, Path]:
     shutil.rmtree(OUT, ignore_errors=True)
     paths = sim.extract(CELLS, OUT / "extracted")
-    generator = cbl.read(paths["libas_lwl_gen"])
-    if not any(d.model == "cap_cmim" for d in generator.devices):
-        # The drawn generator has no reservoir yet: the working 3 x 3 um card is added to its
-        # extracted netlist, so the MIM's plate wiring is missing from C_res.
-        with_card = OUT / "with_reservoir" / "libas_lwl_gen.spice"
-        with_card.parent.mkdir(parents=True, exist_ok=True)
-        text = paths["libas_lwl_gen"].read_text()
-        with_card.write_text(text.replace(".ends libas_lwl_gen", "Xcres VWL VSS cap_cmim w=3u l=3u\n.ends libas_lwl_gen"))
-        paths["libas_lwl_gen"] = with_card
     return {cell: path.resolve() for cell, path in paths.items()}
 
 
