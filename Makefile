@@ -30,12 +30,16 @@ pytest: build
 	@for f in build/char/*.txt; do echo "$$(basename $$f .txt): $$(cat $$f)"; done
 
 # signoff's last line is its verdict, and only SIGNOFF PASS is signed off. The verdict is printed
-# again as the last line of make test, under the wall time (DR-5) and the pending list.
+# again as the last line of make test, under the wall time (DR-5), the hand equations' comparison
+# with the lwl bench of the same run and the pending list.
 signoff: build
 	@mkdir -p build; start=$$(date +%s); signoff run -v $(CONFIG) | tee build/signoff.out; status=$${PIPESTATUS[0]}; \
 	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; \
+	echo "== word-line hand equations against this run's lwl bench (within 25 %) =="; \
+	$(PY) -m libas.sizing.against_bench; hand=$$?; \
 	echo "== signoff/pending (open items, each with its reason) =="; cat signoff/pending; \
-	echo "== verdict (the last line of signoff run) =="; tail -n 1 build/signoff.out; exit $$status
+	echo "== verdict (the last line of signoff run) =="; tail -n 1 build/signoff.out; \
+	if [ $$status -ne 0 ]; then exit $$status; fi; exit $$hand
 
 test: pytest signoff
 
