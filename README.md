@@ -20,10 +20,12 @@ Both set up the Python environment (`.venv`, Python 3.11, from `pyproject.toml`)
 `make size` builds every view (SPICE, GDS, LEF) of the committed design, `design/sram16x16.toml`, and
 prints its sizes and cell areas, with the bit cell's area against its stretch row (at most 8 um2)
 and whether that row is met. **The optuna sizer is not built yet**: the design file holds a hand
-first cut (`doc/studies/lwl_sizing/` for the generator), and `make size` does not search.
+first cut (the generator's from `doc/studies/lwl_sizing/` and `doc/studies/lwl_access/`), and
+`make size` does not search.
 
-`make test` runs the tests, then the sign-off, then prints the sign-off's wall time and
-`signoff/pending`. **Only a verdict of `SIGNOFF PASS` is signed off.** The verdict is the last line
+`make test` runs the tests, then the sign-off, then prints the sign-off's wall time, the word-line
+hand equations against that run's lwl bench (each within 25 % at every corner, or `make test`
+fails), and `signoff/pending`. **Only a verdict of `SIGNOFF PASS` is signed off.** The verdict is the last line
 of `signoff run`, and `make test` prints it again as its own last line, under the pending list.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
 pytest prints its listed misses (cases that fail and stay in, marked xfail) in its summary.
@@ -50,10 +52,9 @@ runs its word line at full VDDP, and a REN edge while a word line is up moves it
 | sleep | SLEEP = 1, every other input at 0 (REN = 0) |
 | wake | SLEEP = 0 with REN = 0 and every RSEL = 0, so P1 charges the rail as VDDP rises; precharge; then a read |
 
-Note that today's libas_lwl_gen is still the DC-level generator of the first cut: after REN = 0 its
-rail stays near VDDP for microseconds once REN rises (`make vwl`), so the table's REN = 0 in
-precharge needs the reservoir scheme of the plan's second review, which is not built yet
-(`signoff/pending`, `brief:lwl:access`). The REN set-up and hold times are not measured yet.
+The REN set-up before RSEL and its hold after RSEL falls, at which the word line's peak moves by
+less than 10 mV, are in doc/studies/ren_timing for each of the six corners of the lwl rows. The
+benches keep 0.5 ns on both sides.
 
 ## Where it stands
 
@@ -63,7 +64,7 @@ circuits and floorplans are described in `doc/cells/`.
 | cell | what | width x height, um | against |
 |---|---|---|---|
 | libas_bitcell | 6T, ties on its edge | 3.36 x 3.40 | stretch row at most 8 um2: 11.424 um2, missed |
-| libas_lwl_gen | reference Fig. 2, k = 1, bleeder gated off, reservoir MIM 3.0 x 3.0 um | 7.54 x 4.805 | |
+| libas_lwl_gen | reference Fig. 2, k = 1, bleeder gated off, reservoir MIM 5.105 x 5.105 um | 7.54 x 6.91 | |
 | libas_precharge | two PMOS and an equaliser, PRE_N | 3.36 x 2.60 | one column pitch, 3.36 |
 | libas_colmux4 | NMOS write path, PMOS read path, local CSEL inverters | 13.44 x 3.63 | four column pitches, 13.44 |
 | libas_write_drv | pulls DL or DLB to NBL per DIN when WE = 1, holds the other high; pull signals swing VDDP to NBL | 10.76 x 5.87 | four column pitches, 13.44 |
@@ -72,22 +73,41 @@ circuits and floorplans are described in `doc/cells/`.
 | libas_wl_drv | select inverter on VDDP, driver on VWL, sleep clamp | 6.535 x 3.40 | one row pitch, 3.40 |
 | libas_header | PMOS VDD to VDDP, gate SLEEP, 4 fingers of 2 um | 4.49 x 3.33 | |
 
+The lowered word line is measured by the lwl bench: libas_header, libas_lwl_gen, 16 libas_wl_drv and
+one row of 16 cells, on the extracted netlists, first woken from a rail at 0 V and then accessed 16
+times at a 10 ns cycle. Its project rows (in `signoff/sram16x16.toml`, with their limits derived in
+`doc/studies/wl_limits/`) at the six corners, from `signoff run` (`make test`):
+
+| row | limit | tt | fs_cold | fs_hot | sf_cold | sf_hot | ss_cold |
+|---|---|---|---|---|---|---|---|
+| wl_first, word line's first peak, mV | at least 560 | 845.8 | 831.0 | 830.4 | 832.6 | 830.5 | 835.4 |
+| wl_steady, its 16th peak, mV | at least 560 | 849.0 | 833.8 | 833.6 | 835.2 | 834.3 | 837.9 |
+| wl_first_fs, mV | at most 1025 (fs only) | | 831.0 | 830.4 | | | |
+| vwl_wake, ns | at most 5 | 0.89 | 0.85 | 0.97 | 0.70 | 0.79 | 0.93 |
+
+Every corner is steady from the first access. With REN held at 1 the chain alone sets VWL at 742
+(ss_cold) to 1042 mV (sf_hot). The planted fault `diode_stack_shorted` (a kit rsil of half a square
+from VDDP to VWL, `tests/faults/`) lifts the first peak to 1206 to 1209 mV at the fs corners and is
+caught by wl_first_fs.
+
 The static bench's figures on the extracted netlists, from `signoff sim signoff/sram16x16.toml static
---corner X` at each acceptance corner, with the generator as drawn today (no reservoir MIM on VWL). The
-bench gives each data pattern its own row and takes the peak of row 15's word line during one access.
-The all-0 row is the highest at every corner, by at most 0.02 mV, and its cell 15 gives the read current.
+--corner X` at each acceptance corner. The bench gives each data pattern its own row (header,
+generator, 16 drivers, 16 cells) and takes the peak of row 15's word line during one access after
+a precharge. The all-0 row is the highest at every corner, by at most 0.03 mV, and its cell 15 gives
+the read current.
 
 | corner | word line, all 0, mV | all 1, mV | alternating, mV | read SNM, mV | hold SNM, mV | SNM with WL at VDD, mV | read current, uA |
 |---|---|---|---|---|---|---|---|
-| tt | 593.07 | 593.06 | 593.06 | 461.1 | 482.6 | 252.5 | 4.41 |
-| fs_cold | 586.14 | 586.13 | 586.14 | 464.0 | 490.0 | 244.3 | 4.34 |
-| fs_hot | 601.42 | 601.40 | 601.41 | 391.2 | 433.0 | 196.1 | 9.18 |
-| sf_cold | 589.85 | 589.84 | 589.84 | 497.8 | 504.4 | 291.0 | 1.77 |
-| sf_hot | 593.00 | 593.00 | 593.00 | 439.4 | 457.5 | 251.7 | 4.67 |
+| tt | 847.73 | 847.71 | 847.72 | 383.1 | 482.6 | 252.5 | 23.1 |
+| fs_cold | 831.90 | 831.88 | 831.89 | 382.4 | 490.0 | 244.3 | 24.4 |
+| fs_hot | 833.49 | 833.46 | 833.47 | 321.6 | 433.0 | 196.1 | 26.6 |
+| sf_cold | 834.05 | 834.03 | 834.04 | 433.2 | 504.4 | 291.0 | 16.6 |
+| sf_hot | 832.93 | 832.90 | 832.91 | 377.9 | 457.5 | 251.7 | 19.1 |
 
-Without the reservoir the word line shares the rail's own charge and lands near 590 mV, well under
-the 850 mV target, so these read currents are low. The peak is the kick when RSEL falls, 10 to 14 mV
-over the level that the word line holds just before it (tt, fs_hot and sf_cold).
+The data hardly moves a charge-shared level, because every cell loads the word line with one pass
+gate on its 0 side and one on its 1 side. The peak is the kick when RSEL falls, above the level that
+the word line holds just before it (10 to 14 mV in the runs on the 3.0 x 3.0 um working reservoir;
+not measured on the drawn one).
 
 The read-SNM row (at least 120 mV) is met at all five corners.
 
@@ -126,13 +146,17 @@ row with its reason, and the last line is SIGNOFF OPEN, which is not a sign-off.
 | `libas/devices.py` | a MOS transistor and the well ties: SPICE line and geometry |
 | `libas/cells/` | one frozen dataclass per cell, emitting SPICE, GDS and LEF: the nine cells above |
 | `libas/measure/` | the SNM calculator, the static and lwl benches' post scripts, the operating-point check of bench logs, the CBL reader (DR-7), waveform figures |
+| `libas/sizing/` | the hand equations of the word-line level, C_WL and C_res from an extraction, the chain's per-corner fit, and their comparison with the lwl bench of a signoff run |
 | `libas/sim.py` | ngspice runs of the characterisation benches at a corner of the specification, on netlists from `signoff extract` |
 | `design/sram16x16.toml` | the sizes in use (a hand first cut) |
 | `benches/` | ngspice decks run by signoff on the extracted netlists: `static.sp` (SNM), `lwl.sp` (the word line under access, wake and DC level); `periphery/`: Jinja2 decks of the periphery's characterisation, run by pytest |
 | `signoff/` | the sign-off configuration, the locked limits, and `pending` |
-| `tests/` | pytest; inputs written here in `tests/cases/`, planted faults (later) in `tests/faults/`; `tests/listed_misses.md` lists what the tests know they miss |
+| `tests/` | pytest; inputs written here in `tests/cases/`, planted faults in `tests/faults/`; `tests/listed_misses.md` lists what the tests know they miss |
 | `doc/design_review.rst` | the project's review table: each finding, its severity, its fix and what covers it |
 | `doc/cells/` | each cell's circuit, ports and floorplan |
-| `doc/studies/lwl_sizing/` | the schematic sweep that picked the generator's first cut, with its output |
+| `doc/studies/lwl_sizing/` | the schematic sweep that picked the generator's chain, with its output |
+| `doc/studies/lwl_access/` | the generator under access: the reservoir's size against the rival schemes |
+| `doc/studies/wl_limits/` | the derivation of the lwl rows' limits |
+| `doc/studies/ren_timing/` | REN set-up and hold per corner |
 
 Nothing under `build/` is committed: GDS, extracted netlists and waveforms are rebuilt.

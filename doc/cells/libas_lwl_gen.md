@@ -8,33 +8,39 @@ which every word-line driver lifts its word line.
 |---|---|
 | VDDP | periphery supply (after the header) |
 | VSS | ground |
-| REN | 0: P1 bypasses VDDP to VWL; 1: the N path sets the level |
+| REN | 0: P1 recharges VWL to VDDP; 1: P1 off, the N path on |
 | VWL | the lowered word-line rail |
 
 ## Operation
 
-With REN = 0 the PMOS P1 ties VWL to VDDP. With REN = 1, N1 passes VDDP less one threshold to the
-node a0, the diode-connected NMOS drops it by one more (diode i from a(i-1) to a(i)), and N2 passes
-a(k) to VWL. A bleeder from VWL to VSS sets the DC level, because without it the follower creeps up
-towards VDDP - V_T at leakage current.
+The level that an access sees is set by charge sharing. While every word line is down, REN = 0 and
+P1 recharges the rail to VDDP. REN rises before the word line does, so P1 is off when the selected
+driver lifts its word line from the rail. The rail and the word line then share their charge and
+land at
 
-The bleeder's gate is on VSS, so it bleeds only its off current. The level is then set by the ratio
-of that current to the followers' subthreshold current. It lands lowest at mos_fs, where read
-stability is worst, and near VDDP at mos_sf, where the read current is least. A bleeder gated by REN
-draws microamperes even at 0.15/32 um and puts both threshold drops in strong inversion: VWL is
-then 0.29 V at sf_cold, where the cell reads under 0.01 uA (doc/studies/lwl_sizing, whose README
-names the run).
+    V_WL = VDDP x C_res / (C_res + C_WL)
 
-The price is settling. After REN rises from the bypass only the bleeder's off current pulls VWL
-down, so REN = 0 must never precede an access without the measured settling time (`make vwl` prints
-it per corner). The plan's second scheme (a reservoir recharged through P1 while every word line is
-down) replaces this cell's sizing; until then the cell is drawn as described here.
+where C_res is the reservoir MIM (cres_w x cres_l, VWL on the top plate, VSS on the bottom) plus the
+rail's wiring and the junctions of the generator and the 16 drivers, and C_WL is the word line's
+wiring and its 32 pass gates. On the extracted cells C_WL is about 33 fF and the rail's own share
+about 30 fF, so the 5.105 um square MIM (about 40 fF at cap_typ) gives 846 mV at tt and 830 to
+838 mV at the fs, sf and ss corners at cap_bcs (`make vwl`). Every access starts from the same
+state, so the first and the 16th access differ by a few millivolts only, and the rail is back at
+VDDP within 1.1 ns of SLEEP falling at every corner.
 
-The reservoir for that scheme is already drawn: C_res is a cap_cmim of cres_w x cres_l from VWL (top
-plate) to VSS (bottom plate). An access with REN = 1 then lands near VDDP x C_res / (C_res + C_WL),
-where C_res also counts the rail's own wiring and junctions. The design file holds a working size of
-3.0 x 3.0 um (about 14 fF at cap_typ by the kit's area and perimeter terms) until the sizing study
-sets it for the 850 mV access level.
+The N path (N1, the k diodes and N2, gates on REN except the diodes') stays on during the access, as
+in the reference's Fig. 2. It sets the level only when REN is held at 1 for long: then the rail sits
+at the chain's DC level, set by the bleeder's off current (its gate is on VSS) against the
+followers' subthreshold current, 742 to 1042 mV over the corners. That is the level a word line held
+up for microseconds would reach. A bleeder gated by REN was rejected in the first cut because its
+microamperes put both drops in strong inversion (doc/studies/lwl_sizing).
+
+REN must change only while every word line is down. At every corner REN may rise up to 100 ps after
+RSEL and fall as soon as RSEL falls without moving the word line by 10 mV (doc/studies/ren_timing).
+The benches keep 0.5 ns on both sides.
+
+The sizing and the rival schemes (the chain alone, a reservoir with REN held at 1, other chain
+sizes and k = 0) are in doc/studies/lwl_access.
 
 ## Floorplan
 
@@ -51,8 +57,8 @@ P1's drain. The cell ties its own wells (DR-4), so it passes DRC (LU.a, LU.b) an
 The reservoir lies over the row. Its Metal5 bottom plate is flush with the row's right edge and
 starts just above the substrate tie, where VSS climbs from the bleeder's gate strap through Via1 to
 Via4 into it. The MIM sits 0.81 um above that stack's Via4 (the spacing that Magic's IHP deck asks
-for), so the cell is cres_l + 1.805 um tall once that passes the row's 2.84 um (7.54 x 4.805 um at
-3.0 x 3.0 um). VWL reaches the top plate at a Metal5 island left of the plate. The island stands on
+for), so the cell is cres_l + 1.805 um tall once that passes the row's 2.84 um (7.54 x 6.91 um at
+5.105 x 5.105 um). VWL reaches the top plate at a Metal5 island left of the plate. The island stands on
 VWL's Metal2 line (Via2 to Via4) and carries the TopVia1 to one TopMetal1 rectangle that covers the
 MIM and the island, and VWL's TopMetal1 is part of its LEF pin. The plate always leaves 1.18 um on
 its left for the island and its TopMetal1, so a plate close to the row's width widens the cell

@@ -156,6 +156,32 @@ puts at 714 mV at tt.
 The choice depends on C_WL and C_rail. Both will change when the block is drawn and the real rail
 replaces the 3.4 fF estimate, so the reservoir must be sized again from the block's extraction.
 
+## The drawn design
+
+The reservoir is drawn at 5.105 x 5.105 um into libas_lwl_gen, over its devices (7.54 x 6.91 um,
+52.1 um2, clean in drc, lvs and pex of `signoff run`). The lwl bench on the extracted cells, with
+libas_header, 16 libas_wl_drv and row 15 of 16 cells, gives these figures (`make vwl`, all eleven
+corners of the specification, eight at once, 2 min 38 s):
+
+| corner | first (mV) | steady (mV) | accesses_to_steady | vwl_wake_ns | DC level, REN at 1 (mV) |
+|---|---|---|---|---|---|
+| tt | 845.8 | 849.0 | 1 | 0.89 | 845.9 |
+| fs_cold | 831.0 | 833.8 | 1 | 0.85 | 820.9 |
+| fs_hot | 830.4 | 833.6 | 1 | 0.97 | 805.0 |
+| sf_cold | 832.6 | 835.2 | 1 | 0.70 | 793.0 |
+| sf_hot | 830.5 | 834.3 | 1 | 0.79 | 1042.1 |
+| ss_cold | 835.4 | 837.9 | 1 | 0.93 | 741.8 |
+| ff_hot | 854.4 | 857.4 | 1 | 0.79 | 829.8 |
+| fs_cold_cw | 859.2 | 861.8 | 1 | 0.96 | 820.9 |
+| fs_hot_cw | 857.8 | 861.2 | 1 | 1.10 | 805.0 |
+| sf_cold_cw | 860.9 | 863.3 | 1 | 0.79 | 793.0 |
+| sf_hot_cw | 858.4 | 862.2 | 1 | 0.90 | 1042.1 |
+
+The extracted peaks are 4 to 6 mV under the study's. The project rows use a stricter floor than
+this study: 560 mV at every corner, from the read path of bitline and data line (25.57 fF), derived
+in "Limits of the word line's access level" (doc/studies/wl_limits). The least margin to it is
+270 mV (fs_hot, first access).
+
 ## Not run
 
 - The drawn generator and the block. The generator is a schematic with the kit's default diffusion

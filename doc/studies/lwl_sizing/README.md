@@ -38,5 +38,11 @@ pseudo-transient fallback; the benches run at the default tolerances and their p
 a log that shows the fallback. The wake bench, not built, will show the level that a read right
 after wake sees, which rises from below through the followers.
 
+Since then the access level has been set by a reservoir that P1 recharges between accesses
+(doc/studies/lwl_access), and this chain sets the level only when REN is held at 1. The lwl bench
+was rewritten for accesses and wake, so the settling figures and the 1192 mV above come from the
+bench as it was when this study was run (cells tied straight to VWL, no row drivers); with 16
+drivers on the rail the chain's level at sf_cold is 793 mV.
+
 Not run: mismatch; the k = 0 rival; pg_w and pu_l other than the design file's; any corner other
 than the five acceptance corners in the sweep (the lwl bench runs all eleven).

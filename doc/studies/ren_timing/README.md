@@ -15,7 +15,7 @@ hold (2 ns).
 ## Testbench
 
 The deck (`access.sp`, rendered by `run.py`) runs on the extracted netlists of libas_header,
-libas_lwl_gen (with its 3.0 x 3.0 um reservoir MIM), libas_wl_drv and libas_bitcell. The header
+libas_lwl_gen (with its 5.105 x 5.105 um reservoir MIM), libas_wl_drv and libas_bitcell. The header
 feeds VDDP from VDD with SLEEP = 0. Sixteen row drivers hang on VWL, with rows 0 to 14 deselected
 and their word lines unloaded. Row 15's word line carries 16 bit cells with alternating data (set by
 .ic) and BL = BLB = VDD. Every cell's WL port is on the driver's output node, so cell 15's WL is
@@ -50,47 +50,51 @@ From `run.txt`, which holds every grid point:
 
 | corner | reference peak (mV) | t_su (ns) | t_h (ns) | set-up margin at 0.5 ns | hold margin at 0.5 ns |
 |---|---|---|---|---|---|
-| tt | 719.8 | -0.10 | 0.00 | 0.60 | 0.50 |
-| fs_cold | 709.1 | -0.10 | 0.00 | 0.60 | 0.50 |
-| fs_hot | 713.0 | -0.10 | 0.00 | 0.60 | 0.50 |
-| sf_cold | 709.1 | -0.10 | 0.00 | 0.60 | 0.50 |
-| sf_hot | 708.2 | -0.05 | 0.00 | 0.55 | 0.50 |
-| ss_cold | 714.2 | -0.10 | 0.00 | 0.60 | 0.50 |
+| tt | 847.6 | -0.10 | 0.00 | 0.60 | 0.50 |
+| fs_cold | 831.8 | -0.10 | 0.00 | 0.60 | 0.50 |
+| fs_hot | 833.2 | -0.10 | 0.00 | 0.60 | 0.50 |
+| sf_cold | 834.0 | -0.10 | 0.00 | 0.60 | 0.50 |
+| sf_hot | 831.2 | -0.10 | 0.00 | 0.60 | 0.50 |
+| ss_cold | 837.6 | -0.10 | 0.00 | 0.60 | 0.50 |
 
-Over the six corners, REN may rise up to 0.05 ns after RSEL and may fall as soon as RSEL falls. The
+Over the six corners, REN may rise up to 0.10 ns after RSEL and may fall as soon as RSEL falls. The
 lwl bench's nominal timing (REN 0.5 ns before RSEL rises and 0.5 ns after it falls) meets both at
-every corner, with at least 0.55 ns of set-up margin and 0.50 ns of hold margin.
+every corner, with 0.60 ns of set-up margin and 0.50 ns of hold margin. For the datasheet we would
+state a set-up of 0 ns and a hold of 0 ns, which keeps 50 ps to 100 ps from the picked values.
 
-The edges are steep. At tt a REN 0.15 ns late lifts the peak by 35 mV and one 0.25 ns late by
-132 mV. A REN that falls 0.05 ns before RSEL lifts it by 25 mV, and one 0.25 ns early by 285 mV.
-At 1.0 ns either way the word line reaches 1.20 to 1.22 V at every corner, which is VDDP plus the
+The edges are steep. At tt a REN 0.15 ns late lifts the peak by 20 mV and one 0.25 ns late by
+81 mV. A REN that falls 0.05 ns before RSEL lifts it by 21 mV, and one 0.25 ns early by 186 mV.
+At 1.0 ns either way the word line reaches 1.19 to 1.22 V at every corner, which is VDDP plus the
 rail's kick at REN's rise (below).
 
 Note that the peak is not the plateau. As RSEL falls, the driver's input swings up and kicks the word
 line 10 to 14 mV above its plateau before it falls. In the reference runs' waveforms the plateau
-(0.1 ns before RSEL's fall) is 695 to 707 mV and the peak 708 to 720 mV. In every
+(0.1 ns before RSEL's fall) was 695 to 707 mV and the peak 708 to 720 mV in the first run, with
+the 3.0 x 3.0 um working reservoir (commit 447efb3). In every
 run of this study the highest level was at or after RSEL's fall, so the peak and fall_high came out
 equal.
 
 ## The rail's kick at REN's rise
 
 REN's rise couples through P1 and N2, whose gates are on REN, and lifts VWL above VDDP. A
-check outside `run.py` (the same deck at sf_hot with t_su = 0.5 and 2.0 ns, t_h = 2.0 ns, plus a
-wrdata of VWL and VDDP) gave 1224.0 mV on VWL 0.2 ns after REN's rise and 1216.6 mV 1.7 ns later,
-with VDDP at 1200 mV. At sf_hot the kick leaks away, so the set-up sweep's peak falls from 3.5 mV to
-1.6 mV above the reference between 0 and 1 ns of set-up. That is inside the tolerance, but a REN held
-high much longer than 2 ns before RSEL starts the access from a lower rail. By hand, losing the
-whole 24 mV kick lowers the access level by about 24 mV x 0.59 (the share ratio at 708 mV), about
-14 mV. That case was not run.
+check outside `run.py`, on the 3.0 x 3.0 um working reservoir (the same deck at sf_hot with t_su =
+0.5 and 2.0 ns, t_h = 2.0 ns, plus a wrdata of VWL and VDDP), gave 1224.0 mV on VWL 0.2 ns after
+REN's rise and 1216.6 mV 1.7 ns later, with VDDP at 1200 mV. It was not repeated on the drawn
+reservoir. At sf_hot the kick leaks away, so the set-up sweep's peak falls from 2.4 mV to 1.1 mV
+above the reference between 0 and 1 ns of set-up (`run.txt`). That is inside the tolerance, but a
+REN held high much longer than 2 ns before RSEL starts the access from a lower rail. By hand, losing
+a 24 mV kick lowers the access level by about 24 mV x 0.69 (the share ratio at 831 mV), about
+17 mV. That case was not run.
 
 ## Run
 
     .venv/bin/python -m libas build
     .venv/bin/python doc/studies/ren_timing/run.py
 
-It writes `run.txt` beside this note. The committed `run.txt` comes from one run on the design of
-commit 447efb3 (the 3.0 x 3.0 um working reservoir): 498 ngspice runs, two at a time with one thread
-each, 925 s of wall time on 8 cores shared with other jobs.
+It writes `run.txt` beside this note. The committed `run.txt` comes from one run on the design with the
+5.105 x 5.105 um reservoir: 498 ngspice runs, six at a time with one thread each, 313 s of wall time
+on 8 cores. A first run on the 3.0 x 3.0 um working reservoir gave the same set-up and hold, except
+-0.05 ns of set-up at sf_hot.
 
 ## Not run
 
@@ -102,6 +106,3 @@ each, 925 s of wall time on 8 cores shared with other jobs.
 - Short set-up and short hold in the same access, because each sweep holds the other edge at 2 ns.
 - Set-ups longer than 2 ns, other edge rates, other supplies and a grid finer than 50 ps.
 - Writes. BOOST_EN stays out of this testbench.
-
-With the working reservoir the word line peaks at 708 to 720 mV at these corners, below the design's
-850 mV target. These timings should be run again once the reservoir's size is set.
