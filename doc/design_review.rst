@@ -4,8 +4,8 @@ Design review table
 Each row is a finding against the plan or the built cells: the case that fails, how much it
 matters, the fix (or why there is none) and the test or run that covers it now. DR-1 to DR-12 come
 from the first review of the plan, DR-13 to DR-20 from the second (the word line under access);
-DR-19 and DR-20 are the two cases of a second reading of the plan. P-1 onwards are findings against
-the drawn cells. A row that is not yet covered names its line in ``signoff/pending``.
+DR-19 and DR-20 are the two cases of a second reading of the plan. P-1 onwards are findings of the
+work on the drawn cells. A row that is not yet covered names its line in ``signoff/pending``.
 
 Severity: *high* loses data or voids a sign-off figure, *medium* gives a figure that is wrong but
 not on the safe side, *low* costs time or margin.
@@ -40,9 +40,10 @@ generator.
      - Superseded by DR-14: the plan now recharges the rail through P1 while every word line is
        down, and an access lands at the charge-shared level. The wake bench prints the first
        read's word-line level and the half-selected flips.
-     - Not yet: no wake bench. ``make vwl`` shows the old scheme's hazard (VWL 1200 mV with REN = 0,
-       still more than 10 mV above its lowered level 200 us after REN rises at tt). Pending
-       ``sram16x16:spec:wake_to_read``, ``sram16x16:spec:wake_flips``, ``brief:bench:wake``.
+     - Partly: the lwl bench wakes the rail with REN = 0 and lands every access, the first
+       included, at the charge-shared level (row ``vwl_wake`` and ``wl_first``, ``make test``). No
+       wake bench reads a cell after wake. Pending ``sram16x16:spec:wake_to_read``,
+       ``sram16x16:spec:wake_flips``, ``brief:bench:wake``.
    * - DR-3
      - Planted faults void their runs instead of failing rows, because signoff probes only labelled
        nets under a layout fault.
@@ -71,8 +72,9 @@ generator.
      - medium
      - Level computed at every corner from device sweeps. k = 1 kept, bleeder gated off, k = 0 as
        a reported rival only.
-     - ``doc/studies/lwl_sizing`` (schematic sweep with its output) and ``make vwl`` on the
-       extracted cell at all eleven corners. The k = 0 rival is not run (``brief:study:lwl_access``).
+     - ``doc/studies/lwl_sizing`` (schematic sweep of the chain) and ``doc/studies/lwl_access``
+       (the access, with k = 0 as a rival: 836 to 851 mV with the reservoir, collapsing with REN
+       held at 1); ``make vwl`` on the extracted cells at all eleven corners.
    * - DR-7
      - CBL read from the extraction misses the device capacitance, so Cboost comes out half size.
      - high
@@ -119,15 +121,19 @@ generator.
      - high
      - P1 recharges the rail while every word line is down, and an access lands at
        VDDP C_res / (C_res + C_WL). The lwl bench measures the first and the steady access.
-     - Not yet: the lwl bench measures the DC level only. Pending ``brief:study:lwl_access``,
-       ``brief:lwl:access``.
+     - The lwl bench on the extracted cells with the drawn 5.105 um reservoir, rows ``wl_first``
+       and ``wl_steady`` (at least 560 mV) at six corners (``make test``): first peaks 830 to 846 mV,
+       16th peaks 834 to 849 mV, steady from the first access. The access study
+       (``doc/studies/lwl_access``) shows the schemes with REN held at 1 collapsing. The hand
+       equation of the access level is within 3 % of the bench at every corner.
    * - DR-14
      - Wake at ss_cold cannot meet 10 ns with REN held at 1: the ramp couples VWL to 595 mV and the
        chain sources under 1 nA above 400 mV.
      - high
      - Wake with REN = 0 and every RSEL = 0, so P1 charges the rail as VDDP rises.
-     - Not yet: no vwl_wake figure and no wake bench. Pending ``brief:lwl:access``,
-       ``brief:bench:wake``.
+     - Partly: row ``vwl_wake`` (at most 5 ns, from SLEEP falling with the rail at 0 V) is met at
+       six corners, 0.70 to 0.97 ns, ss_cold 0.93 ns (``make test``). The read after wake waits for
+       the wake bench (``brief:bench:wake``).
    * - DR-15
      - The budget ignored the cycle time and the steady access (about 800 CPU-min).
      - high
@@ -140,7 +146,12 @@ generator.
      - medium
      - Expected misses are listed with their figures. The diode short also meets a row bounding
        the read level from above at the fs corners. Nothing is weakened.
-     - Not yet: no planted fault. Pending ``brief:fault:*``.
+     - Partly: the diode short is planted (``tests/faults/diode_stack_shorted.patch``, an rsil of
+       half a square from VDDP to VWL in both views, because extraction refuses two merged ports) and
+       caught by ``wl_first_fs``: 1206 to 1209 mV against at most 1025 mV at fs_cold and fs_hot
+       (``signoff run``, faults). Its entry on half_select_flips waits for the rw bench
+       (``brief:fault:diode_stack_flips``), where the expected miss is to be listed. The pass-gate
+       fault waits for the block (``brief:fault:pass_gate_doubled``).
    * - DR-17
      - bl_diff was measured on an undefined access with an undefined sign.
      - medium
@@ -161,11 +172,10 @@ generator.
      - The read level is the highest word-line level over the row's data (all 0, all 1,
        alternating), the write level the lowest during a boosted write, and the lwl bench shows the
        first and the steady access.
-     - Partly: the static bench takes its read level from the operating point with the word lines
-       held (RSEL held), so no write precedes it. Its data is alternating only, and at sf_cold that
-       level (1065 mV, ``make test``) is 127 mV under the lwl bench's (1192 mV, ``make vwl``), whose
-       cells hold other data. Pending ``brief:static:data_patterns``, ``brief:lwl:access``,
-       ``sram16x16:spec:write_margin``.
+     - Partly: the static bench reads one access of each of three rows (all 0, all 1, alternating)
+       after a precharge and takes the highest peak, 832 to 848 mV at the acceptance corners; the
+       patterns differ by under 0.03 mV. The lwl bench shows the first and the 16th access within
+       4 mV. The write level waits for the block (``sram16x16:spec:write_margin``).
    * - DR-20
      - REN = 0 before or during a write lets P1 charge VWL to VDDP, so the next access runs near
        full VDD and can flip half-selected cells, and the Verilog model stays clean.
@@ -173,10 +183,10 @@ generator.
      - Every phase of the operation table states REN. REN changes only while every word line is
        down. The Verilog model gives X on the row for an access with REN = 0 or a REN edge while a
        word line is up.
-     - Shown by ``make vwl``: with REN = 0 VWL is at 1200 mV, and after REN rises it stays more than
-       10 mV above its lowered level for the whole 200 us window at tt (25.7 us at fs_hot). The
-       operation table with REN in every phase is in the README. No Verilog model and no REN
-       set-up and hold figures yet. Pending ``brief:view:verilog``, ``brief:lwl:ren_timing``.
+     - The operation table with REN in every phase is in the README. REN set-up and hold per corner
+       (``doc/studies/ren_timing``): REN may rise up to 0.10 ns after RSEL and fall as soon as RSEL
+       falls at all six corners; REN 1.0 ns late or early puts the word line at 1.19 to 1.22 V.
+       The benches keep 0.5 ns on both sides. No Verilog model yet (``brief:view:verilog``).
    * - P-1
      - In libas_write_drv the idle pull-down has its source on NBL and its gate at VSS, and
        libas_nbl_drv's switch is gated by K at VSS, so both conduct while NBL is boosted and bleed
@@ -204,8 +214,27 @@ generator.
        kit's limit on the voltage across an sg13_lv device was not read here (the SG13G2 Process
        Specification was not opened), and signoff does not check voltages across devices.
      - Not covered. Pending ``brief:device:boost_stress``.
+   * - P-3
+     - The plan's section 2a estimated C_WL at about 7.5 fF and the reservoir at about 18 fF. The
+       extraction gives 30 to 33 fF of word line (22.2 fF of it the cells' wiring) and about 30 fF
+       on the rail from the 16 drivers, so a 3.0 x 3.0 um reservoir landed at about 700 mV.
+     - medium
+     - The reservoir is sized from the extraction: 5.105 x 5.105 um (40 fF at cap_typ), and the
+       generator is 7.54 x 6.91 um. It must be sized again from the block's extraction, whose rail
+       wiring replaces the study's 3.4 fF estimate.
+     - ``doc/studies/lwl_access``; the C_WL reader against a ramp's charge (tests/test_hand.py,
+       1.08 of the ramp at tt); the hand equations against the lwl bench (``make test``).
+   * - P-4
+     - REN's rise kicks VWL about 24 mV above VDDP through P1 and N2, and RSEL's fall kicks the
+       word line 10 to 14 mV above its plateau, so the peak the rows read is not the level the
+       cells see for most of the access (runs on the 3.0 x 3.0 um working reservoir).
+     - low
+     - None: both are under 3 % of the level. The lower rows keep 270 mV to their floor, and the
+       upper row reads the kick, which is the safe side.
+     - ``doc/studies/ren_timing`` (its kick check); the peaks of the lwl bench.
 
 Left open by the first review and not yet covered: the sense amplifier's offset under mismatch
-against the 100 mV differential (``brief:sense_amp:offset``), the header's in-rush on wake
-(``brief:header:inrush``), and whether a level set by off currents holds over a 3 ns read window,
-which the plan's second scheme replaces (``brief:lwl:access``).
+against the 100 mV differential (``brief:sense_amp:offset``) and the header's in-rush on wake
+(``brief:header:inrush``). Whether a level set by off currents holds over a 3 ns read window is
+answered by the second scheme: the access level is a capacitor ratio, and the level set by off
+currents is reached only with REN held at 1.
