@@ -64,8 +64,10 @@ generator.
      - high
      - Budget of runs x ns x rate in the plan. Short ``.ic`` starts, the 16x4 trim for the march,
        and the rate measured on the first block transient.
-     - Partly: ``make test`` prints the sign-off's wall time (7 s for the nine cells and the static
-       bench in the clean-clone ``.ci/run`` of 2026-12-23, with pytest at 41 s). The block's rate is not measured. Pending
+     - Partly: ``make test`` prints the sign-off's wall time: 166 s on 8 cores in the clean-clone
+       ``.ci/run`` after the lwl access bench landed (4 min 2 s in all, pytest 59 s), of which the
+       lwl bench's six corners and the diode fault's two take most (about 80 CPU-s each). The
+       block's rate is not measured. Pending
        ``brief:block:libas_sram16x16``, ``brief:bench:rw``.
    * - DR-6
      - The diode stack is too deep for SG13G2, and the word-line level moves against the cell.
