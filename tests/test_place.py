@@ -1,0 +1,84 @@
+"""Hierarchical assemblies (libas.place)."""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from libas import tech
+from libas.layout import Drawing
+from libas.place import Assembly, Placement
+
+
+def cell() -> Drawing:
+    d = Drawing("unit")
+    d.rect(tech.METAL1, 0.0, 0.0, 1.0, 0.5, "A")
+    d.rect(tech.METAL1, 0.0, 1.0, 0.2, 2.0, "inner")
+    d.pin("Metal1", 0.0, 0.0, 1.0, 0.5, "A")
+    return d
+
+
+def placed(**fields) -> Placement:
+    values = dict(drawing=cell(), ports=("A",), instance="u0", x=0.0, y=0.0, nets={"A": "top_a"})
+    values.update(fields)
+    return Placement(**values)
+
+
+@pytest.mark.parametrize("fields, expected", [
+    ({}, (0.0, 0.0, 1.0, 0.5)),
+    ({"x": 2.0, "y": 3.0}, (2.0, 3.0, 3.0, 3.5)),
+    ({"x_reflection": True, "y": 4.0}, (0.0, 3.5, 1.0, 4.0)),
+    ({"rotation": 180, "x": 5.0, "y": 5.0}, (4.0, 4.5, 5.0, 5.0)),
+    ({"rotation": 90}, (-0.5, 0.0, 0.0, 1.0)),
+    ({"rotation": 180, "x_reflection": True, "x": 1.0}, (0.0, 0.0, 1.0, 0.5)),
+])
+def test_a_shape_lands_where_a_gds_reference_puts_it(fields, expected) -> None:
+    p = placed(**fields)
+    r = p.pin("A")[0]
+    assert (r.x0, r.y0, r.x1, r.y1) == pytest.approx(expected)
+    # The same through gdstk's own reference.
+    top = gdstk.Cell("top")
+    top.add(gdstk.Reference(cell().gds_cell(), (p.x, p.y), rotation=p.rotation * 3.141592653589793 / 180,
+                            x_reflection=p.x_reflection))
+    polygons = [poly for poly in top.get_polygons() if poly.layer == tech.METAL1[0] and poly.datatype == 0]
+    boxes = sorted(tuple(round(v, 6) for v in (*poly.bounding_box()[0], *poly.bounding_box()[1])) for poly in polygons)
+    assert tuple(round(v, 6) for v in expected) in boxes
+
+
+def test_nets_name_ports_and_prefix_inner_nets() -> None:
+    nets = {r.net for r in placed().rects()}
+    assert nets == {"top_a", "u0/inner"}
+
+
+@pytest.mark.parametrize("nets", [{}, {"A": "x", "B": "y"}])
+def test_ports_and_nets_must_match(nets) -> None:
+    with pytest.raises(ValueError, match="u0"):
+        placed(nets=nets)
+
+
+def test_a_bad_rotation_fails() -> None:
+    with pytest.raises(ValueError, match="rotation 45"):
+        placed(rotation=45)
+
+
+def test_an_instance_placed_twice_fails() -> None:
+    a = Assembly("pair", ("top_a",))
+    a.place(placed())
+    with pytest.raises(ValueError, match="placed twice"):
+        a.place(placed())
+
+
+def test_spice_and_gds_of_a_pair(tmp_path: Path) -> None:
+    a = Assembly("pair", ("top_a",))
+    a.place(placed())
+    a.place(placed(instance="u1", x_reflection=True, y=3.0))
+    assert a.spice("two units") == "* two units\n.subckt pair top_a\nXu0 top_a unit\nXu1 top_a unit\n.ends pair\n"
+    a.write_gds(tmp_path / "pair.gds")
+    library = gdstk.read_gds(str(tmp_path / "pair.gds"))
+    top = next(c for c in library.cells if c.name == "pair")
+    assert len(top.references) == 2 and {c.name for c in library.cells} == {"pair", "unit"}
+    first = (tmp_path / "pair.gds").read_bytes()
+    a.write_gds(tmp_path / "again.gds")
+    assert (tmp_path / "again.gds").read_bytes() == first
