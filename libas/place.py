@@ -75,6 +75,13 @@ class Assembly:
         self.placements.append(placement)
         return placement
 
+    def merge(self, part: "Assembly") -> None:
+        """Take a part built in this assembly's coordinates (a column group at its place): its
+        placements and its own shapes, but not its pins."""
+        for placement in part.placements:
+            self.place(placement)
+        self.own.rects += part.own.rects
+
     def flat(self) -> Drawing:
         """Every shape of the assembly in its own coordinates: the placed cells' and its own. Pins are
         the assembly's only."""

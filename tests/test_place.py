@@ -82,3 +82,16 @@ def test_spice_and_gds_of_a_pair(tmp_path: Path) -> None:
     first = (tmp_path / "pair.gds").read_bytes()
     a.write_gds(tmp_path / "again.gds")
     assert (tmp_path / "again.gds").read_bytes() == first
+
+
+def test_a_merged_part_brings_its_placements_and_shapes_but_not_its_pins() -> None:
+    part = Assembly("part", ("top_a",))
+    part.place(placed(instance="p0", x=10.0))
+    part.own.pin("Metal2", 0.0, 0.0, 1.0, 1.0, "top_a")
+    whole = Assembly("whole", ("top_a",))
+    whole.place(placed())
+    whole.merge(part)
+    assert [p.instance for p in whole.placements] == ["u0", "p0"]
+    assert len(whole.own.rects) == 1 and whole.own.pins == []
+    with pytest.raises(ValueError, match="placed twice"):
+        whole.merge(part)
