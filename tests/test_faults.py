@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 DIODE_SHORT = ROOT / "tests" / "faults" / "diode_stack_shorted.patch"
 LWL_GEN = Path("libas") / "cells" / "lwl_gen.py"
@@ -68,3 +70,37 @@ def test_patched_generator_carries_the_bypass_in_both_views(tmp_path: Path) -> N
     assert cards == "['Xshort VDDP VWL VSS rsil w=1u l=0.5u']"
     assert heads == "['VDDP', 'VWL']"
     assert bodies == "1"
+
+
+PASS_GATE = ROOT / "tests" / "faults" / "pass_gate_doubled.patch"
+BITCELL = Path("libas") / "cells" / "bitcell.py"
+
+
+def test_pass_gate_fault_says_it_is_a_deliberate_test_bug() -> None:
+    assert "deliberate test bug" in PASS_GATE.read_text().splitlines()[0]
+
+
+def test_pass_gate_fault_changes_the_bit_cell_only(tmp_path: Path) -> None:
+    targets = {line[len("+++ b/"):].split()[0] for line in PASS_GATE.read_text().splitlines()
+               if line.startswith("+++ ")}
+    assert targets == {str(BITCELL)}
+    target = tmp_path / BITCELL
+    target.parent.mkdir(parents=True)
+    target.write_text((ROOT / BITCELL).read_text())
+    assert applies_cleanly(PASS_GATE, tmp_path)
+
+
+def test_patched_bit_cell_draws_wider_pass_gates_under_the_same_schematic(tmp_path: Path) -> None:
+    shutil.copytree(ROOT / "libas", tmp_path / "libas", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "design", tmp_path / "design")
+    subprocess.run(["patch", "-p1", "-i", str(PASS_GATE)], cwd=tmp_path, capture_output=True, check=True)
+    probe = ("from libas import design, tech\n"
+             "cell = design.load(design.DESIGN).bitcell\n"
+             "gates = [r for r in cell.drawing().rects if r.layer == tech.GATPOLY and r.net == 'WL']\n"
+             "print(cell.spice().count('w=0.2u'), max(r.y1 - r.y0 for r in gates))\n")
+    clean = subprocess.run([sys.executable, "-c", probe], cwd=ROOT, capture_output=True, text=True, check=True)
+    patched = subprocess.run([sys.executable, "-c", probe], cwd=tmp_path, capture_output=True, text=True, check=True)
+    clean_count, clean_gate = clean.stdout.split()
+    patched_count, patched_gate = patched.stdout.split()
+    assert patched_count == clean_count == "2"
+    assert float(patched_gate) == pytest.approx(float(clean_gate) + 0.2)

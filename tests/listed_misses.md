@@ -48,3 +48,14 @@ CI, and each has its row in `signoff/pending`.
 | Test | What misses | Figure (make test, 2026-12-23) | Pending row |
 | --- | --- | --- | --- |
 | `test_boost_holds_until_the_word_line_falls[fs_hot]` (tests/test_periphery_char.py) | BL0 keeps at least 90 % of its trough until the word line would fall | 15.0 mV lost of -125.6 mV, 11.9 % | `brief:periphery:boost_hold` |
+
+## Planted faults
+
+| fault | row it should fail | what the clean design gives | under the fault | run |
+|---|---|---|---|---|
+| pass_gate_doubled_snm (`tests/faults/pass_gate_doubled.patch`) | read_snm, at least 120 mV | 321.6 mV at fs_hot | 312.7 mV at fs_hot, 370.5 to 435.4 mV elsewhere | `signoff run --only faults` |
+
+The bit cell holds 139 mV of read SNM at fs_hot even with its pass gates doubled and its word line at
+VDD, and the wider gates also pull the charge-shared word line down (784 mV against 833 mV), so the
+row cannot catch this fault. The same patch is caught by lvs (its second entry). The cell is not
+weakened to make the SNM entry catch it (DR-16).
