@@ -153,7 +153,10 @@ generator.
        caught by ``wl_first_fs``: 1206 to 1209 mV against at most 1025 mV at fs_cold and fs_hot
        (``signoff run``, faults). Its entry on half_select_flips waits for the rw bench
        (``brief:fault:diode_stack_flips``), where the expected miss is to be listed. The pass-gate
-       fault waits for the block (``brief:fault:pass_gate_doubled``).
+       fault is planted (``tests/faults/pass_gate_doubled.patch``): caught by lvs, and a listed miss
+       on read_snm, 312.7 mV at fs_hot against 321.6 mV clean (``signoff run --only faults``;
+       ``sram16x16:faults:pass_gate_doubled_snm``, tests/listed_misses.md). It reads the static
+       bench's own rows until the block's monitors exist.
    * - DR-17
      - bl_diff was measured on an undefined access with an undefined sign.
      - medium
