@@ -10,7 +10,7 @@ import pytest
 
 from libas import tech
 from libas.cells.bitcell import Bitcell
-from libas.cells.colmux4 import BL_X0, BLB_X0, COLUMN_PITCH, PORTS, Colmux4
+from libas.cells.colmux4 import BL_X0, BLB_X0, COLUMN_PITCH, DATA_LINE_INSET, PORTS, Colmux4
 from libas.devices import FieldError
 
 BASE = Colmux4()
@@ -109,7 +109,20 @@ def test_pins_sit_on_their_edges_and_metals() -> None:
         assert pins[f"CSEL{i}"].metal == "Metal2" and pins[f"CSEL{i}"].rect.y0 == y0
         assert i * COLUMN_PITCH <= pins[f"BL{i}"].rect.x0 < pins[f"BLB{i}"].rect.x1 <= (i + 1) * COLUMN_PITCH
     for net in ("DL", "DLB"):
-        assert pins[net].metal == "Metal3" and pins[net].rect.x0 == x0
+        assert pins[net].metal == "Metal3" and pins[net].rect.x0 == x0 + DATA_LINE_INSET
+
+
+@pytest.mark.parametrize("layer, nets, space", [(tech.METAL3, ("DL", "DLB"), tech.MX_SPACE),
+                                                 (tech.ACTIV, ("VSS",), tech.ACT_SPACE)])
+def test_a_neighbouring_mux_keeps_its_space(layer, nets, space) -> None:
+    """Data lines and the substrate tie of two muxes side by side at the 13.44 um pitch."""
+    shapes = [r for r in BASE.drawing().rects if r.layer == layer and r.net in nets]
+    assert min(r.x0 for r in shapes) + 4 * COLUMN_PITCH - max(r.x1 for r in shapes) >= space - 1e-9
+
+
+def test_both_rows_of_pSD_reach_the_sides() -> None:
+    implants = [r for r in BASE.drawing().rects if r.layer == tech.PSD and r.x0 == 0.0 and r.x1 == 4 * COLUMN_PITCH]
+    assert len(implants) == 2
 
 
 def test_bitlines_enter_over_the_bit_cells_lines() -> None:

@@ -31,6 +31,9 @@ STACK_LENGTH = tech.snap(-(-tech.MX_AREA // (VIA_PAD * tech.GRID)) * tech.GRID)
 DATA_LINE = VIA_PAD
 # Length of a port shape along the edge it sits on.
 PIN_LENGTH = 0.4
+# DL and DLB stop half of M3.b short of each side, so that the data lines of two muxes placed side
+# by side at the 13.44 um pitch keep M3.b and stay apart.
+DATA_LINE_INSET = tech.MX_SPACE / 2
 
 
 @dataclasses.dataclass(frozen=True)
@@ -135,9 +138,10 @@ class Colmux4:
                 x0 += length + tech.ACT_SPACE
             columns.append(self._column(d, i, centres, y_p, bar_n0, bar_n1, bar_p0, bar_p1, cn_cy))
 
-        # Row-wide pSD and NWell, so that neighbouring slices' implants merge (pSD.b, NW.b).
+        # Row-wide pSD and NWell, so that neighbouring slices' implants merge (pSD.b, NW.b). The pSD
+        # runs to both sides, where it merges with a neighbouring mux's.
         psd = [r for r in d.rects if r.layer == tech.PSD]
-        d.rect(tech.PSD, min(r.x0 for r in psd), min(r.y0 for r in psd), max(r.x1 for r in psd), max(r.y1 for r in psd))
+        d.rect(tech.PSD, 0, min(r.y0 for r in psd), width, max(r.y1 for r in psd))
         psd_top = max(r.y1 for r in psd)
 
         # NWell tie and VDDP rail: Act.b over the PMOS row, pSD.d1 over its pSD, Gat.d over the
@@ -161,7 +165,10 @@ class Colmux4:
                                  -tech.PSD_SPACE_NGATE - tech.PSD_ENCL_PTAP))
         ptap_y0 = ptap_top - region
         e = tech.PSD_ENCL_PTAP
-        Tap("ptap", width - 2 * e, "VSS").draw(d, e, ptap_y0)
+        # The tie's Activ stops half of Act.b short of each side, so that it keeps Act.b from a
+        # neighbouring mux's tie; its pSD runs to both sides.
+        Tap("ptap", width - tech.ACT_SPACE, "VSS").draw(d, tech.ACT_SPACE / 2, ptap_y0)
+        d.rect(tech.PSD, 0, ptap_y0 - e, width, ptap_top + e)
         vss_rail = d.rect(tech.METAL1, 0, ptap_y0 + ce, width, ptap_top - ce, "VSS")
         for column in columns:
             vss = column["vss"]
@@ -170,10 +177,11 @@ class Colmux4:
             d.rect(tech.METAL1, vddp.x0, vddp.y0, vddp.x1, vddp_rail.y1, "VDDP")
         bottom = ptap_y0 - e
 
-        # DL and DLB on Metal3, edge to edge, at their vias (at the same y in every slice).
+        # DL and DLB on Metal3 across the cell at their vias (at the same y in every slice).
         mux_n_cy, mux_p_cy = columns[0]["via_y"]["DL"], columns[0]["via_y"]["DLB"]
-        d.rect(tech.METAL3, 0, mux_n_cy - DATA_LINE / 2, width, mux_n_cy + DATA_LINE / 2, "DL")
-        d.rect(tech.METAL3, 0, mux_p_cy - DATA_LINE / 2, width, mux_p_cy + DATA_LINE / 2, "DLB")
+        inset = DATA_LINE_INSET
+        d.rect(tech.METAL3, inset, mux_n_cy - DATA_LINE / 2, width - inset, mux_n_cy + DATA_LINE / 2, "DL")
+        d.rect(tech.METAL3, inset, mux_p_cy - DATA_LINE / 2, width - inset, mux_p_cy + DATA_LINE / 2, "DLB")
 
         # Bitlines: from their via on the PMOS row up, jogging below the top edge onto the bit
         # cell's lines; CSEL from the bottom edge up to its via.
@@ -200,8 +208,8 @@ class Colmux4:
             gx = column["csel_x"]
             raised.pin("Metal2", gx - tech.MX_WIDTH / 2, 0, gx + tech.MX_WIDTH / 2, PIN_LENGTH, f"CSEL{i}",
                        direction="INPUT")
-        raised.pin("Metal3", 0, mux_n_cy - DATA_LINE / 2 + dy, PIN_LENGTH, mux_n_cy + DATA_LINE / 2 + dy, "DL")
-        raised.pin("Metal3", 0, mux_p_cy - DATA_LINE / 2 + dy, PIN_LENGTH, mux_p_cy + DATA_LINE / 2 + dy, "DLB")
+        for net, cy in (("DL", mux_n_cy), ("DLB", mux_p_cy)):
+            raised.pin("Metal3", inset, cy - DATA_LINE / 2 + dy, inset + PIN_LENGTH, cy + DATA_LINE / 2 + dy, net)
         raised.pin("Metal1", 0, vddp_rail.y0 + dy, width, vddp_rail.y1 + dy, "VDDP", use="POWER")
         raised.pin("Metal1", 0, vss_rail.y0 + dy, width, vss_rail.y1 + dy, "VSS", use="GROUND")
         return raised
