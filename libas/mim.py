@@ -132,8 +132,16 @@ class MimDrawing(Drawing):
                 start = text.index(marker)
                 end = text.index("    END\n", start)
                 text = text[:end] + "      LAYER TopMetal1 ;\n" + "\n".join(rects) + "\n" + text[end:]
+        hidden = [f"      RECT {_num(r.x0)} {_num(r.y0)} {_num(r.x1)} {_num(r.y1)} ;" for r in shapes
+                  if r.net not in pin_nets]
+        if hidden:
+            block = "    LAYER TopMetal1 ;\n" + "\n".join(hidden) + "\n"
+            if "  OBS\n" in text:
+                end = text.index("  END\n", text.index("  OBS\n"))
+                text = text[:end] + block + text[end:]
             else:
-                raise ValueError(f"{self.name}: TopMetal1 on {net!r}, which is not a pin, has no OBS writer here")
+                end = text.index(f"END {self.name}\n")
+                text = text[:end] + "  OBS\n" + block + "  END\n" + text[end:]
         return text
 
 

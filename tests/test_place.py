@@ -95,3 +95,19 @@ def test_a_merged_part_brings_its_placements_and_shapes_but_not_its_pins() -> No
     assert len(whole.own.rects) == 1 and whole.own.pins == []
     with pytest.raises(ValueError, match="placed twice"):
         whole.merge(part)
+
+
+def test_the_lef_carries_top_metal_of_a_pin_and_of_an_inner_net() -> None:
+    from libas.design import DESIGN, load
+    from libas.cells.nbl_drv import PORTS
+    drv = load(DESIGN).nbl_drv
+    a = Assembly("boost", ("NBL_0",))
+    nets = {port: port for port in PORTS}
+    a.place(Placement(drv.drawing(), PORTS, "drv0", 0.0, 0.0, dict(nets, NBL="NBL_0")))
+    a.place(Placement(drv.drawing(), PORTS, "drv1", 10.0, 0.0, dict(nets, NBL="inner_nbl")))
+    a.own.pin("Metal2", 0.0, -1.0, 0.5, -0.5, "NBL_0")
+    lef = a.lef()
+    pin = lef[lef.index("  PIN NBL_0"):lef.index("  END NBL_0")]
+    obs = lef[lef.index("  OBS"):]
+    assert "LAYER TopMetal1" in pin and "LAYER TopMetal1" in obs
+    assert obs.count("LAYER TopMetal1") == 1
