@@ -111,15 +111,8 @@ class Bitcell:
             d.contact(cx, region / 2, "VSS")
         d.rect(tech.METAL1, 0, ce, width / 2, region - ce, "VSS")
 
-        # Word line: poly line, pad and stack up to Metal3 at the side.
+        # Word line: poly line and Metal3 line; the stack between them comes after the mirror.
         d.rect(tech.GATPOLY, 0, wl_y0, width / 2, wl_y0 + tech.POLY_WIDTH, "WL")
-        via_cx = island_x0 + island_w / 2
-        d.rect(tech.GATPOLY, via_cx - wl_pad / 2, wl_y0, via_cx + wl_pad / 2, wl_pad_y1, "WL")
-        d.contact(via_cx, wl_cy, "WL")
-        d.rect(tech.METAL1, via_cx - wl_pad / 2, wl_cy - 0.16, via_cx + wl_pad / 2, wl_cy + 0.16, "WL")
-        d.square(tech.VIA1, via_cx, wl_cy, tech.VIA_SIZE, "WL")
-        d.rect(tech.METAL2, island_x0, wl_cy - 0.33, island_x0 + island_w, wl_cy + 0.33, "WL")
-        d.square(tech.VIA2, via_cx, wl_cy, tech.VIA_SIZE, "WL")
         d.rect(tech.METAL3, 0, wl_cy - tech.MX_WIDTH / 2, width / 2, wl_cy + tech.MX_WIDTH / 2, "WL")
 
         # NMOS row Activ: BL region, pg channel, Q region, pd channel, VSS region.
@@ -194,6 +187,17 @@ class Bitcell:
         # (QB) must not swap on the mirrored half, so they are drawn after the mirror, whole.
         d.mirrored_x(centre, {"BL": "BLB", "Q": "QB", "QB": "Q"})
         self._cross_coupling(d, centre, stub_x0, stub_x1, gate_c0, track_a, track_b, pd_x0, wl_pad)
+
+        # Word-line stack from poly to Metal3 on the left side only. A second stack on the right
+        # would stand 0.11 um from the next column's (V1.b, V2.b); in the array the poly runs on
+        # through the cell edge, so the right pass gate is fed from the neighbour's stack.
+        via_cx = island_x0 + island_w / 2
+        d.rect(tech.GATPOLY, via_cx - wl_pad / 2, wl_y0, via_cx + wl_pad / 2, wl_pad_y1, "WL")
+        d.contact(via_cx, wl_cy, "WL")
+        d.rect(tech.METAL1, via_cx - wl_pad / 2, wl_cy - 0.16, via_cx + wl_pad / 2, wl_cy + 0.16, "WL")
+        d.square(tech.VIA1, via_cx, wl_cy, tech.VIA_SIZE, "WL")
+        d.rect(tech.METAL2, island_x0, wl_cy - 0.33, island_x0 + island_w, wl_cy + 0.33, "WL")
+        d.square(tech.VIA2, via_cx, wl_cy, tech.VIA_SIZE, "WL")
 
         # Ports, each labelled on its metal in this cell.
         d.pin("Metal2", bl_x0, height - 0.4, bl_x0 + tech.MX_WIDTH, height, "BL")
