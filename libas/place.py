@@ -9,6 +9,7 @@ import gdstk
 
 from . import tech
 from .layout import FIXED_DATE, Drawing, Rect
+from .mim import MimDrawing
 
 
 @dataclasses.dataclass(frozen=True)
@@ -84,8 +85,8 @@ class Assembly:
 
     def flat(self) -> Drawing:
         """Every shape of the assembly in its own coordinates: the placed cells' and its own. Pins are
-        the assembly's only."""
-        flat = Drawing(self.name)
+        the assembly's only. A placed MIM brings TopMetal1, which the LEF must carry too."""
+        flat = MimDrawing(self.name)
         for placement in self.placements:
             flat.rects += placement.rects()
         flat.rects += self.own.rects

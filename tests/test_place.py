@@ -95,3 +95,15 @@ def test_a_merged_part_brings_its_placements_and_shapes_but_not_its_pins() -> No
     assert len(whole.own.rects) == 1 and whole.own.pins == []
     with pytest.raises(ValueError, match="placed twice"):
         whole.merge(part)
+
+
+def test_the_flat_lef_carries_a_placed_top_plate() -> None:
+    plate = Drawing("plate")
+    plate.rect(tech.TOPMETAL1, 0.0, 0.0, 2.0, 2.0, "A")
+    plate.rect(tech.METAL1, 0.0, 0.0, 1.0, 0.5, "A")
+    whole = Assembly("whole", ("top_a",))
+    whole.place(Placement(drawing=plate, ports=("A",), instance="c0", x=1.0, y=0.0, nets={"A": "top_a"}))
+    whole.own.pin("Metal1", 1.0, 0.0, 2.0, 0.5, "top_a")
+    lef = whole.lef()
+    pin = lef[lef.index("  PIN top_a\n"):lef.index("  END top_a\n")]
+    assert "LAYER TopMetal1 ;\n        RECT 1 0 3 2 ;" in pin
