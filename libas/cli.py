@@ -12,19 +12,22 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from . import design as design_file
+from .block import Block
 from .devices import FieldError
 
 CONFIG = "signoff/sram16x16.toml"
 
 
 def views(design: design_file.Design) -> dict[Path, bytes]:
-    """Every file that a build writes, made in memory first so that a bad field writes nothing."""
+    """Every file that a build writes, made in memory first so that a bad field writes nothing. The
+    block is written as its array cut until the column periphery is merged into it."""
     out: dict[Path, bytes] = {}
     for cell in design.cells():
         drawing = cell.drawing()
         out[Path("spice") / f"{cell.name}.spice"] = cell.spice().encode()
         out[Path("lef") / f"{cell.name}.lef"] = drawing.lef().encode()
         out[Path("gds") / f"{cell.name}.gds"] = _gds_bytes(drawing)
+    out.update(Block(design.rows, design.cols, design.mux).views(design))
     return out
 
 
@@ -141,7 +144,8 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if args.command in ("build", "size"):
             design = build(args.design, args.out)
-            print(f"built SPICE, GDS and LEF of {', '.join(cell.name for cell in design.cells())} under {args.out}")
+            names = [cell.name for cell in design.cells()] + [Block(design.rows, design.cols, design.mux).array_name]
+            print(f"built SPICE, GDS and LEF of {', '.join(names)} under {args.out}")
             if args.command == "size":
                 print("The optuna sizer is not built yet: these are the committed hand first-cut sizes of "
                       f"{args.design}, built into every view.\n")

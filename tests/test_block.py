@@ -1,0 +1,262 @@
+"""The block generator (libas.block): fields, ports, instances, emission and the joins between tiles."""
+
+from __future__ import annotations
+
+import dataclasses
+import itertools
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from libas import cli, design, tech
+from libas.block import Block, _Array, bitline_nets, word_line_net
+from libas.devices import FieldError
+
+DESIGN = design.load(design.DESIGN)
+
+
+@pytest.fixture(scope="module")
+def array16() -> _Array:
+    return _Array(Block(), DESIGN)
+
+
+@pytest.fixture(scope="module")
+def flat16(array16):
+    return array16.assembly.flat()
+
+
+# Fields
+
+@pytest.mark.parametrize("fields, named", [
+    ({"rows": 0}, "rows"),
+    ({"rows": -16}, "rows"),
+    ({"rows": 1.5}, "rows"),
+    ({"rows": True}, "rows"),
+    ({"cols": 0}, "cols"),
+    ({"cols": 6}, "cols"),
+    ({"cols": 17}, "cols"),
+    ({"mux": 2, "cols": 16}, "mux"),
+    ({"mux": 8, "cols": 16}, "mux"),
+    ({"mux": 0}, "mux"),
+    ({"name": "sram16x16"}, "libas_"),
+])
+def test_bad_fields_are_refused(fields, named) -> None:
+    with pytest.raises(FieldError, match=named):
+        Block(**fields)
+
+
+@pytest.mark.parametrize("rows, cols", [(1, 4), (16, 4), (16, 16), (3, 8)])
+def test_good_fields_are_taken(rows, cols) -> None:
+    block = Block(rows, cols, 4, "libas_trial")
+    assert (block.rows, block.cols, block.bits) == (rows, cols, cols // 4)
+
+
+# Ports and nets
+
+def test_block_ports_follow_the_pin_table() -> None:
+    ports = Block().ports()
+    assert ports[:3] == ("VDD", "VSS", "SLEEP")
+    assert ports[3:19] == tuple(f"RSEL[{bit}]" for bit in range(15, -1, -1))
+    assert ports[19:23] == ("CSEL[3]", "CSEL[2]", "CSEL[1]", "CSEL[0]")
+    assert ports[23:28] == ("PRE_N", "REN", "WE", "BOOST_EN", "SEN")
+    assert ports[28:36] == ("DIN[3]", "DIN[2]", "DIN[1]", "DIN[0]", "DOUT[3]", "DOUT[2]", "DOUT[1]", "DOUT[0]")
+    assert ports[36:] == ("VWL", "NBL[3]", "NBL[2]", "NBL[1]", "NBL[0]", "WLMON", "BLMON", "BLBMON")
+    trim = Block(16, 4, 4, "libas_sram16x4").ports()
+    assert "DIN[0]" in trim and "DIN[1]" not in trim and "NBL[0]" in trim and len(trim) == len(ports) - 9
+
+
+def test_array_ports() -> None:
+    ports = Block().array_ports()
+    assert ports[:4] == ("VDD", "VSS", "VDDP", "SLEEP")
+    assert ports[4:20] == tuple(f"RSEL[{bit}]" for bit in range(15, -1, -1))
+    assert ports[20:23] == ("REN", "VWL", "WLMON")
+    assert ports[23:27] == ("BL0", "BLB0", "BL1", "BLB1")
+    assert ports[-4:] == ("BL14", "BLB14", "BLMON", "BLBMON")
+    assert len(ports) == 55 and len(set(ports)) == 55
+
+
+def test_the_far_row_and_column_are_the_monitors() -> None:
+    assert word_line_net(15, 16) == "WLMON" and word_line_net(14, 16) == "WL14" and word_line_net(0, 16) == "WL0"
+    assert bitline_nets(15, 16) == ("BLMON", "BLBMON") and bitline_nets(3, 4) == ("BLMON", "BLBMON")
+    assert bitline_nets(14, 16) == ("BL14", "BLB14") and bitline_nets(0, 16) == ("BL0", "BLB0")
+
+
+# SPICE
+
+def instances(spice: str) -> list[list[str]]:
+    return [line.split() for line in spice.splitlines() if line.startswith("X")]
+
+
+@pytest.mark.parametrize("rows, cols", [(16, 16), (16, 4), (3, 8)])
+def test_instance_counts(rows, cols) -> None:
+    lines = instances(Block(rows, cols, 4).array(DESIGN).spice("t"))
+    count = {name: sum(1 for line in lines if line[-1] == name)
+             for name in ("libas_bitcell", "libas_wl_drv", "libas_lwl_gen")}
+    assert count == {"libas_bitcell": rows * cols, "libas_wl_drv": rows, "libas_lwl_gen": 1}
+    assert len(lines) == rows * cols + rows + 1
+    assert len({line[0] for line in lines}) == len(lines)
+
+
+def test_subcircuit_has_no_multiplier_and_every_row_its_own_word_line(array16) -> None:
+    spice = array16.assembly.spice("t")
+    assert "m=" not in spice.lower()
+    assert spice.splitlines()[1] == ".subckt libas_array16x16 " + " ".join(Block().array_ports())
+    lines = instances(spice)
+    for row in range(16):
+        wl = word_line_net(row, 16)
+        on_it = [line[0] for line in lines if wl in line[1:-1]]
+        assert sorted(on_it) == sorted([f"Xdrv_{row}"] + [f"Xbit_{row}_{col}" for col in range(16)])
+    cell = next(line for line in lines if line[0] == "Xbit_15_15")
+    assert cell[1:] == ["BLMON", "BLBMON", "WLMON", "VDD", "VSS", "Q_15_15", "QB_15_15", "libas_bitcell"]
+    assert next(line for line in lines if line[0] == "Xdrv_3")[1:] == \
+        ["RSEL[3]", "SLEEP", "WL3", "VDDP", "VWL", "VSS", "libas_wl_drv"]
+
+
+# Emission
+
+def test_emission_is_byte_identical(tmp_path: Path) -> None:
+    first = Block(4, 4, 4).views(DESIGN)
+    second = Block(4, 4, 4).views(design.load(design.DESIGN))
+    assert set(first) == {Path("spice/libas_array4x4.spice"), Path("gds/libas_array4x4.gds"),
+                          Path("lef/libas_array4x4.lef")}
+    assert first == second
+
+
+def test_build_writes_the_array(tmp_path: Path) -> None:
+    assert cli.main(["build", "--out", str(tmp_path)]) == 0
+    for view in ("spice", "gds", "lef"):
+        assert (tmp_path / view / f"libas_array16x16.{view}").is_file()
+
+
+def test_gds_places_each_cell_by_reference(tmp_path: Path) -> None:
+    path = tmp_path / "array.gds"
+    path.write_bytes(Block(16, 4, 4).views(DESIGN)[Path("gds/libas_array16x4.gds")])
+    library = gdstk.read_gds(str(path))
+    assert sorted(c.name for c in library.cells) == ["libas_array16x4", "libas_bitcell", "libas_lwl_gen",
+                                                      "libas_wl_drv"]
+    top = next(c for c in library.cells if c.name == "libas_array16x4")
+    names = [ref.cell.name for ref in top.references]
+    assert names.count("libas_bitcell") == 64 and names.count("libas_wl_drv") == 16 and names.count("libas_lwl_gen") == 1
+    mirrored = {(ref.cell.name, round(ref.origin[1], 3)): ref.x_reflection for ref in top.references}
+    assert sum(mirrored.values()) == 8 + 8
+    labels = {label.text for label in top.labels}
+    assert labels == set(Block(16, 4, 4).array_ports())
+
+
+def test_lef_is_a_block_with_every_port(array16) -> None:
+    lef = array16.assembly.lef()
+    assert "  CLASS BLOCK ;" in lef
+    pins = {line.split()[1] for line in lef.splitlines() if line.startswith("  PIN ")}
+    assert pins == set(Block().array_ports())
+    vwl = lef[lef.index("  PIN VWL\n"):lef.index("  END VWL\n")]
+    assert "LAYER TopMetal1 ;" in vwl
+
+
+# Floorplan and joins
+
+def test_pins_sit_at_their_edges(array16, flat16) -> None:
+    x0, y0, x1, y1 = flat16.bbox()
+    pins = {}
+    for pin in array16.own.pins:
+        pins.setdefault(pin.net, []).append(pin)
+    assert set(pins) == set(Block().array_ports())
+    for row in range(16):
+        (rsel,) = pins[f"RSEL[{row}]"]
+        assert rsel.metal == "Metal3" and rsel.rect.x0 == x0
+    assert pins["REN"][0].rect.x0 == x0
+    (wlmon,) = pins["WLMON"]
+    assert wlmon.metal == "Metal3" and wlmon.rect.x1 == array16.array_x1
+    for net in ("BL0", "BLB14"):
+        (bottom,) = pins[net]
+        assert bottom.rect.y0 == array16.row_y
+    for net in ("BLMON", "BLBMON"):
+        assert sorted(p.rect.y0 for p in pins[net])[0] == array16.row_y
+        assert max(p.rect.y1 for p in pins[net]) == pytest.approx(array16.tie_edge(15)[0])
+    for port in ("VDD", "VSS", "VDDP", "VWL", "SLEEP"):
+        assert max(p.rect.y1 for p in pins[port]) >= array16.tie_edge(15)[0] - 1e-9
+    assert {pin.metal for pin in array16.own.pins} == {"Metal2", "Metal3"}
+
+
+def test_word_lines_meet_their_drivers(array16) -> None:
+    for row, driver in enumerate(array16.drivers):
+        drv = driver.pin("WL")[0]
+        cell = array16.cells[row][0].pin("WL")[0]
+        assert drv.x1 == cell.x0 and (drv.y0, drv.y1) == (cell.y0, cell.y1)
+
+
+def test_rows_alternate_and_pairs_abut_at_the_nwell(array16) -> None:
+    pitch = array16.pitch_y
+    for row in range(16):
+        edge, sense = array16.tie_edge(row)
+        assert sense == (-1 if row % 2 else 1)
+        assert array16.cells[row][0].x_reflection == bool(row % 2)
+    for row in range(0, 16, 2):
+        assert array16.tie_edge(row + 1)[0] - array16.tie_edge(row)[0] == pytest.approx(2 * pitch)
+    for row in range(1, 15, 2):
+        assert array16.tie_edge(row + 1)[0] - array16.tie_edge(row)[0] == pytest.approx(array16.tie_gap)
+
+
+def spacing(a, b) -> float:
+    dx = max(a.x0 - b.x1, b.x0 - a.x1, 0.0)
+    dy = max(a.y0 - b.y1, b.y0 - a.y1, 0.0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+@pytest.mark.parametrize("layer, space", [(tech.CONT, tech.CONT_SPACE), (tech.VIA1, tech.VIA_SPACE),
+                                          (tech.VIA2, tech.VIA_SPACE)])
+def test_cuts_of_neighbouring_tiles_keep_their_spacing(flat16, layer, space) -> None:
+    # Rows 1 and 2 face each other across a tie; columns 0 and 1 abut.
+    cuts = sorted({(r.x0, r.y0, r.x1, r.y1) for r in flat16.rects if r.layer == layer})
+    near = [c for c in cuts if c[0] < 16.0 and 13.0 < c[1] < 17.5]
+    assert near
+    for a, b in itertools.combinations(near, 2):
+        gap = spacing(dataclasses.replace(flat16.rects[0], x0=a[0], y0=a[1], x1=a[2], y1=a[3]),
+                      dataclasses.replace(flat16.rects[0], x0=b[0], y0=b[1], x1=b[2], y1=b[3]))
+        assert gap == 0 and a == b or gap >= space - 1e-9, (a, b)
+
+
+def test_the_tie_gap_is_the_least_that_clears_the_cuts(array16) -> None:
+    assert array16.tie_gap == pytest.approx(0.05)
+
+
+# Inputs that must fail
+
+class Stub:
+    """A cell whose drawing or height is given."""
+
+    def __init__(self, cell, drawing=None, height=None):
+        self.cell, self.name = cell, cell.name
+        self._drawing, self._height = drawing, height
+
+    def drawing(self):
+        return self._drawing or self.cell.drawing()
+
+    def drawn_height(self):
+        return self._height if self._height is not None else self.cell.drawn_height()
+
+
+@pytest.mark.parametrize("height, fails", [(3.37, False), (3.375, True), (3.5, True)])
+def test_a_row_driver_taller_than_the_row_is_refused(height, fails) -> None:
+    trial = dataclasses.replace(DESIGN, wl_drv=Stub(DESIGN.wl_drv, height=height))
+    if fails:
+        with pytest.raises(FieldError, match="over the bit-cell row"):
+            Block(2, 4, 4).array(trial)
+    else:
+        Block(2, 4, 4).array(trial)
+
+
+def test_a_bit_cell_without_its_tie_is_refused() -> None:
+    drawing = DESIGN.bitcell.drawing()
+    drawing.rects = [r for r in drawing.rects if not (r.layer == tech.ACTIV and r.net == "VSS")]
+    trial = dataclasses.replace(DESIGN, bitcell=Stub(DESIGN.bitcell, drawing=drawing))
+    with pytest.raises(FieldError, match="no VSS shape"):
+        Block(2, 4, 4).array(trial)
+
+
+def test_a_bit_cell_off_its_origin_is_refused() -> None:
+    drawing = DESIGN.bitcell.drawing()
+    drawing.rects = [dataclasses.replace(r, x0=r.x0 + 0.5, x1=r.x1 + 0.5) for r in drawing.rects]
+    trial = dataclasses.replace(DESIGN, bitcell=Stub(DESIGN.bitcell, drawing=drawing))
+    with pytest.raises(FieldError, match="not from its origin"):
+        Block(2, 4, 4).array(trial)
