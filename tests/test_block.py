@@ -138,8 +138,7 @@ def test_gds_places_each_cell_by_reference(tmp_path: Path) -> None:
     top = next(c for c in library.cells if c.name == "libas_array16x4")
     names = [ref.cell.name for ref in top.references]
     assert names.count("libas_bitcell") == 64 and names.count("libas_wl_drv") == 16 and names.count("libas_lwl_gen") == 1
-    mirrored = {(ref.cell.name, round(ref.origin[1], 3)): ref.x_reflection for ref in top.references}
-    assert sum(mirrored.values()) == 8 + 8
+    assert sum(ref.x_reflection for ref in top.references) == 8 * 4 + 8
     labels = {label.text for label in top.labels}
     assert labels == set(Block(16, 4, 4).array_ports())
 
@@ -205,19 +204,36 @@ def spacing(a, b) -> float:
 
 @pytest.mark.parametrize("layer, space", [(tech.CONT, tech.CONT_SPACE), (tech.VIA1, tech.VIA_SPACE),
                                           (tech.VIA2, tech.VIA_SPACE)])
-def test_cuts_of_neighbouring_tiles_keep_their_spacing(flat16, layer, space) -> None:
-    # Rows 1 and 2 face each other across a tie; columns 0 and 1 abut.
-    cuts = sorted({(r.x0, r.y0, r.x1, r.y1) for r in flat16.rects if r.layer == layer})
-    near = [c for c in cuts if c[0] < 16.0 and 13.0 < c[1] < 17.5]
-    assert near
-    for a, b in itertools.combinations(near, 2):
-        gap = spacing(dataclasses.replace(flat16.rects[0], x0=a[0], y0=a[1], x1=a[2], y1=a[3]),
-                      dataclasses.replace(flat16.rects[0], x0=b[0], y0=b[1], x1=b[2], y1=b[3]))
-        assert gap == 0 and a == b or gap >= space - 1e-9, (a, b)
+def test_cuts_of_neighbouring_tiles_keep_their_spacing(array16, flat16, layer, space) -> None:
+    # Rows 1 and 2 face each other across their ties; the drivers and columns 0 to 2 abut.
+    edge = array16.tie_edge(1)[0]
+    x1 = array16.array_x + 3 * array16.pitch_x
+    cuts = {r for r in flat16.rects if r.layer == layer and r.x0 < x1 and abs(r.y0 - edge) < 1.5}
+    assert len(cuts) >= 8
+    for a, b in itertools.combinations(cuts, 2):
+        if (a.x0, a.y0) != (b.x0, b.y0):
+            assert spacing(a, b) >= space - 1e-9, (a, b)
 
 
 def test_the_tie_gap_is_the_least_that_clears_the_cuts(array16) -> None:
     assert array16.tie_gap == pytest.approx(0.05)
+
+
+def lowered(drawing, layer, dy):
+    """The drawing with its cuts on one layer near the tie edge moved down by dy."""
+    moved = [dataclasses.replace(r, y0=round(r.y0 - dy, 4), y1=round(r.y1 - dy, 4))
+             if r.layer == layer and r.y0 < 0.3 else r for r in drawing.rects]
+    drawing.rects = moved
+    return drawing
+
+
+@pytest.mark.parametrize("bit_dy, drv_dy, gap", [(0.02, 0.0, 0.08), (0.0, 0.025, 0.10), (0.02, 0.025, 0.10),
+                                                 (0.045, 0.025, 0.13)])
+def test_the_tie_gap_follows_the_closer_cuts(bit_dy, drv_dy, gap) -> None:
+    trial = dataclasses.replace(
+        DESIGN, bitcell=Stub(DESIGN.bitcell, drawing=lowered(DESIGN.bitcell.drawing(), tech.CONT, bit_dy)),
+        wl_drv=Stub(DESIGN.wl_drv, drawing=lowered(DESIGN.wl_drv.drawing(), tech.VIA1, drv_dy)))
+    assert _Array(Block(2, 4, 4), trial).tie_gap == pytest.approx(gap)
 
 
 # Inputs that must fail
