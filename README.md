@@ -73,36 +73,47 @@ circuits and floorplans are described in `doc/cells/`.
 | libas_wl_drv | select inverter on VDDP, driver on VWL, sleep clamp | 6.535 x 3.40 | one row pitch, 3.40 |
 | libas_header | PMOS VDD to VDDP, gate SLEEP, 4 fingers of 2 um | 4.49 x 3.33 | |
 
+The block generator (`libas/block.py`) tiles the bit cells with a row driver per row and the
+generator below them; `libas build` writes that cut as libas_array16x16
+(`doc/cells/libas_sram16x16.md`). The column periphery, the header and the 16x4 trim are not merged
+into it yet.
+
 The lowered word line is measured by the lwl bench: libas_header, libas_lwl_gen, 16 libas_wl_drv and
 one row of 16 cells, on the extracted netlists, first woken from a rail at 0 V and then accessed 16
 times at a 10 ns cycle. Its project rows (in `signoff/sram16x16.toml`, with their limits derived in
-`doc/studies/wl_limits/`) at the six corners, from `signoff run` (`make test`):
+`doc/studies/wl_limits/`) at the six corners, from `signoff sim signoff/sram16x16.toml lwl --corner X`
+with the bit cell's single word-line stack:
 
 | row | limit | tt | fs_cold | fs_hot | sf_cold | sf_hot | ss_cold |
 |---|---|---|---|---|---|---|---|
-| wl_first, word line's first peak, mV | at least 560 | 845.8 | 831.0 | 830.4 | 832.6 | 830.5 | 835.4 |
-| wl_steady, its 16th peak, mV | at least 560 | 849.0 | 833.8 | 833.6 | 835.2 | 834.3 | 837.9 |
-| wl_first_fs, mV | at most 1025 (fs only) | | 831.0 | 830.4 | | | |
+| wl_first, word line's first peak, mV | at least 560 | 886.0 | 872.3 | 870.4 | 874.3 | 871.1 | 877.2 |
+| wl_steady, its 16th peak, mV | at least 560 | 889.6 | 875.2 | 874.3 | 877.0 | 875.6 | 879.7 |
+| wl_first_fs, mV | at most 1025 (fs only) | | 872.3 | 870.4 | | | |
 | vwl_wake, ns | at most 5 | 0.89 | 0.85 | 0.97 | 0.70 | 0.79 | 0.93 |
+
+These peaks are about 40 mV higher than with the bit cell's earlier two word-line stacks (845.8 mV
+at tt, 831.0 mV at fs_cold), because removing the second stack so that columns tile took capacitance
+off the word line (`doc/cells/libas_bitcell.md`). The reservoir, sized for 850 mV against the earlier
+cell, has not been sized again.
 
 Every corner is steady from the first access. With REN held at 1 the chain alone sets VWL at 742
 (ss_cold) to 1042 mV (sf_hot). The planted fault `diode_stack_shorted` (a kit rsil of half a square
-from VDDP to VWL, `tests/faults/`) lifts the first peak to 1206 to 1209 mV at the fs corners and is
-caught by wl_first_fs.
+from VDDP to VWL, `tests/faults/`) lifts the first peak to 1207 to 1210 mV at the fs corners and is
+caught by wl_first_fs (`signoff run signoff/sram16x16.toml --only faults`).
 
 The static bench's figures on the extracted netlists, from `signoff sim signoff/sram16x16.toml static
 --corner X` at each acceptance corner. The bench gives each data pattern its own row (header,
 generator, 16 drivers, 16 cells) and takes the peak of row 15's word line during one access after
-a precharge. The all-0 row is the highest at every corner, by at most 0.03 mV, and its cell 15 gives
-the read current.
+a precharge. The all-0 row is the highest or level with the others at every corner, by at most
+0.02 mV, and its cell 15 gives the read current.
 
 | corner | word line, all 0, mV | all 1, mV | alternating, mV | read SNM, mV | hold SNM, mV | SNM with WL at VDD, mV | read current, uA |
 |---|---|---|---|---|---|---|---|
-| tt | 847.73 | 847.71 | 847.72 | 383.1 | 482.6 | 252.5 | 23.1 |
-| fs_cold | 831.90 | 831.88 | 831.89 | 382.4 | 490.0 | 244.3 | 24.4 |
-| fs_hot | 833.49 | 833.46 | 833.47 | 321.6 | 433.0 | 196.1 | 26.6 |
-| sf_cold | 834.05 | 834.03 | 834.04 | 433.2 | 504.4 | 291.0 | 16.6 |
-| sf_hot | 832.93 | 832.90 | 832.91 | 377.9 | 457.5 | 251.7 | 19.1 |
+| tt | 888.10 | 888.09 | 888.09 | 368.4 | 482.6 | 252.5 | 27.1 |
+| fs_cold | 873.17 | 873.17 | 873.17 | 366.9 | 490.0 | 244.3 | 29.0 |
+| fs_hot | 873.61 | 873.59 | 873.60 | 308.1 | 433.0 | 196.1 | 30.1 |
+| sf_cold | 875.80 | 875.80 | 875.80 | 417.8 | 504.3 | 291.0 | 20.5 |
+| sf_hot | 873.61 | 873.60 | 873.60 | 364.8 | 457.5 | 251.7 | 22.1 |
 
 The data hardly moves a charge-shared level, because every cell loads the word line with one pass
 gate on its 0 side and one on its 1 side. The peak is the kick when RSEL falls, above the level that
