@@ -111,3 +111,15 @@ def test_the_lef_carries_top_metal_of_a_pin_and_of_an_inner_net() -> None:
     obs = lef[lef.index("  OBS"):]
     assert "LAYER TopMetal1" in pin and "LAYER TopMetal1" in obs
     assert obs.count("LAYER TopMetal1") == 1
+
+
+def test_the_flat_lef_carries_a_placed_top_plate() -> None:
+    plate = Drawing("plate")
+    plate.rect(tech.TOPMETAL1, 0.0, 0.0, 2.0, 2.0, "A")
+    plate.rect(tech.METAL1, 0.0, 0.0, 1.0, 0.5, "A")
+    whole = Assembly("whole", ("top_a",))
+    whole.place(Placement(drawing=plate, ports=("A",), instance="c0", x=1.0, y=0.0, nets={"A": "top_a"}))
+    whole.own.pin("Metal1", 1.0, 0.0, 2.0, 0.5, "top_a")
+    lef = whole.lef()
+    pin = lef[lef.index("  PIN top_a\n"):lef.index("  END top_a\n")]
+    assert "LAYER TopMetal1 ;\n        RECT 1 0 3 2 ;" in pin
