@@ -123,9 +123,9 @@ generator.
      - high
      - P1 recharges the rail while every word line is down, and an access lands at
        VDDP C_res / (C_res + C_WL). The lwl bench measures the first and the steady access.
-     - The lwl bench on the extracted cells with the drawn 5.105 um reservoir, rows ``wl_first``
-       and ``wl_steady`` (at least 560 mV) at six corners (``make test``): first peaks 830 to 846 mV,
-       16th peaks 834 to 849 mV, steady from the first access. The access study
+     - The lwl bench on the extracted cells with the drawn 4.5 um reservoir, rows ``wl_first``
+       and ``wl_steady`` (at least 560 mV) at six corners (``make vwl``): first peaks 838 to 852 mV,
+       16th peaks 842 to 856 mV, steady from the first access. The access study
        (``doc/studies/lwl_access``) shows the schemes with REN held at 1 collapsing. The hand
        equation of the access level is within 3 % of the bench at every corner.
    * - DR-14
@@ -134,7 +134,7 @@ generator.
      - high
      - Wake with REN = 0 and every RSEL = 0, so P1 charges the rail as VDDP rises.
      - Partly: row ``vwl_wake`` (at most 5 ns, from SLEEP falling with the rail at 0 V) is met at
-       six corners, 0.70 to 0.97 ns, ss_cold 0.93 ns (``make test``). The read after wake waits for
+       six corners, 0.61 to 0.84 ns, ss_cold 0.80 ns (``make vwl``). The read after wake waits for
        the wake bench (``brief:bench:wake``).
    * - DR-15
      - The budget ignored the cycle time and the steady access (about 800 CPU-min).
@@ -178,7 +178,7 @@ generator.
        alternating), the write level the lowest during a boosted write, and the lwl bench shows the
        first and the steady access.
      - Partly: the static bench reads one access of each of three rows (all 0, all 1, alternating)
-       after a precharge and takes the highest peak, 832 to 848 mV at the acceptance corners; the
+       after a precharge and takes the highest peak, 840 to 855 mV at the acceptance corners (signoff sim of the static bench); the
        patterns differ by under 0.03 mV. The lwl bench shows the first and the 16th access within
        4 mV. The write level waits for the block (``sram16x16:spec:write_margin``).
    * - DR-20
@@ -221,11 +221,12 @@ generator.
      - Not covered. Pending ``brief:device:boost_stress``.
    * - P-3
      - The plan's section 2a estimated C_WL at about 7.5 fF and the reservoir at about 18 fF. The
-       extraction gives 30 to 33 fF of word line (22.2 fF of it the cells' wiring) and about 30 fF
-       on the rail from the 16 drivers, so a 3.0 x 3.0 um reservoir landed at about 700 mV.
+       extraction gave 30 to 33 fF of word line (22.2 fF of it the cells' wiring) and about 30 fF
+       on the rail from the 16 drivers, so a 3.0 x 3.0 um reservoir landed at about 700 mV. The bit
+       cell's single word-line stack (for tiling) later took C_WL to about 29 fF.
      - medium
-     - The reservoir is sized from the extraction: 5.105 x 5.105 um (40 fF at cap_typ), and the
-       generator is 7.54 x 6.91 um. It must be sized again from the block's extraction, whose rail
+     - The reservoir is sized from the extraction: 5.105 x 5.105 um on the first bit cell, 4.5 x
+       4.5 um (31 fF at cap_typ) on the tiling one, and the generator is 7.54 x 6.305 um. It must be sized again from the block's extraction, whose rail
        wiring replaces the study's 3.4 fF estimate.
      - ``doc/studies/lwl_access``; the C_WL reader against a ramp's charge (tests/test_hand.py,
        1.08 of the ramp at tt); the hand equations against the lwl bench (``make test``).

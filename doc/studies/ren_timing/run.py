@@ -41,7 +41,7 @@ NOMINAL_NS = 0.5
 AGREE_V = 0.001
 AGREE_NS = 0.002
 
-WORKERS = 6
+WORKERS = 4
 
 
 def pulse(rise: float, fall: float) -> str:

@@ -64,7 +64,7 @@ circuits and floorplans are described in `doc/cells/`.
 | cell | what | width x height, um | against |
 |---|---|---|---|
 | libas_bitcell | 6T, ties on its edge | 3.36 x 3.40 | stretch row at most 8 um2: 11.424 um2, missed |
-| libas_lwl_gen | reference Fig. 2, k = 1, bleeder gated off, reservoir MIM 5.105 x 5.105 um | 7.54 x 6.91 | |
+| libas_lwl_gen | reference Fig. 2, k = 1, bleeder gated off, reservoir MIM 4.5 x 4.5 um | 7.54 x 6.305 | |
 | libas_precharge | two PMOS and an equaliser, PRE_N | 3.36 x 2.60 | one column pitch, 3.36 |
 | libas_colmux4 | NMOS write path, PMOS read path, local CSEL inverters | 13.44 x 3.63 | four column pitches, 13.44 |
 | libas_write_drv | pulls DL or DLB to NBL per DIN when WE = 1, holds the other high; pull signals swing VDDP to NBL | 10.76 x 5.87 | four column pitches, 13.44 |
@@ -81,24 +81,23 @@ into it yet.
 The lowered word line is measured by the lwl bench: libas_header, libas_lwl_gen, 16 libas_wl_drv and
 one row of 16 cells, on the extracted netlists, first woken from a rail at 0 V and then accessed 16
 times at a 10 ns cycle. Its project rows (in `signoff/sram16x16.toml`, with their limits derived in
-`doc/studies/wl_limits/`) at the six corners, from `signoff sim signoff/sram16x16.toml lwl --corner X`
-with the bit cell's single word-line stack:
+`doc/studies/wl_limits/`) at the six corners, from `make vwl` (the same bench through `signoff sim`):
 
 | row | limit | tt | fs_cold | fs_hot | sf_cold | sf_hot | ss_cold |
 |---|---|---|---|---|---|---|---|
-| wl_first, word line's first peak, mV | at least 560 | 886.0 | 872.3 | 870.4 | 874.3 | 871.1 | 877.2 |
-| wl_steady, its 16th peak, mV | at least 560 | 889.6 | 875.2 | 874.3 | 877.0 | 875.6 | 879.7 |
-| wl_first_fs, mV | at most 1025 (fs only) | | 872.3 | 870.4 | | | |
-| vwl_wake, ns | at most 5 | 0.89 | 0.85 | 0.97 | 0.70 | 0.79 | 0.93 |
+| wl_first, word line's first peak, mV | at least 560 | 852.4 | 839.5 | 838.4 | 841.3 | 838.6 | 844.6 |
+| wl_steady, its 16th peak, mV | at least 560 | 856.2 | 842.7 | 842.2 | 844.3 | 843.0 | 847.4 |
+| wl_first_fs, mV | at most 1025 (fs only) | | 839.5 | 838.4 | | | |
+| vwl_wake, ns | at most 5 | 0.77 | 0.74 | 0.84 | 0.61 | 0.69 | 0.80 |
 
-These peaks are about 40 mV higher than with the bit cell's earlier two word-line stacks (845.8 mV
-at tt, 831.0 mV at fs_cold), because removing the second stack so that columns tile took capacitance
-off the word line (`doc/cells/libas_bitcell.md`). The reservoir, sized for 850 mV against the earlier
-cell, has not been sized again.
+The reservoir was first sized at 5.105 um against the bit cell's earlier two word-line stacks. Taking
+the second stack out so that columns tile took capacitance off the word line and lifted the peaks by
+about 40 mV (886.0 mV at tt), so the reservoir is now 4.5 um. At ff_hot and at the cap_wcs copies of
+the fs and sf corners the first peak is 858.6 to 866.3 mV.
 
 Every corner is steady from the first access. With REN held at 1 the chain alone sets VWL at 742
 (ss_cold) to 1042 mV (sf_hot). The planted fault `diode_stack_shorted` (a kit rsil of half a square
-from VDDP to VWL, `tests/faults/`) lifts the first peak to 1207 to 1210 mV at the fs corners and is
+from VDDP to VWL, `tests/faults/`) lifts the first peak above 1200 mV at the fs corners (1207 to 1210 mV with the 5.105 um reservoir) and is
 caught by wl_first_fs (`signoff run signoff/sram16x16.toml --only faults`).
 
 The static bench's figures on the extracted netlists, from `signoff sim signoff/sram16x16.toml static
@@ -109,11 +108,11 @@ a precharge. The all-0 row is the highest or level with the others at every corn
 
 | corner | word line, all 0, mV | all 1, mV | alternating, mV | read SNM, mV | hold SNM, mV | SNM with WL at VDD, mV | read current, uA |
 |---|---|---|---|---|---|---|---|
-| tt | 888.10 | 888.09 | 888.09 | 368.4 | 482.6 | 252.5 | 27.1 |
-| fs_cold | 873.17 | 873.17 | 873.17 | 366.9 | 490.0 | 244.3 | 29.0 |
-| fs_hot | 873.61 | 873.59 | 873.60 | 308.1 | 433.0 | 196.1 | 30.1 |
-| sf_cold | 875.80 | 875.80 | 875.80 | 417.8 | 504.3 | 291.0 | 20.5 |
-| sf_hot | 873.61 | 873.60 | 873.60 | 364.8 | 457.5 | 251.7 | 22.1 |
+| tt | 854.69 | 854.68 | 854.68 | 380.6 | 482.6 | 252.5 | 23.8 |
+| fs_cold | 840.48 | 840.48 | 840.48 | 379.2 | 490.0 | 244.3 | 25.4 |
+| fs_hot | 842.00 | 841.98 | 841.99 | 318.7 | 433.0 | 196.1 | 27.3 |
+| sf_cold | 842.93 | 842.93 | 842.93 | 429.9 | 504.2 | 291.0 | 17.4 |
+| sf_hot | 841.36 | 841.35 | 841.35 | 375.2 | 457.5 | 251.7 | 19.7 |
 
 The data hardly moves a charge-shared level, because every cell loads the word line with one pass
 gate on its 0 side and one on its 1 side. The peak is the kick when RSEL falls, above the level that

@@ -22,11 +22,11 @@ land at
 
 where C_res is the reservoir MIM (cres_w x cres_l, VWL on the top plate, VSS on the bottom) plus the
 rail's wiring and the junctions of the generator and the 16 drivers, and C_WL is the word line's
-wiring and its 32 pass gates. On the extracted cells C_WL is about 33 fF and the rail's own share
-about 30 fF, so the 5.105 um square MIM (about 40 fF at cap_typ) gives 846 mV at tt and 830 to
-838 mV at the fs, sf and ss corners at cap_bcs (`make vwl`). Every access starts from the same
+wiring and its 32 pass gates. On the extracted cells C_WL is about 29 fF and the rail's own share
+about 32 fF, so the 4.5 um square MIM (about 31 fF at cap_typ) gives 852 mV at tt and 838 to
+845 mV at the fs, sf and ss corners at cap_bcs (`make vwl`). Every access starts from the same
 state, so the first and the 16th access differ by a few millivolts only, and the rail is back at
-VDDP within 1.1 ns of SLEEP falling at every corner.
+VDDP within 0.84 ns of SLEEP falling at every corner.
 
 The N path (N1, the k diodes and N2, gates on REN except the diodes') stays on during the access, as
 in the reference's Fig. 2. It sets the level only when REN is held at 1 for long: then the rail sits
@@ -57,8 +57,8 @@ P1's drain. The cell ties its own wells (DR-4), so it passes DRC (LU.a, LU.b) an
 The reservoir lies over the row. Its Metal5 bottom plate is flush with the row's right edge and
 starts just above the substrate tie, where VSS climbs from the bleeder's gate strap through Via1 to
 Via4 into it. The MIM sits 0.81 um above that stack's Via4 (the spacing that Magic's IHP deck asks
-for), so the cell is cres_l + 1.805 um tall once that passes the row's 2.84 um (7.54 x 6.91 um at
-5.105 x 5.105 um). VWL reaches the top plate at a Metal5 island left of the plate. The island stands on
+for), so the cell is cres_l + 1.805 um tall once that passes the row's 2.84 um (7.54 x 6.305 um at
+4.5 x 4.5 um). VWL reaches the top plate at a Metal5 island left of the plate. The island stands on
 VWL's Metal2 line (Via2 to Via4) and carries the TopVia1 to one TopMetal1 rectangle that covers the
 MIM and the island, and VWL's TopMetal1 is part of its LEF pin. The plate always leaves 1.18 um on
 its left for the island and its TopMetal1, so a plate close to the row's width widens the cell

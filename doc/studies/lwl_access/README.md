@@ -158,29 +158,37 @@ replaces the 3.4 fF estimate, so the reservoir must be sized again from the bloc
 
 ## The drawn design
 
-The reservoir is drawn at 5.105 x 5.105 um into libas_lwl_gen, over its devices (7.54 x 6.91 um,
+The reservoir was drawn at 5.105 x 5.105 um into libas_lwl_gen, over its devices (7.54 x 6.91 um,
 52.1 um2, clean in drc, lvs and pex of `signoff run`). The lwl bench on the extracted cells, with
-libas_header, 16 libas_wl_drv and row 15 of 16 cells, gives these figures (`make vwl`, all eleven
-corners of the specification, eight at once, 2 min 38 s):
+libas_header, 16 libas_wl_drv and row 15 of 16 cells, gave first peaks of 830.4 to 845.8 mV and
+16th peaks of 833.6 to 849.0 mV at the six corners, wake in 0.70 to 0.97 ns (`make vwl`, all eleven
+corners, eight at once, 2 min 38 s), 4 to 6 mV under this study's figures.
+
+The block then needed a bit cell with one word-line stack instead of two, so that columns tile
+(doc/cells/libas_bitcell.md). That took capacitance off the word line (28.6 fF by the reader at tt)
+and lifted the extracted first peak to 886.0 mV at tt. We sized the reservoir again on the drawn
+cells, by the hand equation and one check with the bench, to 4.5 x 4.5 um (lwl_gen 7.54 x 6.305 um,
+47.5 um2). `make vwl` at all eleven corners then gives:
 
 | corner | first (mV) | steady (mV) | accesses_to_steady | vwl_wake_ns | DC level, REN at 1 (mV) |
 |---|---|---|---|---|---|
-| tt | 845.8 | 849.0 | 1 | 0.89 | 845.9 |
-| fs_cold | 831.0 | 833.8 | 1 | 0.85 | 820.9 |
-| fs_hot | 830.4 | 833.6 | 1 | 0.97 | 805.0 |
-| sf_cold | 832.6 | 835.2 | 1 | 0.70 | 793.0 |
-| sf_hot | 830.5 | 834.3 | 1 | 0.79 | 1042.1 |
-| ss_cold | 835.4 | 837.9 | 1 | 0.93 | 741.8 |
-| ff_hot | 854.4 | 857.4 | 1 | 0.79 | 829.8 |
-| fs_cold_cw | 859.2 | 861.8 | 1 | 0.96 | 820.9 |
-| fs_hot_cw | 857.8 | 861.2 | 1 | 1.10 | 805.0 |
-| sf_cold_cw | 860.9 | 863.3 | 1 | 0.79 | 793.0 |
-| sf_hot_cw | 858.4 | 862.2 | 1 | 0.90 | 1042.1 |
+| tt | 852.4 | 856.2 | 1 | 0.77 | 845.9 |
+| fs_cold | 839.5 | 842.7 | 1 | 0.74 | 820.9 |
+| fs_hot | 838.4 | 842.2 | 1 | 0.84 | 805.0 |
+| sf_cold | 841.3 | 844.3 | 1 | 0.61 | 793.0 |
+| sf_hot | 838.6 | 843.0 | 1 | 0.69 | 1042.1 |
+| ss_cold | 844.6 | 847.4 | 1 | 0.80 | 742.1 |
+| ff_hot | 858.6 | 862.0 | 1 | 0.68 | 829.8 |
+| fs_cold_cw | 864.4 | 867.4 | 1 | 0.82 | 820.9 |
+| fs_hot_cw | 862.6 | 866.5 | 1 | 0.94 | 805.0 |
+| sf_cold_cw | 866.3 | 869.1 | 1 | 0.68 | 793.0 |
+| sf_hot_cw | 863.2 | 867.7 | 1 | 0.77 | 1042.1 |
 
-The extracted peaks are 4 to 6 mV under the study's. The project rows use a stricter floor than
-this study: 560 mV at every corner, from the read path of bitline and data line (25.57 fF), derived
-in "Limits of the word line's access level" (doc/studies/wl_limits). The least margin to it is
-270 mV (fs_hot, first access).
+The options of this study were not run again on the new bit cell. The project rows use a stricter
+floor than this study: 560 mV at every corner, from the read path of bitline and data line
+(25.57 fF), derived in "Limits of the word line's access level" (doc/studies/wl_limits). The least
+margin to it is 278 mV (fs_hot, first access). The block's own rail wiring will move the level
+again, so the reservoir is to be sized once more from the block's extraction.
 
 ## Not run
 

@@ -15,7 +15,7 @@ hold (2 ns).
 ## Testbench
 
 The deck (`access.sp`, rendered by `run.py`) runs on the extracted netlists of libas_header,
-libas_lwl_gen (with its 5.105 x 5.105 um reservoir MIM), libas_wl_drv and libas_bitcell. The header
+libas_lwl_gen (with its 4.5 x 4.5 um reservoir MIM), libas_wl_drv and libas_bitcell. The header
 feeds VDDP from VDD with SLEEP = 0. Sixteen row drivers hang on VWL, with rows 0 to 14 deselected
 and their word lines unloaded. Row 15's word line carries 16 bit cells with alternating data (set by
 .ic) and BL = BLB = VDD. Every cell's WL port is on the driver's output node, so cell 15's WL is
@@ -50,27 +50,27 @@ From `run.txt`, which holds every grid point:
 
 | corner | reference peak (mV) | t_su (ns) | t_h (ns) | set-up margin at 0.5 ns | hold margin at 0.5 ns |
 |---|---|---|---|---|---|
-| tt | 847.6 | -0.10 | 0.00 | 0.60 | 0.50 |
-| fs_cold | 831.8 | -0.10 | 0.00 | 0.60 | 0.50 |
-| fs_hot | 833.2 | -0.10 | 0.00 | 0.60 | 0.50 |
-| sf_cold | 834.0 | -0.10 | 0.00 | 0.60 | 0.50 |
-| sf_hot | 831.2 | -0.10 | 0.00 | 0.60 | 0.50 |
-| ss_cold | 837.6 | -0.10 | 0.00 | 0.60 | 0.50 |
+| tt | 854.5 | -0.10 | 0.00 | 0.60 | 0.50 |
+| fs_cold | 840.4 | -0.10 | 0.00 | 0.60 | 0.50 |
+| fs_hot | 841.6 | -0.10 | 0.00 | 0.60 | 0.50 |
+| sf_cold | 842.8 | -0.10 | 0.00 | 0.60 | 0.50 |
+| sf_hot | 839.3 | -0.10 | 0.00 | 0.60 | 0.50 |
+| ss_cold | 847.1 | -0.10 | 0.00 | 0.60 | 0.50 |
 
 Over the six corners, REN may rise up to 0.10 ns after RSEL and may fall as soon as RSEL falls. The
 lwl bench's nominal timing (REN 0.5 ns before RSEL rises and 0.5 ns after it falls) meets both at
 every corner, with 0.60 ns of set-up margin and 0.50 ns of hold margin. For the datasheet we would
 state a set-up of 0 ns and a hold of 0 ns, which keeps 50 ps to 100 ps from the picked values.
 
-The edges are steep. At tt a REN 0.15 ns late lifts the peak by 20 mV and one 0.25 ns late by
-81 mV. A REN that falls 0.05 ns before RSEL lifts it by 21 mV, and one 0.25 ns early by 186 mV.
-At 1.0 ns either way the word line reaches 1.19 to 1.22 V at every corner, which is VDDP plus the
+The edges are steep. At tt a REN 0.15 ns late lifts the peak by 25 mV and one 0.25 ns late by
+98 mV. A REN that falls 0.05 ns before RSEL lifts it by 28 mV, and one 0.25 ns early by 211 mV.
+At 1.0 ns either way the word line reaches 1.20 to 1.22 V at every corner, which is VDDP plus the
 rail's kick at REN's rise (below).
 
 Note that the peak is not the plateau. As RSEL falls, the driver's input swings up and kicks the word
 line 10 to 14 mV above its plateau before it falls. In the reference runs' waveforms the plateau
 (0.1 ns before RSEL's fall) was 695 to 707 mV and the peak 708 to 720 mV in the first run, with
-the 3.0 x 3.0 um working reservoir (commit 447efb3). In every
+the 3.0 x 3.0 um working reservoir (commit 447efb3); the later runs did not save it. In every
 run of this study the highest level was at or after RSEL's fall, so the peak and fall_high came out
 equal.
 
@@ -80,10 +80,10 @@ REN's rise couples through P1 and N2, whose gates are on REN, and lifts VWL abov
 check outside `run.py`, on the 3.0 x 3.0 um working reservoir (the same deck at sf_hot with t_su =
 0.5 and 2.0 ns, t_h = 2.0 ns, plus a wrdata of VWL and VDDP), gave 1224.0 mV on VWL 0.2 ns after
 REN's rise and 1216.6 mV 1.7 ns later, with VDDP at 1200 mV. It was not repeated on the drawn
-reservoir. At sf_hot the kick leaks away, so the set-up sweep's peak falls from 2.4 mV to 1.1 mV
+reservoir. At sf_hot the kick leaks away, so the set-up sweep's peak falls from 2.9 mV to 1.3 mV
 above the reference between 0 and 1 ns of set-up (`run.txt`). That is inside the tolerance, but a
 REN held high much longer than 2 ns before RSEL starts the access from a lower rail. By hand, losing
-a 24 mV kick lowers the access level by about 24 mV x 0.69 (the share ratio at 831 mV), about
+a 24 mV kick lowers the access level by about 24 mV x 0.70 (the share ratio at 839 mV), about
 17 mV. That case was not run.
 
 ## Run
@@ -92,9 +92,10 @@ a 24 mV kick lowers the access level by about 24 mV x 0.69 (the share ratio at 8
     .venv/bin/python doc/studies/ren_timing/run.py
 
 It writes `run.txt` beside this note. The committed `run.txt` comes from one run on the design with the
-5.105 x 5.105 um reservoir: 498 ngspice runs, six at a time with one thread each, 313 s of wall time
-on 8 cores. A first run on the 3.0 x 3.0 um working reservoir gave the same set-up and hold, except
--0.05 ns of set-up at sf_hot.
+4.5 x 4.5 um reservoir and the bit cell's single word-line stack: 498 ngspice runs, four at a time
+with one thread each, 453 s of wall time on 8 cores shared with other jobs. Two earlier runs (the
+3.0 x 3.0 um working reservoir, and 5.105 x 5.105 um on the earlier bit cell) gave the same set-up
+and hold, except -0.05 ns of set-up at sf_hot in the first.
 
 ## Not run
 
