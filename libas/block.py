@@ -1,4 +1,5 @@
-"""The SRAM block generator: the bit-cell array, its row periphery and the lowered-wordline generator."""
+"""The SRAM block generator: the bit-cell array, its row and column periphery, the lowered-wordline
+generator and the sleep header."""
 
 from __future__ import annotations
 
@@ -7,8 +8,9 @@ import math
 import tempfile
 from pathlib import Path
 
-from . import tech
+from . import colgroup, tech
 from .cells.bitcell import PORTS as BITCELL_PORTS
+from .cells.header import PORTS as HEADER_PORTS
 from .cells.lwl_gen import PORTS as LWL_GEN_PORTS
 from .cells.wl_drv import PORTS as WL_DRV_PORTS
 from .design import Design
@@ -24,6 +26,21 @@ PAD = tech.VIA_SIZE + 2 * tech.VIA_ENDCAP
 
 # Length of the port shapes along their metal.
 PIN_LENGTH = 0.4
+
+# A lone via pad on Metal2 or Metal3, PAD wide and long enough for Mx.d.
+PAD_LONG = tech.snap(math.ceil(round(tech.MX_AREA / PAD / tech.GRID, 6)) * tech.GRID)
+
+# Room between the generator's right edge and the column periphery: NW.b and Act.b with margin,
+# and the SLEEP line that runs down between them.
+LWL_GAP = 0.62
+
+# Supply trunks under the column periphery, in y from the block's bottom edge: VDD on Metal4 from
+# the strap right of the array to the header, VSS on Metal4 above it.
+VDD_TRUNK_TOP = 2.6
+VSS_TRUNK_WIDTH = 2.2
+# Width of the header's VDDP riser on Metal3, and the Via2 pitch under it.
+RISER_WIDTH = 1.0
+VIA_PITCH = tech.VIA_SIZE + tech.VIA_SPACE
 
 
 def bitline_nets(col: int, cols: int) -> tuple[str, str]:
@@ -81,11 +98,15 @@ class Block:
     def array(self, design: Design) -> Assembly:
         return _Array(self, design).assembly
 
+    def assembly(self, design: Design) -> Assembly:
+        return _Block(self, design).assembly
+
     def views(self, design: Design) -> dict[Path, bytes]:
-        """SPICE, GDS and LEF of the array cut, as a build writes them."""
-        assembly = self.array(design)
-        title = (f"{assembly.name}: {self.rows} x {self.cols} libas_bitcell, a libas_wl_drv per row and "
-                 "libas_lwl_gen, written by libas")
+        """SPICE, GDS and LEF of the block, as a build writes them."""
+        assembly = self.assembly(design)
+        title = (f"{assembly.name}: {self.rows} x {self.cols} libas_bitcell with {self.mux}:1 column mux, "
+                 f"{self.bits} data bit(s), row and column periphery, libas_lwl_gen and libas_header, "
+                 "written by libas")
         return {
             Path("spice") / f"{assembly.name}.spice": assembly.spice(title).encode(),
             Path("gds") / f"{assembly.name}.gds": gds_bytes(assembly),
@@ -119,7 +140,7 @@ class _Array:
         self.bitcell = design.bitcell.drawing()
         self.wl_drv = design.wl_drv.drawing()
         self.lwl_gen = design.lwl_gen.drawing()
-        self.assembly = Assembly(block.array_name, block.array_ports())
+        self.assembly = Assembly(*self.identity())
         self.own = self.assembly.own
 
         x0, _, x1, y1 = self.bitcell.bbox()
@@ -144,14 +165,14 @@ class _Array:
 
         drv_width = self.wl_drv.bbox()[2]
         lwl_width = self.lwl_gen.bbox()[2]
-        self.array_x = max(drv_width, lwl_width)
+        self.array_x = tech.snap(max(drv_width, lwl_width + self.lwl_gap))
         self.array_x1 = tech.snap(self.array_x + block.cols * self.pitch_x)
         self.drv_x = tech.snap(self.array_x - drv_width)
-        self.lwl_x = tech.snap(self.array_x - lwl_width)
+        self.lwl_x = tech.snap(self.array_x - self.lwl_gap - lwl_width)
         self.channel()
 
         self.lwl = self.assembly.place(Placement(
-            self.lwl_gen, LWL_GEN_PORTS, "lwl", self.lwl_x, 0.0,
+            self.lwl_gen, LWL_GEN_PORTS, "lwl", self.lwl_x, self.lwl_y,
             nets={"VDDP": "VDDP", "VSS": "VSS", "REN": "REN", "VWL": "VWL"}))
         self.drivers: list[Placement] = []
         self.cells: list[list[Placement]] = []
@@ -164,6 +185,17 @@ class _Array:
         self.feed_column()
         self.vdd_strap()
         self.column_pins()
+
+    # Cut or block ------------------------------------------------------------------------------
+    lwl_gap = 0.0
+    bottom_pins = True
+
+    def identity(self) -> tuple[str, tuple[str, ...]]:
+        return self.block.array_name, self.block.array_ports()
+
+    def lift(self, row_y: float) -> float:
+        """How far the generator and everything above it stand over y = 0."""
+        return 0.0
 
     # Floorplan ---------------------------------------------------------------------------------
     def gap_between_ties(self) -> float:
@@ -182,10 +214,11 @@ class _Array:
         the generator's Metal5, then the VDDP and VWL crossings, then the array."""
         mim_top = max(r.y1 for r in self.lwl_gen.rects if r.layer == tech.MIM)
         lwl_top = self.lwl_gen.bbox()[3]
-        self.stack_y = tech.snap(max(mim_top + MIM_SPACE_VIA4 + tech.VIA_SIZE / 2,
-                                     lwl_top + STACK_PAD / 2 + tech.MX_SPACE))
-        self.cross_y = tech.snap(self.stack_y + STACK_PAD / 2 + tech.MX_SPACE + PAD / 2)
-        self.row_y = tech.snap(self.cross_y + PAD / 2 + tech.MX_SPACE)
+        stack_y = tech.snap(max(mim_top + MIM_SPACE_VIA4 + tech.VIA_SIZE / 2, lwl_top + STACK_PAD / 2 + tech.MX_SPACE))
+        cross_y = tech.snap(stack_y + STACK_PAD / 2 + tech.MX_SPACE + PAD / 2)
+        row_y = tech.snap(cross_y + PAD / 2 + tech.MX_SPACE)
+        self.lwl_y = self.lift(row_y)
+        self.stack_y, self.cross_y, self.row_y = (tech.snap(y + self.lwl_y) for y in (stack_y, cross_y, row_y))
 
     def tie_edge(self, row: int) -> tuple[float, int]:
         """y of the row's substrate-tie edge, and +1 if the row grows up from it, -1 if down. Odd
@@ -287,6 +320,7 @@ class _Array:
             raise FieldError(f"{self.lwl_gen.name}: its VSS Metal5 plate does not reach its top edge")
         down_x = tech.snap((line["VSS"].x0 + line["VSS"].x1) / 2)
         stack_x = tech.snap(max(down_x, plate.x0 + STACK_PAD / 2))
+        self.vss_stack_x = stack_x
         y = self.stack_y
         self.own.rect(tech.METAL2, line["VSS"].x0, y - STACK_PAD / 2, line["VSS"].x1, self.row_y, "VSS")
         self.own.via(2, down_x, y, "VSS", lower=(line["VSS"].x1 - line["VSS"].x0, STACK_PAD),
@@ -329,6 +363,8 @@ class _Array:
         # Pins at the top of the column
         uses = {"VSS": "GROUND", "VDDP": "POWER", "VWL": "POWER", "SLEEP": "SIGNAL"}
         for port, use in uses.items():
+            if port not in self.assembly.ports:
+                continue
             r = top.pin(port)[0]
             self.own.pin("Metal2", r.x0, r.y1 - PIN_LENGTH, r.x1, r.y1, port, use=use,
                          direction="INPUT" if port == "SLEEP" else "INOUT")
@@ -355,13 +391,14 @@ class _Array:
             self.own.rect(tech.METAL1, self.array_x1 - tech.M1_WIDTH, y0, strap_x1, y1, "VDD")
             self.own.square(tech.VIA1, (strap_x0 + strap_x1) / 2, y, tech.VIA_SIZE, "VDD")
         self.own.pin("Metal2", strap_x0, top - PIN_LENGTH, strap_x1, top, "VDD", use="POWER")
+        self.strap = (strap_x0, strap_x1)
 
     def column_pins(self) -> None:
         """Every column's bitlines at the array's bottom edge, where the column periphery meets
         them; WLMON, BLMON and BLBMON at the cell farthest from the row and column periphery."""
         bl = max(_shapes(self.bitcell, tech.METAL2, "BL"), key=lambda r: r.y1 - r.y0)
         blb = max(_shapes(self.bitcell, tech.METAL2, "BLB"), key=lambda r: r.y1 - r.y0)
-        for col, cell in enumerate(self.cells[0]):
+        for col, cell in enumerate(self.cells[0] if self.bottom_pins else []):
             for shape, net in zip((bl, blb), bitline_nets(col, self.block.cols)):
                 r = cell.rect(shape)
                 self.own.pin("Metal2", r.x0, r.y0, r.x1, r.y0 + PIN_LENGTH, net)
@@ -373,3 +410,198 @@ class _Array:
         word_line = far.rect(max(_shapes(self.bitcell, tech.METAL3, "WL"), key=lambda r: r.x1))
         self.own.pin("Metal3", word_line.x1 - PIN_LENGTH, word_line.y0, word_line.x1, word_line.y1, "WLMON",
                      direction="OUTPUT")
+
+
+class _Block(_Array):
+    """The array cut with a column group per data bit below the array, the header in the bottom-left
+    corner under the generator, the supply trunks and the block's pins."""
+
+    lwl_gap = LWL_GAP
+    bottom_pins = False
+
+    def __init__(self, block: Block, design: Design):
+        self.design = design
+        self.header = design.header.drawing()
+        self.group_height = tech.snap(colgroup.ColGroup(0).assembly(design).flat().bbox()[3])
+        super().__init__(block, design)
+        self.parts = [self.place_group(bit) for bit in range(block.bits)]
+        self.header_at = self.assembly.place(Placement(
+            self.header, HEADER_PORTS, "header", 0.0, 0.0, nets={"VDD": "VDD", "VDDP": "VDDP", "SLEEP": "SLEEP"}))
+        self.vddp_trunk()
+        self.vss_trunk()
+        self.vdd_trunk()
+        self.sleep_line()
+        self.right_pins()
+        self.bottom_bit_pins()
+
+    def identity(self) -> tuple[str, tuple[str, ...]]:
+        return self.block.name, self.block.ports()
+
+    def lift(self, row_y: float) -> float:
+        """Row 0's tie edge sits on the column groups' top edge."""
+        if row_y > self.group_height:
+            raise FieldError(f"{self.block.name}: the channel over the generator ({row_y} um) is taller than "
+                             f"the column periphery ({self.group_height} um)")
+        return tech.snap(self.group_height - row_y)
+
+    # Column periphery --------------------------------------------------------------------------
+    def place_group(self, bit: int) -> tuple[Assembly, dict[str, str]]:
+        group = colgroup.ColGroup(bit, self.block.mux)
+        part = group.assembly(self.design, tech.snap(self.array_x + bit * colgroup.WIDTH),
+                              tech.snap(self.row_y - self.group_height))
+        renamed = {colgroup.bus(name, bit): f"{name}[{bit}]" for name in ("DIN", "DOUT", "NBL")}
+        renamed.update({colgroup.bus("CSEL", k): f"CSEL[{k}]" for k in range(self.block.mux)})
+        for col in group.columns():
+            bl, blb = bitline_nets(col, self.block.cols)
+            renamed.update({colgroup.bus("BL", col): bl, colgroup.bus("BLB", col): blb})
+        self.assembly.merge(part, renamed)
+        return part, renamed
+
+    def part_pin(self, bit: int, net: str) -> Rect:
+        part, _ = self.parts[bit]
+        return next(p.rect for p in part.own.pins if p.net == net)
+
+    def part_shapes(self, layer: tuple[int, int]) -> list[Rect]:
+        return [r for part, _ in self.parts for r in part.flat().rects if r.layer == layer]
+
+    # Supplies ----------------------------------------------------------------------------------
+    def vddp_trunk(self) -> None:
+        """VDDP on Metal3: a plate over the header's line, a riser from it up the left column to
+        the channel's crossing, the crossing carried on over the precharge rows, and a Via1 and
+        Via2 stack onto every column's precharge strap."""
+        header_line = self.header_at.pin("VDDP")[0]
+        lwl_metal3 = [self.lwl.rect(r) for r in self.lwl_gen.rects if r.layer == tech.METAL3]
+        lwl_vss = min(r.x0 for r in lwl_metal3 if r.net == "VSS")
+        left = [self.vss_stack_x + STACK_PAD / 2] + [r.x1 for r in lwl_metal3 if r.x1 < lwl_vss]
+        x0 = tech.snap(max(left) + tech.MX_SPACE_WIDE)
+        x1 = tech.snap(x0 + RISER_WIDTH)
+        if x1 + tech.MX_SPACE_WIDE > lwl_vss:
+            raise FieldError(f"{self.block.name}: no room for the VDDP riser over the generator")
+        top = tech.snap(self.cross_y + PAD / 2)
+        self.riser = [self.own.rect(tech.METAL3, x0, header_line.y0, x1, top, "VDDP"),
+                      self.own.rect(tech.METAL3, header_line.x0, header_line.y0, max(header_line.x1, x1),
+                                    header_line.y1, "VDDP")]
+        # Three rows of cuts at most: a larger array asks for V2.b1 between its cuts.
+        reach = tech.VIA_SIZE / 2 + tech.VIA_ENDCAP
+        low, high = header_line.y0 + reach, header_line.y1 - reach
+        for cx in _steps(header_line.x0 + reach, header_line.x1 - reach):
+            for cy in sorted({low, tech.snap((low + high) / 2), high}):
+                self.own.square(tech.VIA2, cx, cy, tech.VIA_SIZE, "VDDP")
+
+        # Over the precharge rows, clear of the column periphery's own Metal3
+        below = max(r.y1 for r in self.part_shapes(tech.METAL3))
+        trunk_y0 = tech.snap(below + tech.MX_SPACE_WIDE)
+        self.own.rect(tech.METAL3, x1 - PAD, self.cross_y - PAD / 2, self.array_x, top, "VDDP")
+        strap_x = colgroup.VDDP_STRAP_X % colgroup.PITCH
+        pre = next(p for p in self.assembly.placements if p.drawing.name == "libas_precharge")
+        via_y = tech.snap(pre.pin("VDDP")[0].y1 - PAD / 2)
+        last = tech.snap(self.array_x + (self.block.cols - 1) * self.pitch_x + strap_x)
+        self.own.rect(tech.METAL3, self.array_x, trunk_y0, last + STACK_PAD, top, "VDDP")
+        for col in range(self.block.cols):
+            x = tech.snap(self.array_x + col * self.pitch_x + strap_x)
+            self.own.via(1, x, via_y, "VDDP", lower=(PAD, PAD), upper=(PAD, PAD_LONG))
+            self.own.square(tech.VIA2, x, via_y, tech.VIA_SIZE, "VDDP")
+
+    def vss_trunk(self) -> None:
+        """VSS on Metal4 under the sense amplifiers' data lines, down to each group's VSS return
+        line and up the left column to the generator's own VSS stack."""
+        top = tech.snap(min(r.y0 for r in self.part_shapes(tech.METAL4)) - tech.MX_SPACE_WIDE)
+        bottom = tech.snap(top - VSS_TRUNK_WIDTH)
+        lwl_pad = _widest([self.lwl.rect(r) for r in self.lwl_gen.rects if r.layer == tech.METAL4 and r.net == "VSS"])
+        drops = [tech.snap(self.array_x + bit * colgroup.WIDTH + colgroup.VSS_RETURN_X) for bit in range(self.block.bits)]
+        self.own.rect(tech.METAL4, lwl_pad.x0, bottom, drops[-1] + STACK_PAD / 2, top, "VSS")
+        self.own.rect(tech.METAL4, lwl_pad.x0, bottom, lwl_pad.x1, lwl_pad.y1, "VSS")
+        cuts = [tech.snap(bottom + STACK_PAD), tech.snap(top - STACK_PAD)]
+        for x in drops:
+            self.own.rect(tech.METAL3, x - PAD / 2, cuts[0] - PAD / 2, x + PAD / 2, cuts[1] + PAD / 2, "VSS")
+            for y in cuts:
+                self.own.square(tech.VIA2, x, y, tech.VIA_SIZE, "VSS")
+                self.own.square(tech.VIA3, x, y, tech.VIA_SIZE, "VSS")
+        self.vss_bottom = bottom
+
+    def vdd_trunk(self) -> None:
+        """VDD on Metal4 along the bottom edge: stacks down onto the header's VDD columns, and up
+        from the strap right of the array, which now runs down to the trunk."""
+        rail = self.header_at.pin("VDD")[0]
+        columns = [self.header_at.rect(r) for r in self.header.rects
+                   if r.layer == tech.METAL1 and r.net == "VDD" and r.y0 <= rail.y0 and r.height > 1.0]
+        y = tech.snap(rail.y0 + tech.VIA_SIZE / 2 + tech.VIA_ENDCAP)
+        stacks = sorted({tech.snap((c.x0 + c.x1) / 2) for c in columns})
+        stacks = [x for x in stacks if min(_space(Rect(tech.METAL3, x - STACK_PAD / 2, y - STACK_PAD / 2, x + STACK_PAD / 2,
+                                                        y + STACK_PAD / 2), riser) for riser in self.riser)
+                  >= tech.MX_SPACE_WIDE - 1e-9]
+        if not stacks:
+            raise FieldError(f"{self.block.name}: no VDD column of the header left of the VDDP riser")
+        top = VDD_TRUNK_TOP
+        if top + tech.MX_SPACE_WIDE > self.vss_bottom:
+            raise FieldError(f"{self.block.name}: the VDD trunk meets the VSS trunk")
+        for x in stacks:
+            self.own.rect(tech.METAL1, x - PAD / 2, rail.y0, x + PAD / 2, y + PAD / 2, "VDD")
+            self.own.via(1, x, y, "VDD", lower=(PAD, PAD), upper=(PAD_LONG, PAD))
+            self.own.via(2, x, y, "VDD", lower=(PAD, PAD), upper=(STACK_PAD, STACK_PAD))
+            self.own.square(tech.VIA3, x, y, tech.VIA_SIZE, "VDD")
+        strap_x0, strap_x1 = self.strap
+        cx = tech.snap((strap_x0 + strap_x1) / 2)
+        levels = [tech.snap(top - STACK_PAD), tech.snap(top - 3 * STACK_PAD)]
+        self.own.rect(tech.METAL2, strap_x0, levels[-1] - STACK_PAD / 2, strap_x1, self.row_y, "VDD")
+        for level in levels:
+            self.own.via(2, cx, level, "VDD", lower=(STACK_PAD, STACK_PAD), upper=(STACK_PAD, STACK_PAD))
+            self.own.square(tech.VIA3, cx, level, tech.VIA_SIZE, "VDD")
+        self.own.rect(tech.METAL4, stacks[0] - STACK_PAD / 2, y - STACK_PAD / 2, strap_x1, top, "VDD")
+
+    def sleep_line(self) -> None:
+        """The drivers' SLEEP line down past the generator to a Via1 on the header's last gate pad.
+        The via stands above the header's VDDP line by M2.b."""
+        line = self.drivers[0].pin("SLEEP")[0]
+        header_sleep = self.header_at.pin("SLEEP")[0]
+        header_vddp = self.header_at.pin("VDDP")[0]
+        gate = max((self.header_at.rect(r) for r in self.header.rects if r.layer == tech.METAL1 and r.net == "SLEEP"
+                    and r.width < 1.0), key=lambda r: r.x0)
+        y = tech.snap(header_vddp.y1 + tech.MX_SPACE + PAD / 2)
+        x = tech.snap((gate.x0 + gate.x1) / 2)
+        self.own.rect(tech.METAL1, gate.x0, header_sleep.y0, gate.x1, max(gate.y1, y + PAD / 2), "SLEEP")
+        self.own.square(tech.VIA1, x, y, tech.VIA_SIZE, "SLEEP")
+        self.own.rect(tech.METAL2, x - PAD / 2, y - PAD / 2, line.x1, y + PAD / 2, "SLEEP")
+        self.own.rect(tech.METAL2, line.x0, y - PAD / 2, line.x1, line.y0, "SLEEP")
+
+    # Pins --------------------------------------------------------------------------------------
+    def right_pins(self) -> None:
+        """Shared controls of the column periphery to the right edge, past the VDD strap on Metal3.
+        PRE_N runs on Metal1 in the precharge row, so it goes up to Metal3 right of the strap."""
+        last = self.block.bits - 1
+        _, renamed = self.parts[last]
+        strap_x1 = self.strap[1]
+        via_x = tech.snap(strap_x1 + tech.MX_SPACE + PAD / 2)
+        edge = tech.snap(via_x + PAD / 2)
+        pre_n = self.part_pin(last, "PRE_N")
+        y = tech.snap((pre_n.y0 + pre_n.y1) / 2)
+        self.own.rect(tech.METAL1, self.array_x1, pre_n.y0, via_x + PAD / 2, pre_n.y1, "PRE_N")
+        self.own.via(1, via_x, y, "PRE_N", lower=(PAD, PAD), upper=(PAD, PAD_LONG))
+        self.own.via(2, via_x, y, "PRE_N", lower=(PAD, PAD), upper=(PAD, PAD))
+        self.own.rect(tech.METAL3, self.strap[0], y - PAD / 2, edge, y + PAD / 2, "PRE_N")
+        self.own.pin("Metal3", edge - PIN_LENGTH, y - PAD / 2, edge, y + PAD / 2, "PRE_N", direction="INPUT")
+        shared = ["WE", "BOOST_EN", "SEN", *(colgroup.bus("CSEL", k) for k in range(self.block.mux))]
+        for net in shared:
+            line = self.part_pin(last, net)
+            name = renamed.get(net, net)
+            self.own.rect(tech.METAL3, self.array_x1 - PIN_LENGTH, line.y0, edge, line.y1, name)
+            self.own.pin("Metal3", edge - PIN_LENGTH, line.y0, edge, line.y1, name, direction="INPUT")
+
+    def bottom_bit_pins(self) -> None:
+        for bit, (part, renamed) in enumerate(self.parts):
+            for pin in part.own.pins:
+                if pin.net in {colgroup.bus(name, bit) for name in ("DIN", "DOUT", "NBL")}:
+                    r = pin.rect
+                    self.own.pin(pin.metal, r.x0, r.y0, r.x1, r.y1, renamed[pin.net], direction=pin.direction)
+
+
+def _steps(first: float, last: float) -> list[float]:
+    """Via centres from first on at VIA_PITCH, none past last."""
+    count = int((last - first) / VIA_PITCH + 1e-9) + 1
+    return [tech.snap(first + k * VIA_PITCH) for k in range(max(count, 0))]
+
+
+def _space(a: Rect, b: Rect) -> float:
+    dx = max(a.x0 - b.x1, b.x0 - a.x1, 0.0)
+    dy = max(a.y0 - b.y1, b.y0 - a.y1, 0.0)
+    return math.hypot(dx, dy)

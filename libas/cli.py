@@ -19,16 +19,22 @@ CONFIG = "signoff/sram16x16.toml"
 
 
 def views(design: design_file.Design) -> dict[Path, bytes]:
-    """Every file that a build writes, made in memory first so that a bad field writes nothing. The
-    block is written as its array cut until the column periphery is merged into it."""
+    """Every file that a build writes, made in memory first so that a bad field writes nothing."""
     out: dict[Path, bytes] = {}
     for cell in design.cells():
         drawing = cell.drawing()
         out[Path("spice") / f"{cell.name}.spice"] = cell.spice().encode()
         out[Path("lef") / f"{cell.name}.lef"] = drawing.lef().encode()
         out[Path("gds") / f"{cell.name}.gds"] = _gds_bytes(drawing)
-    out.update(Block(design.rows, design.cols, design.mux).views(design))
+    for block in blocks(design):
+        out.update(block.views(design))
     return out
+
+
+def blocks(design: design_file.Design) -> list[Block]:
+    """The block and its trim of one data bit, from the same generator."""
+    return [Block(design.rows, design.cols, design.mux),
+            Block(design.rows, design.mux, design.mux, f"libas_sram{design.rows}x{design.mux}")]
 
 
 def _gds_bytes(drawing) -> bytes:
@@ -144,7 +150,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if args.command in ("build", "size"):
             design = build(args.design, args.out)
-            names = [cell.name for cell in design.cells()] + [Block(design.rows, design.cols, design.mux).array_name]
+            names = [cell.name for cell in design.cells()] + [block.name for block in blocks(design)]
             print(f"built SPICE, GDS and LEF of {', '.join(names)} under {args.out}")
             if args.command == "size":
                 print("The optuna sizer is not built yet: these are the committed hand first-cut sizes of "

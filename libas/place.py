@@ -76,12 +76,15 @@ class Assembly:
         self.placements.append(placement)
         return placement
 
-    def merge(self, part: "Assembly") -> None:
+    def merge(self, part: "Assembly", renamed: dict[str, str] | None = None) -> None:
         """Take a part built in this assembly's coordinates (a column group at its place): its
-        placements and its own shapes, but not its pins."""
+        placements and its own shapes, but not its pins. renamed maps the part's nets to this
+        assembly's names."""
+        renamed = renamed or {}
         for placement in part.placements:
-            self.place(placement)
-        self.own.rects += part.own.rects
+            nets = {port: renamed.get(net, net) for port, net in placement.nets.items()}
+            self.place(dataclasses.replace(placement, nets=nets))
+        self.own.rects += [dataclasses.replace(r, net=renamed.get(r.net, r.net)) for r in part.own.rects]
 
     def flat(self) -> Drawing:
         """Every shape of the assembly in its own coordinates: the placed cells' and its own. Pins are

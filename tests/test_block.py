@@ -1,17 +1,21 @@
-"""The block generator (libas.block): fields, ports, instances, emission and the joins between tiles."""
+"""The block generator (libas.block): fields, ports, instances, emission, the joins between tiles and
+the finished block's periphery, trunks and pins."""
 
 from __future__ import annotations
 
 import dataclasses
 import itertools
+import math
+import re
 from pathlib import Path
 
 import gdstk
 import pytest
 
 from libas import cli, design, tech
-from libas.block import Block, _Array, bitline_nets, word_line_net
+from libas.block import Block, _Array, _Block, bitline_nets, word_line_net
 from libas.devices import FieldError
+from tests.test_colgroup import crowding
 
 DESIGN = design.load(design.DESIGN)
 
@@ -115,32 +119,34 @@ def test_subcircuit_has_no_multiplier_and_every_row_its_own_word_line(array16) -
 
 # Emission
 
-def test_emission_is_byte_identical(tmp_path: Path) -> None:
-    first = Block(4, 4, 4).views(DESIGN)
-    second = Block(4, 4, 4).views(design.load(design.DESIGN))
-    assert set(first) == {Path("spice/libas_array4x4.spice"), Path("gds/libas_array4x4.gds"),
-                          Path("lef/libas_array4x4.lef")}
+def test_emission_is_byte_identical() -> None:
+    first = Block(4, 4, 4, "libas_trial").views(DESIGN)
+    second = Block(4, 4, 4, "libas_trial").views(design.load(design.DESIGN))
+    assert set(first) == {Path("spice/libas_trial.spice"), Path("gds/libas_trial.gds"), Path("lef/libas_trial.lef")}
     assert first == second
 
 
-def test_build_writes_the_array(tmp_path: Path) -> None:
+def test_build_writes_the_block_and_its_trim(tmp_path: Path) -> None:
     assert cli.main(["build", "--out", str(tmp_path)]) == 0
     for view in ("spice", "gds", "lef"):
-        assert (tmp_path / view / f"libas_array16x16.{view}").is_file()
+        for name in ("libas_sram16x16", "libas_sram16x4"):
+            assert (tmp_path / view / f"{name}.{view}").is_file()
+        assert not (tmp_path / view / f"libas_array16x16.{view}").exists()
 
 
 def test_gds_places_each_cell_by_reference(tmp_path: Path) -> None:
-    path = tmp_path / "array.gds"
-    path.write_bytes(Block(16, 4, 4).views(DESIGN)[Path("gds/libas_array16x4.gds")])
+    trim = Block(16, 4, 4, "libas_sram16x4")
+    path = tmp_path / "trim.gds"
+    path.write_bytes(trim.views(DESIGN)[Path("gds/libas_sram16x4.gds")])
     library = gdstk.read_gds(str(path))
-    assert sorted(c.name for c in library.cells) == ["libas_array16x4", "libas_bitcell", "libas_lwl_gen",
-                                                      "libas_wl_drv"]
-    top = next(c for c in library.cells if c.name == "libas_array16x4")
+    assert sorted(c.name for c in library.cells) == sorted(["libas_sram16x4", *(cell.name for cell in DESIGN.cells())])
+    top = next(c for c in library.cells if c.name == "libas_sram16x4")
     names = [ref.cell.name for ref in top.references]
     assert names.count("libas_bitcell") == 64 and names.count("libas_wl_drv") == 16 and names.count("libas_lwl_gen") == 1
+    assert names.count("libas_precharge") == 4 and names.count("libas_header") == 1
     assert sum(ref.x_reflection for ref in top.references) == 8 * 4 + 8
     labels = {label.text for label in top.labels}
-    assert labels == set(Block(16, 4, 4).array_ports())
+    assert labels == set(trim.ports())
 
 
 def test_lef_is_a_block_with_every_port(array16) -> None:
@@ -276,3 +282,128 @@ def test_a_bit_cell_off_its_origin_is_refused() -> None:
     trial = dataclasses.replace(DESIGN, bitcell=Stub(DESIGN.bitcell, drawing=drawing))
     with pytest.raises(FieldError, match="not from its origin"):
         Block(2, 4, 4).array(trial)
+
+
+# The finished block
+
+BLOCKS = {"libas_sram16x16": Block(), "libas_sram16x4": Block(16, 4, 4, "libas_sram16x4")}
+
+
+@pytest.fixture(scope="module", params=sorted(BLOCKS))
+def finished(request) -> _Block:
+    return _Block(BLOCKS[request.param], DESIGN)
+
+
+@pytest.mark.parametrize("rows, cols", [(16, 16), (16, 4), (4, 8)])
+def test_block_instance_counts(rows, cols) -> None:
+    lines = instances(Block(rows, cols, 4, "libas_trial").assembly(DESIGN).spice("t"))
+    bits = cols // 4
+    expected = {"libas_bitcell": rows * cols, "libas_wl_drv": rows, "libas_lwl_gen": 1, "libas_header": 1,
+                "libas_precharge": cols, "libas_colmux4": bits, "libas_sense_amp": bits, "libas_write_drv": bits,
+                "libas_nbl_drv": bits}
+    assert {name: sum(1 for line in lines if line[-1] == name) for name in expected} == expected
+    assert len(lines) == sum(expected.values())
+    assert len({line[0] for line in lines}) == len(lines)
+
+
+def test_spice_ports_are_the_blocks(finished) -> None:
+    block = finished.block
+    spice = finished.assembly.spice("t")
+    assert spice.splitlines()[1] == f".subckt {block.name} " + " ".join(block.ports())
+    assert "m=" not in spice.lower()
+
+
+def test_the_column_periphery_takes_the_blocks_net_names(finished) -> None:
+    lines = instances(finished.assembly.spice("t"))
+    nets = {net for line in lines for net in line[1:-1]}
+    assert not {net for net in nets if re.fullmatch(r"(BL|BLB|CSEL|DIN|DOUT|NBL)_\d+", net)}
+    cols = finished.block.cols
+    last = next(line for line in lines if line[0] == f"Xprecharge_{cols - 1}")
+    assert last[1:3] == ["BLMON", "BLBMON"]
+    first = next(line for line in lines if line[0] == "Xprecharge_0")
+    assert first[1:3] == ["BL0", "BLB0"]
+    mux = next(line for line in lines if line[0] == "Xcolmux_0")
+    assert [f"CSEL[{k}]" for k in range(4)] == [net for net in mux[1:-1] if net.startswith("CSEL")]
+
+
+def test_lef_has_every_port_and_no_other(finished) -> None:
+    lef = finished.assembly.lef()
+    assert "  CLASS BLOCK ;" in lef
+    pins = {line.split()[1] for line in lef.splitlines() if line.startswith("  PIN ")}
+    assert pins == set(finished.block.ports())
+    assert "VDDP" not in pins
+
+
+def test_pins_sit_at_the_block_edges(finished) -> None:
+    x0, y0, x1, y1 = finished.assembly.flat().bbox()
+    assert (x0, y0) == (0.0, 0.0)
+    pins = {}
+    for pin in finished.own.pins:
+        pins.setdefault(pin.net, []).append(pin)
+    assert set(pins) == set(finished.block.ports())
+    for bit in range(finished.block.bits):
+        for name in ("DIN", "DOUT", "NBL"):
+            (pin,) = pins[f"{name}[{bit}]"]
+            assert pin.rect.y0 == y0 and pin.metal == "Metal2"
+    for name in ("PRE_N", "WE", "BOOST_EN", "SEN", "CSEL[0]", "CSEL[3]"):
+        (pin,) = pins[name]
+        assert pin.rect.x1 == pytest.approx(x1) and pin.metal == "Metal3"
+    for name in ("REN", "RSEL[0]", "RSEL[15]"):
+        assert pins[name][0].rect.x0 == x0
+    for name in ("BLMON", "BLBMON"):
+        (pin,) = pins[name]
+        assert pin.rect.y1 == pytest.approx(finished.tie_edge(15)[0])
+
+
+def test_row_0_stands_on_the_column_groups(finished) -> None:
+    top = max(p.y + p.drawing.bbox()[3] for p in finished.assembly.placements if p.drawing.name == "libas_precharge")
+    assert finished.row_y == pytest.approx(finished.group_height)
+    assert finished.row_y > top
+
+
+def test_generator_and_header_stay_left_of_the_column_periphery(finished) -> None:
+    cells = {p.instance: p.rects() for p in finished.assembly.placements if p.instance in ("lwl", "header")}
+    for shapes in cells.values():
+        assert max(r.x1 for r in shapes) <= finished.array_x - 0.6
+    assert max(r.y1 for r in cells["header"]) < min(r.y0 for r in cells["lwl"])
+
+
+def cuts_at(assembly, layer, net):
+    return [r for r in assembly.own.rects if r.layer == layer and r.net == net]
+
+
+def test_every_column_and_group_is_on_the_trunks(finished) -> None:
+    block = finished.block
+    vddp = cuts_at(finished.assembly, tech.VIA1, "VDDP")
+    strap_x = [round(finished.array_x + col * 3.36 + 1.355, 3) for col in range(block.cols)]
+    assert sorted({round((r.x0 + r.x1) / 2, 3) for r in vddp} & set(strap_x)) == strap_x
+    vss = [r for r in cuts_at(finished.assembly, tech.VIA3, "VSS") if r.x0 > finished.array_x]
+    assert len({round((r.x0 + r.x1) / 2, 3) for r in vss}) == block.bits
+    vdd = cuts_at(finished.assembly, tech.VIA3, "VDD")
+    assert len(vdd) >= 3
+
+
+def test_own_routing_keeps_its_space_from_every_other_net(finished) -> None:
+    flat = finished.assembly.flat().rects
+    low = finished.row_y + 1.0
+    own = [r for r in finished.own.rects if r.y0 < low]
+    near = [q for q in flat if q.y0 < low + 1.0]
+    assert crowding(own, near) == []
+
+
+def taller_generator(top: float):
+    """libas_lwl_gen with its VSS Metal5 plate, and so its top edge, raised to top."""
+    drawing = DESIGN.lwl_gen.drawing()
+    plate = max((r for r in drawing.rects if r.layer == tech.METAL5 and r.net == "VSS"), key=lambda r: r.width)
+    drawing.rects = [dataclasses.replace(r, y1=top) if r == plate else r for r in drawing.rects]
+    return dataclasses.replace(DESIGN, lwl_gen=Stub(DESIGN.lwl_gen, drawing=drawing))
+
+
+@pytest.mark.parametrize("top, fails", [(19.035, False), (19.04, True)])
+def test_a_generator_taller_than_the_column_periphery_is_refused(top, fails) -> None:
+    trial = taller_generator(top)
+    if fails:
+        with pytest.raises(FieldError, match="taller than the column periphery"):
+            Block(2, 4, 4, "libas_trial").assembly(trial)
+    else:
+        assert Block(2, 4, 4, "libas_trial").assembly(trial).name == "libas_trial"

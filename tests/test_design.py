@@ -35,8 +35,8 @@ def test_two_builds_are_byte_identical(tmp_path):
     cli.build(CASES / "good.toml", tmp_path / "b")
     first = sorted(p.relative_to(tmp_path / "a") for p in (tmp_path / "a").rglob("*") if p.is_file())
     second = sorted(p.relative_to(tmp_path / "b") for p in (tmp_path / "b").rglob("*") if p.is_file())
-    # Every cell's three views, and the block's.
-    assert first == second and len(first) == 3 * (len(design.SECTIONS) + 1)
+    # Every cell's three views, the block's and its trim's.
+    assert first == second and len(first) == 3 * (len(design.SECTIONS) + 2)
     for relative in first:
         assert (tmp_path / "a" / relative).read_bytes() == (tmp_path / "b" / relative).read_bytes(), relative
 

@@ -123,3 +123,15 @@ def test_the_flat_lef_carries_a_placed_top_plate() -> None:
     lef = whole.lef()
     pin = lef[lef.index("  PIN top_a\n"):lef.index("  END top_a\n")]
     assert "LAYER TopMetal1 ;\n        RECT 1 0 3 2 ;" in pin
+
+
+def test_a_merged_part_takes_the_assemblys_net_names() -> None:
+    part = Assembly("part", ("top_a",))
+    part.place(placed(instance="p0", x=10.0))
+    part.own.rect((10, 0), 0.0, 0.0, 1.0, 1.0, "top_a")
+    part.own.rect((10, 0), 2.0, 0.0, 3.0, 1.0, "inner")
+    whole = Assembly("whole", ("BUS[0]",))
+    whole.merge(part, {"top_a": "BUS[0]"})
+    assert {r.net for r in whole.own.rects} == {"BUS[0]", "inner"}
+    assert "BUS[0]" in whole.placements[0].nets.values() and "top_a" not in whole.placements[0].nets.values()
+    assert part.placements[0].nets != whole.placements[0].nets
