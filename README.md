@@ -73,10 +73,12 @@ circuits and floorplans are described in `doc/cells/`.
 | libas_wl_drv | select inverter on VDDP, driver on VWL, sleep clamp | 6.535 x 3.40 | one row pitch, 3.40 |
 | libas_header | PMOS VDD to VDDP, gate SLEEP, 4 fingers of 2 um | 4.49 x 3.33 | |
 
-The block generator (`libas/block.py`) tiles the bit cells with a row driver per row and the
-generator below them; `libas build` writes that cut as libas_array16x16
-(`doc/cells/libas_sram16x16.md`). The column periphery, the header and the 16x4 trim are not merged
-into it yet.
+The block generator (`libas/block.py`) builds libas_sram16x16 and its trim libas_sram16x4 (one
+data bit) from these cells: the bit-cell array with a row driver per row on its left, a column group
+per data bit below it, the generator and the header in the left column, and the supply trunks
+(`doc/cells/libas_sram16x16.md`). The block is 62.82 x 74.655 um (4689.8 um2, of which the 256 bit
+cells take 62.4 %) and the trim 22.5 x 74.655 um. Both are clean in drc, lvs, pex and lef of
+`signoff run`. No bench runs on the block yet.
 
 The lowered word line is measured by the lwl bench: libas_header, libas_lwl_gen, 16 libas_wl_drv and
 one row of 16 cells, on the extracted netlists, first woken from a rail at 0 V and then accessed 16
@@ -135,8 +137,8 @@ the 50 % point of the control edge.
 | CBL of 16 cells: reader (wiring and junctions) against a ramp's charge | 0.7 to 1.1 of the ramp's | 11.10 against 12.70 fF | not run |
 | boost hold: a write through the write driver, NBL driver and mux into 4 x 16 cells; BL0's trough and its loss 2 ns after BOOST_EN | trough under -80 mV, loss at most 10 % | -140.8 mV, 1.9 mV lost (1.3 %) | -125.6 mV, 15.0 mV lost (11.9 %) at fs_hot: a listed miss |
 
-Everything else of the specification is open, above all the block: `signoff/pending` lists each
-row with its reason, and the last line is SIGNOFF OPEN, which is not a sign-off.
+Everything else of the specification is open, above all the benches that run on the block:
+`signoff/pending` lists each row with its reason, and the last line is SIGNOFF OPEN, which is not a sign-off.
 
 ## Tools the project needs
 
