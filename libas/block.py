@@ -30,8 +30,8 @@ PIN_LENGTH = 0.4
 # A lone via pad on Metal2 or Metal3, PAD wide and long enough for Mx.d.
 PAD_LONG = tech.snap(math.ceil(round(tech.MX_AREA / PAD / tech.GRID, 6)) * tech.GRID)
 
-# Room between the generator's right edge and the column periphery: NW.b and Act.b with margin,
-# and the SLEEP line that runs down between them.
+# Room between the generator's right edge and the column periphery for the SLEEP line that runs
+# down between them; it also keeps the two sides' wells, Activ and pSD apart.
 LWL_GAP = 0.62
 
 # Supply trunks under the column periphery, in y from the block's bottom edge: VDD on Metal4 from
@@ -507,7 +507,7 @@ class _Block(_Array):
         line and up the left column to the generator's own VSS stack."""
         top = tech.snap(min(r.y0 for r in self.part_shapes(tech.METAL4)) - tech.MX_SPACE_WIDE)
         bottom = tech.snap(top - VSS_TRUNK_WIDTH)
-        lwl_pad = _widest([self.lwl.rect(r) for r in self.lwl_gen.rects if r.layer == tech.METAL4 and r.net == "VSS"])
+        lwl_pad = _widest([self.lwl.rect(r) for r in _shapes(self.lwl_gen, tech.METAL4, "VSS")])
         drops = [tech.snap(self.array_x + bit * colgroup.WIDTH + colgroup.VSS_RETURN_X) for bit in range(self.block.bits)]
         self.own.rect(tech.METAL4, lwl_pad.x0, bottom, drops[-1] + STACK_PAD / 2, top, "VSS")
         self.own.rect(tech.METAL4, lwl_pad.x0, bottom, lwl_pad.x1, lwl_pad.y1, "VSS")

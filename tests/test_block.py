@@ -407,3 +407,26 @@ def test_a_generator_taller_than_the_column_periphery_is_refused(top, fails) -> 
             Block(2, 4, 4, "libas_trial").assembly(trial)
     else:
         assert Block(2, 4, 4, "libas_trial").assembly(trial).name == "libas_trial"
+
+
+def test_a_generator_without_its_vss_stack_is_refused() -> None:
+    drawing = DESIGN.lwl_gen.drawing()
+    drawing.rects = [r for r in drawing.rects if not (r.layer == tech.METAL4 and r.net == "VSS")]
+    trial = dataclasses.replace(DESIGN, lwl_gen=Stub(DESIGN.lwl_gen, drawing=drawing))
+    with pytest.raises(FieldError, match="no VSS shape"):
+        Block(2, 4, 4, "libas_trial").assembly(trial)
+
+
+@pytest.mark.parametrize("shift, fails", [(0.0, False), (-2.25, False), (-2.255, True)])
+def test_the_vddp_riser_needs_room_left_of_the_generators_vss_stack(shift, fails) -> None:
+    """The riser and M3.e on both of its sides end at x = 3.72 um in this design; the generator's
+    own VSS stack starts at 5.97 um on Metal3."""
+    drawing = DESIGN.lwl_gen.drawing()
+    drawing.rects = [dataclasses.replace(r, x0=r.x0 + shift, x1=r.x1 + shift)
+                     if r.layer == tech.METAL3 and r.net == "VSS" else r for r in drawing.rects]
+    trial = dataclasses.replace(DESIGN, lwl_gen=Stub(DESIGN.lwl_gen, drawing=drawing))
+    if fails:
+        with pytest.raises(FieldError, match="no room for the VDDP riser"):
+            Block(2, 4, 4, "libas_trial").assembly(trial)
+    else:
+        Block(2, 4, 4, "libas_trial").assembly(trial)
