@@ -32,7 +32,7 @@ generator.
      - Not yet: the static bench's write half needs the block's BLMON. The periphery case
        ``test_boost_holds_until_the_word_line_falls`` (tests/test_periphery_char.py) reads the
        bitline, not the pin, when the word line would fall. Pending
-       ``sram16x16:spec:write_margin``, ``brief:block:libas_sram16x16``.
+       ``sram16x16:spec:write_margin``, ``brief:budget:block_rate``.
    * - DR-2
      - The first read after wake ran with the word line at full VDDP, because P1 charged VWL in
        sleep and only the bleeder pulled it down.
@@ -51,14 +51,18 @@ generator.
      - Monitor labels WLMON, BLMON, BLBMON, VWL and NBL[3:0] in the top cell. Layout faults are
        judged on figures read from them. DOUT is strobed at fixed times and access_ns is in
        may_fail.
-     - Not yet: no block and no planted fault. Pending ``brief:block:libas_sram16x16``,
-       ``brief:fault:*``.
+     - Partly: libas_sram16x16 and libas_sram16x4 label every pin and the monitors in the top cell
+       (drc, lvs, pex and lef of ``signoff run``). The planted faults run today on the cell-level
+       benches: the diode short through the lwl bench's ports, the pass-gate fault through lvs and
+       the static bench's own rows. No bench reads the block's monitors yet
+       (``brief:budget:block_rate``).
    * - DR-4
      - A cell without its own well ties fails DRC (LU.b) and LVS alone.
      - high
      - Every cell ties its own wells. The bit cell's ties sit on its edge and its area includes them.
-     - ``make test``: drc and lvs of all nine cells pass alone. Abutment in the block is not built
-       (``brief:block:libas_sram16x16``).
+     - ``make test``: drc and lvs of all nine cells alone and of both blocks pass. Tiling needed the
+       bit cell's single word-line stack, libas_colmux4's inset data lines and tie, and a 0.05 um
+       filled gap between rows mirrored about a shared tie (doc/cells/libas_sram16x16.md).
    * - DR-5
      - Sign-off cannot finish on 2 cores (113 block transients at 2 to 5 CPU-s per ns).
      - high
@@ -67,8 +71,13 @@ generator.
      - Partly: ``make test`` prints the sign-off's wall time: 166 s on 8 cores in the clean-clone
        ``.ci/run`` after the lwl access bench landed (4 min 2 s in all, pytest 59 s), of which the
        lwl bench's six corners and the diode fault's two take most (about 80 CPU-s each). The
-       block's rate is not measured. Pending
-       ``brief:block:libas_sram16x16``, ``brief:bench:rw``.
+       block extracts in 7 s (38,170 lines, 1902 devices, 23,965 C, 12,442 R), but scratch runs of
+       one read access at tt (one thread, decks not kept) show it far over the line of about 2 CPU-s
+       per ns: the default solver had not finished the operating point after 15 CPU-min, even with
+       nodesets on every cell and itl1=500. With ``.options klu`` and a 50 ps step one 10 ns read
+       took 208 CPU-s: 148 CPU-s for the operating point (a 20 ps run) and about 6 CPU-s per ns
+       after it. The levers were not measured one by one against the default settings. Pending ``brief:budget:block_rate``,
+       ``brief:bench:rw``.
    * - DR-6
      - The diode stack is too deep for SG13G2, and the word-line level moves against the cell.
      - medium
@@ -89,8 +98,8 @@ generator.
      - Probes on split nets of an rc extraction land on NET__n pieces that change between builds.
      - medium
      - Labels WLMON, BLMON and BLBMON fix the probe points (with DR-3).
-     - Not yet: the static bench probes the cell ports and the generator's VWL port only. Pending
-       ``brief:block:libas_sram16x16``.
+     - Partly: the labels exist in both blocks' top cells. No bench probes them yet
+       (``brief:budget:block_rate``).
    * - DR-9
      - The sizer would take 40 min or more, and this ngspice ignores OMP_NUM_THREADS.
      - low
@@ -140,7 +149,7 @@ generator.
      - The budget ignored the cycle time and the steady access (about 800 CPU-min).
      - high
      - Every access starts from the same state, so rows run single accesses at a 10 ns cycle.
-     - Not yet: the block's rate is not measured. Pending ``brief:block:libas_sram16x16``,
+     - Not yet: the block runs far over the budget's rate (DR-5). Pending ``brief:budget:block_rate``,
        ``brief:bench:rw``.
    * - DR-16
      - Two planted faults cannot fail their rows: the pass-gate fault leaves 297 mV of read SNM,
