@@ -53,7 +53,7 @@ CI, and each has its row in `signoff/pending`.
 
 | fault | row it should fail | what the clean design gives | under the fault | run |
 |---|---|---|---|---|
-| pass_gate_doubled_snm (`tests/faults/pass_gate_doubled.patch`) | read_snm, at least 120 mV | 321.6 mV at fs_hot | 312.7 mV at fs_hot, 370.5 to 435.4 mV elsewhere | `signoff run --only faults` |
+| pass_gate_doubled_snm (`tests/faults/pass_gate_doubled.patch`) | read_snm, at least 120 mV | 321.6 mV at fs_hot | 312.7 mV at fs_hot, 370.5 to 435.4 mV elsewhere | `signoff run --only faults`, on the 5.105 um reservoir and the bit cell with two word-line stacks |
 
 The bit cell holds 139 mV of read SNM at fs_hot even with its pass gates doubled and its word line at
 VDD, and the wider gates also pull the charge-shared word line down (784 mV against 833 mV), so the
