@@ -163,8 +163,8 @@ generator.
        (``signoff run``, faults). Its entry on half_select_flips waits for the rw bench
        (``brief:fault:diode_stack_flips``), where the expected miss is to be listed. The pass-gate
        fault is planted (``tests/faults/pass_gate_doubled.patch``): caught by lvs, and a listed miss
-       on read_snm, 312.7 mV at fs_hot against 321.6 mV clean (``signoff run --only faults`` on the
-       5.105 um reservoir and the earlier bit cell;
+       on read_snm, 312.3 mV at fs_hot against 318.7 mV clean (``signoff run`` of the clean-clone
+       ``.ci/run``;
        ``sram16x16:faults:pass_gate_doubled_snm``, tests/listed_misses.md). It reads the static
        bench's own rows until the block's monitors exist.
    * - DR-17

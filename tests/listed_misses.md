@@ -53,9 +53,9 @@ CI, and each has its row in `signoff/pending`.
 
 | fault | row it should fail | what the clean design gives | under the fault | run |
 |---|---|---|---|---|
-| pass_gate_doubled_snm (`tests/faults/pass_gate_doubled.patch`) | read_snm, at least 120 mV | 321.6 mV at fs_hot | 312.7 mV at fs_hot, 370.5 to 435.4 mV elsewhere | `signoff run --only faults`, on the 5.105 um reservoir and the bit cell with two word-line stacks |
+| pass_gate_doubled_snm (`tests/faults/pass_gate_doubled.patch`) | read_snm, at least 120 mV | 318.7 mV at fs_hot | 312.3 mV at fs_hot, 370.1 to 435.1 mV elsewhere | `signoff run` of the clean-clone `.ci/run` |
 
 The bit cell holds 139 mV of read SNM at fs_hot even with its pass gates doubled and its word line at
-VDD, and the wider gates also pull the charge-shared word line down (784 mV against 833 mV), so the
+VDD, and the wider gates also pull the charge-shared word line down (785 mV against 842 mV), so the
 row cannot catch this fault. The same patch is caught by lvs (its second entry). The cell is not
 weakened to make the SNM entry catch it (DR-16).
