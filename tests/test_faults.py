@@ -28,6 +28,14 @@ def lwl_gen_copy(folder: Path, text: str | None = None) -> Path:
     return folder
 
 
+def patched_copy(folder: Path, patch: Path) -> Path:
+    """libas and the design file copied into folder, with the patch applied."""
+    shutil.copytree(ROOT / "libas", folder / "libas", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "design", folder / "design")
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, capture_output=True, check=True)
+    return folder
+
+
 def test_diode_short_says_it_is_a_deliberate_test_bug() -> None:
     assert "deliberate test bug" in DIODE_SHORT.read_text().splitlines()[0]
 
@@ -57,9 +65,7 @@ def test_a_missing_lwl_gen_is_not_clean(tmp_path: Path) -> None:
 
 
 def test_patched_generator_carries_the_bypass_in_both_views(tmp_path: Path) -> None:
-    shutil.copytree(ROOT / "libas", tmp_path / "libas", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(ROOT / "design", tmp_path / "design")
-    subprocess.run(["patch", "-p1", "-i", str(DIODE_SHORT)], cwd=tmp_path, capture_output=True, check=True)
+    patched_copy(tmp_path, DIODE_SHORT)
     probe = ("from libas import design\n"
              "gen = design.load(design.DESIGN).lwl_gen\n"
              "print([line for line in gen.spice().splitlines() if ' rsil ' in line])\n"
@@ -91,9 +97,7 @@ def test_pass_gate_fault_changes_the_bit_cell_only(tmp_path: Path) -> None:
 
 
 def test_patched_bit_cell_draws_wider_pass_gates_under_the_same_schematic(tmp_path: Path) -> None:
-    shutil.copytree(ROOT / "libas", tmp_path / "libas", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(ROOT / "design", tmp_path / "design")
-    subprocess.run(["patch", "-p1", "-i", str(PASS_GATE)], cwd=tmp_path, capture_output=True, check=True)
+    patched_copy(tmp_path, PASS_GATE)
     probe = ("from libas import design, tech\n"
              "cell = design.load(design.DESIGN).bitcell\n"
              "gates = [r for r in cell.drawing().rects if r.layer == tech.GATPOLY and r.net == 'WL']\n"
