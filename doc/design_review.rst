@@ -248,6 +248,15 @@ generator.
      - None: both are under 3 % of the level. The lower rows keep 270 mV to their floor, and the
        upper row reads the kick, which is the safe side.
      - ``doc/studies/ren_timing`` (its kick check); the peaks of the lwl bench.
+   * - P-5
+     - A trial of the static bench on the extracted block (not merged) found the boosted write
+       leaving the farthest bitline above ground: BLMON at +219 to +279 mV when the word line fell
+       (tt, fs_hot, sf_hot), NBL[3] at -89 to -106 mV. The cell's V_flip at the write level was -7
+       to -122 mV, so the write-margin row needs about -170 to -270 mV at the farthest cell.
+     - high
+     - None yet. The trial's stimulus, the write path into column 15 and its 4 ns window are not
+       yet ruled out. No limit or device was changed.
+     - Not covered. Pending ``sram16x16:spec:write_margin``, ``brief:budget:block_rate``.
 
 Left open by the first review and not yet covered: the sense amplifier's offset under mismatch
 against the 100 mV differential (``brief:sense_amp:offset``) and the header's in-rush on wake
