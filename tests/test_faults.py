@@ -108,3 +108,16 @@ def test_patched_bit_cell_draws_wider_pass_gates_under_the_same_schematic(tmp_pa
     patched_count, patched_gate = patched.stdout.split()
     assert patched_count == clean_count == "2"
     assert float(patched_gate) == pytest.approx(float(clean_gate) + 0.2)
+
+
+def test_patched_bit_cell_keeps_its_footprint(tmp_path: Path) -> None:
+    # The block tiles the cell at its own pitch: a patched cell of another size would short its neighbours,
+    # and the block's extraction would refuse it before the static bench could run.
+    patched_copy(tmp_path, PASS_GATE)
+    probe = ("from libas import design\n"
+             "d = design.load(design.DESIGN).bitcell.drawing()\n"
+             "print(min(r.x0 for r in d.rects), min(r.y0 for r in d.rects), "
+             "max(r.x1 for r in d.rects), max(r.y1 for r in d.rects))\n")
+    clean = subprocess.run([sys.executable, "-c", probe], cwd=ROOT, capture_output=True, text=True, check=True)
+    patched = subprocess.run([sys.executable, "-c", probe], cwd=tmp_path, capture_output=True, text=True, check=True)
+    assert patched.stdout.split() == clean.stdout.split()
