@@ -244,6 +244,11 @@ class _Array:
         self.drivers.append(self.assembly.place(Placement(
             self.wl_drv, WL_DRV_PORTS, f"drv_{row}", self.drv_x, edge, x_reflection=mirrored,
             nets={"RSEL": f"RSEL[{row}]", "SLEEP": "SLEEP", "WL": wl, "VDDP": "VDDP", "VWL": "VWL", "VSS": "VSS"})))
+        # The driver's lines run its own row pitch: a taller bit cell needs them carried to its pitch.
+        for port in ("VSS", "VDDP", "VWL", "SLEEP"):
+            line = self.wl_drv_pin(port)
+            if line.y1 < self.pitch_y - 1e-9:
+                self.row_rect(row, tech.METAL2, self.drv_x + line.x0, line.y1, self.drv_x + line.x1, self.pitch_y, port)
         cells = []
         for col in range(block.cols):
             bl, blb = bitline_nets(col, block.cols)

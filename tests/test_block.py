@@ -268,6 +268,34 @@ def test_a_row_driver_taller_than_the_row_is_refused(height, fails) -> None:
         Block(2, 4, 4).array(trial)
 
 
+def driver_line_gaps(array, port: str) -> list[tuple[float, float]]:
+    """Stretches of the row periphery's Metal2 line of port, from row 0's tie edge up to the last row's,
+    that no Metal2 shape of that net covers."""
+    line = array.wl_drv_pin(port)
+    x0, x1 = array.drv_x + line.x0, array.drv_x + line.x1
+    pieces = sorted((r.y0, r.y1) for r in array.assembly.flat().rects
+                    if r.layer == tech.METAL2 and r.net == port and r.x0 <= x0 + 1e-9 and r.x1 >= x1 - 1e-9)
+    bottom, top = array.tie_edge(0)[0], array.tie_edge(array.block.rows - 1)[0]
+    gaps, reach = [], bottom
+    for y0, y1 in pieces:
+        if y0 > reach + 1e-9 and y0 < top:
+            gaps.append((reach, y0))
+        reach = max(reach, y1)
+    if reach < top - 1e-9:
+        gaps.append((reach, top))
+    return gaps
+
+
+@pytest.mark.parametrize("pd_w", [0.4, 0.8])
+def test_driver_lines_run_the_bit_cell_pitch(pd_w) -> None:
+    # pd_w = 0.8 um draws the bit cell 0.4 um taller than the row driver's own pitch.
+    trial = dataclasses.replace(DESIGN, bitcell=dataclasses.replace(DESIGN.bitcell, pd_w=pd_w))
+    array = _Array(Block(4, 4, 4), trial)
+    assert (array.pitch_y > array.wl_drv_pin("VSS").y1 + 0.3) == (pd_w == 0.8)
+    for port in ("VSS", "VDDP", "VWL", "SLEEP"):
+        assert driver_line_gaps(array, port) == []
+
+
 def test_a_bit_cell_without_its_tie_is_refused() -> None:
     drawing = DESIGN.bitcell.drawing()
     drawing.rects = [r for r in drawing.rects if not (r.layer == tech.ACTIV and r.net == "VSS")]
@@ -417,9 +445,9 @@ def test_a_generator_without_its_vss_stack_is_refused() -> None:
         Block(2, 4, 4, "libas_trial").assembly(trial)
 
 
-@pytest.mark.parametrize("shift, fails", [(0.0, False), (-2.25, False), (-2.255, True)])
+@pytest.mark.parametrize("shift, fails", [(0.0, False), (-2.02, False), (-2.025, True)])
 def test_the_vddp_riser_needs_room_left_of_the_generators_vss_stack(shift, fails) -> None:
-    """The riser and M3.e on both of its sides end at x = 3.72 um in this design; the generator's
+    """The riser and M3.e on both of its sides end at x = 3.95 um in this design; the generator's
     own VSS stack starts at 5.97 um on Metal3."""
     drawing = DESIGN.lwl_gen.drawing()
     drawing.rects = [dataclasses.replace(r, x0=r.x0 + shift, x1=r.x1 + shift)

@@ -101,23 +101,25 @@ def test_patched_bit_cell_draws_wider_pass_gates_under_the_same_schematic(tmp_pa
     probe = ("from libas import design, tech\n"
              "cell = design.load(design.DESIGN).bitcell\n"
              "gates = [r for r in cell.drawing().rects if r.layer == tech.GATPOLY and r.net == 'WL']\n"
-             "print(cell.spice().count('w=0.2u'), max(r.y1 - r.y0 for r in gates))\n")
+             "print(','.join(str(m.w) for m in cell.devices() if m.name.startswith('pg')), "
+             "max(r.y1 - r.y0 for r in gates))\n")
     clean = subprocess.run([sys.executable, "-c", probe], cwd=ROOT, capture_output=True, text=True, check=True)
     patched = subprocess.run([sys.executable, "-c", probe], cwd=tmp_path, capture_output=True, text=True, check=True)
-    clean_count, clean_gate = clean.stdout.split()
-    patched_count, patched_gate = patched.stdout.split()
-    assert patched_count == clean_count == "2"
-    assert float(patched_gate) == pytest.approx(float(clean_gate) + 0.2)
+    clean_widths, clean_gate = clean.stdout.split()
+    patched_widths, patched_gate = patched.stdout.split()
+    pg_w = float(clean_widths.split(",")[0])
+    assert patched_widths == clean_widths == f"{pg_w},{pg_w}"
+    assert float(patched_gate) == pytest.approx(float(clean_gate) + pg_w)
 
 
-def test_patched_bit_cell_keeps_its_footprint(tmp_path: Path) -> None:
-    # The block tiles the cell at its own pitch: a patched cell of another size would short its neighbours,
-    # and the block's extraction would refuse it before the static bench could run.
+def test_patched_bit_cell_keeps_its_width(tmp_path: Path) -> None:
+    # The column periphery is drawn at the bit cell's pitch: a wider cell would miss its bitlines and
+    # the block's extraction would refuse it before the static bench could run. The row pitch follows
+    # the cell's height.
     patched_copy(tmp_path, PASS_GATE)
     probe = ("from libas import design\n"
              "d = design.load(design.DESIGN).bitcell.drawing()\n"
-             "print(min(r.x0 for r in d.rects), min(r.y0 for r in d.rects), "
-             "max(r.x1 for r in d.rects), max(r.y1 for r in d.rects))\n")
+             "print(min(r.x0 for r in d.rects), max(r.x1 for r in d.rects))\n")
     clean = subprocess.run([sys.executable, "-c", probe], cwd=ROOT, capture_output=True, text=True, check=True)
     patched = subprocess.run([sys.executable, "-c", probe], cwd=tmp_path, capture_output=True, text=True, check=True)
     assert patched.stdout.split() == clean.stdout.split()

@@ -217,7 +217,8 @@ class Bitcell:
         c = tech.CONT_SIZE
         keep = []
         for shape in d.rects:
-            mirrored_track = shape.layer == tech.METAL1 and shape.x0 >= centre - 1e-9 and (
+            mirrored_track = shape.layer == tech.METAL1 and shape.x0 >= centre - 1e-9 and \
+                abs(shape.y1 - shape.y0 - c) < 1e-6 and (
                 abs((shape.y0 + shape.y1) / 2 - track_a) < 1e-6 or abs((shape.y0 + shape.y1) / 2 - track_b) < 1e-6)
             mirrored_gate = shape.x0 >= centre - 1e-9 and shape.layer in (tech.GATPOLY, tech.CONT) and \
                 abs((shape.y0 + shape.y1) / 2 - track_b) < 1e-6
