@@ -399,7 +399,7 @@ def taller_generator(top: float):
     return dataclasses.replace(DESIGN, lwl_gen=Stub(DESIGN.lwl_gen, drawing=drawing))
 
 
-@pytest.mark.parametrize("top, fails", [(19.035, False), (19.04, True)])
+@pytest.mark.parametrize("top, fails", [(20.34, False), (20.345, True)])
 def test_a_generator_taller_than_the_column_periphery_is_refused(top, fails) -> None:
     trial = taller_generator(top)
     if fails:

@@ -144,7 +144,7 @@ class BoostBleed(AssertionError):
     """The boost-hold limit missed; only this counts as the listed miss, so a crash still fails."""
 
 
-FS_HOT_BLEED_MISS = pytest.mark.xfail(strict=False, raises=BoostBleed, reason="listed miss: BL0 loses 15.0 mV (11.9 %) of its trough at "
+FS_HOT_BLEED_MISS = pytest.mark.xfail(strict=False, raises=BoostBleed, reason="listed miss: BL0 loses 47.0 mV (23.9 %) of its trough at "
                                                            "fs_hot by the word line's fall, over the 10 % limit")
 
 

@@ -69,15 +69,15 @@ circuits and floorplans are described in `doc/cells/`.
 | libas_colmux4 | NMOS write path, PMOS read path, local CSEL inverters | 13.44 x 3.63 | four column pitches, 13.44 |
 | libas_write_drv | pulls DL or DLB to NBL per DIN when WE = 1, holds the other high; pull signals swing VDDP to NBL | 10.76 x 5.87 | four column pitches, 13.44 |
 | libas_sense_amp | latch, PMOS input isolation, SEN, buffered DOUT | 7.39 x 4.84 | four column pitches, 13.44 |
-| libas_nbl_drv | reference Fig. 3: Cboost (cap_cmim, 1.6 x 1.6 um) from K to NBL | 2.80 x 5.15 | four column pitches, 13.44 |
+| libas_nbl_drv | reference Fig. 3: Cboost (cap_cmim, 1.65 x 3.2 um) from K to NBL | 2.85 x 6.385 | its slot in the column group, 2.89 |
 | libas_wl_drv | select inverter on VDDP, driver on VWL, sleep clamp | 6.535 x 3.40 | one row pitch, 3.40 |
 | libas_header | PMOS VDD to VDDP, gate SLEEP, 4 fingers of 2 um | 4.49 x 3.33 | |
 
 The block generator (`libas/block.py`) builds libas_sram16x16 and its trim libas_sram16x4 (one
 data bit) from these cells: the bit-cell array with a row driver per row on its left, a column group
 per data bit below it, the generator and the header in the left column, and the supply trunks
-(`doc/cells/libas_sram16x16.md`). The block is 62.82 x 74.655 um (4689.8 um2, of which the 256 bit
-cells take 62.4 %) and the trim 22.5 x 74.655 um. Both are clean in drc, lvs, pex and lef of
+(`doc/cells/libas_sram16x16.md`). The block is 62.82 x 75.96 um (4771.8 um2, of which the 256 bit
+cells take 61.3 %) and the trim 22.5 x 75.96 um. Both are clean in drc, lvs, pex and lef of
 `signoff run`. No bench runs on the block yet.
 
 The lowered word line is measured by the lwl bench: libas_header, libas_lwl_gen, 16 libas_wl_drv and

@@ -47,7 +47,7 @@ CI, and each has its row in `signoff/pending`.
 
 | Test | What misses | Figure (make test, 2026-12-23) | Pending row |
 | --- | --- | --- | --- |
-| `test_boost_holds_until_the_word_line_falls[fs_hot]` (tests/test_periphery_char.py) | BL0 keeps at least 90 % of its trough until the word line would fall | 15.0 mV lost of -125.6 mV, 11.9 % | `brief:periphery:boost_hold` |
+| `test_boost_holds_until_the_word_line_falls[fs_hot]` (tests/test_periphery_char.py) | BL0 keeps at least 90 % of its trough until the word line would fall | 47.0 mV lost of -196.2 mV, 23.9 % | `brief:periphery:boost_hold` |
 
 ## Planted faults
 

@@ -40,7 +40,10 @@ The SPICE order is BOOST_EN NBL K VDDP VSS.
 The design fields are cboost_w and cboost_l (the MIM), inv_p_w and inv_n_w (the K inverter),
 switch_w, and one length l for the three transistors. The values in use are in
 design/sram16x16.toml. The MIM must be at least 1.14 um on a side (MIM.a) and 1.30 um2 in area
-(MIM.f), and its Metal5 plate must fit in four column pitches (13.44 um).
+(MIM.f), and its Metal5 plate must fit in four column pitches (13.44 um). In the block the cell sits
+in the last 3.2 um of its column group, next to the following group's sense amplifier, and there it
+may be at most 2.89 um wide (pSD.b), which limits cboost_w to 1.69 um. A larger Cboost therefore
+grows in cboost_l.
 
 ## The switch bleeds the boost
 
@@ -77,7 +80,7 @@ before NBL is released, and a plain inverter does not do that.
 
 ## Layout
 
-The cell is 2.80 x 5.15 um at the design's sizes. The substrate tie (ptap, VSS rail on Metal1) runs
+The cell is 2.85 x 6.385 um at the design's sizes. The substrate tie (ptap, VSS rail on Metal1) runs
 along the bottom edge. Above it is the NMOS row, inv_n and then the switch, with their gate pads on
 top. inv_p sits straight above inv_n with its gate pad below, merged with inv_n's into one BOOST_EN
 pad that a Metal1 line takes to the left edge. The NWell tie (ntap, VDDP rail) is above inv_p. The

@@ -14,13 +14,13 @@ All figures are in um from the block's lower-left corner, for libas_sram16x16.
 | part | x | y |
 |---|---|---|
 | libas_header | 0 to 4.49 | 0 to 3.33 |
-| libas_lwl_gen | 0 to 7.54 | 12.73 to 19.035 |
-| row drivers | 1.625 to 8.16 | from 20.355 up, one per row |
-| column group of bit b | 8.16 + 13.44 b, 13.44 wide | 0 to 20.355 |
-| bit-cell array | 8.16 to 61.92 | 20.355 to 74.655 |
-| VDD strap | 61.92 to 62.32 | 1.2 to 74.655 |
+| libas_lwl_gen | 0 to 7.54 | 14.035 to 20.34 |
+| row drivers | 1.625 to 8.16 | from 21.66 up, one per row |
+| column group of bit b | 8.16 + 13.44 b, 13.44 wide | 0 to 21.66 |
+| bit-cell array | 8.16 to 61.92 | 21.66 to 75.96 |
+| VDD strap | 61.92 to 62.32 | 1.2 to 75.96 |
 
-Row 0's substrate-tie edge sits on the column groups' top edge (y = 20.355). The groups keep the
+Row 0's substrate-tie edge sits on the column groups' top edge (y = 21.66). The groups keep the
 room that the bottom row's tie and pSD need above their precharge row, so the bitlines continue on
 Metal2 from the bit cells straight into the precharge cells. Column c is wired to data bit c div 4,
 and CSEL k selects column 4b + k.
@@ -29,7 +29,7 @@ The generator keeps the channel that it had in the array cut (the VSS stack, the
 crossings, row 0 at 1.32 um over its top), so the whole left column was raised with the array. We
 leave 0.62 um between the generator and the column groups, which is room for the SLEEP line on
 Metal2 and keeps NWell and Activ apart. The header's NWell fills the cell's width, so the header
-is placed well clear of both neighbours: 3.67 um from the nearest group and 9.4 um below the
+is placed well clear of both neighbours: 3.67 um from the nearest group and 10.705 um below the
 generator.
 
 ## Array
@@ -104,8 +104,8 @@ their own to these ports.
 
 | cell | width x height, um | area, um2 | bit-cell array efficiency |
 |---|---|---|---|
-| libas_sram16x16 | 62.82 x 74.655 | 4689.8 | 62.4 % |
-| libas_sram16x4 | 22.5 x 74.655 | 1679.7 | 43.5 % |
+| libas_sram16x16 | 62.82 x 75.96 | 4771.8 | 61.3 % |
+| libas_sram16x4 | 22.5 x 75.96 | 1709.1 | 42.8 % |
 
 The efficiency is the bit cells' area (11.424 um2 each, 256 of them in the block and 64 in the trim)
 over the block's area.
@@ -119,12 +119,12 @@ cells in the same run:
 |---|---|---|
 | drc | no violation | no violation |
 | lvs | 1902 devices and 44 ports match | 543 devices and 35 ports match |
-| pex | 1158.5 fF of wiring | 367.6 fF of wiring |
-| lef | 44 pins, 62.82 by 74.655 um | 35 pins, 22.5 by 74.655 um |
+| pex | 1160.8 fF of wiring | 368.4 fF of wiring |
+| lef | 44 pins, 62.82 by 75.96 um | 35 pins, 22.5 by 75.96 um |
 
 The whole run took 11 s on three cores. For the block, Magic's extraction and netgen took about
 4 s for lvs and about 4 s more for the RC extraction.
 
 `signoff extract signoff/sram16x16.toml libas_sram16x16` took 6.4 s and wrote a flat netlist of
-38,312 lines: 1902 devices, 23,965 capacitors and 12,442 resistors. The trim's took 2.5 s, with
+38,152 lines: 1902 devices, 23,839 capacitors and 12,408 resistors. The trim's took 2.5 s, with
 11,210 lines, 543 devices, 6780 capacitors and 3884 resistors.
