@@ -1,206 +1,254 @@
-* static: read, hold and unassisted SNM of libas_bitcell, with the read level and read current from libas_lwl_gen
-* First form: until the block's WLMON pin exists, the bench builds one row for each data pattern, each with its
-* own header, generator and 16 row drivers, and row 15's word line on 16 cells holding the pattern.
-* Default tolerances: at reltol 1e-5 this deck's operating point fails every Newton homotopy at sf_cold and
-* falls back to a pseudo-transient op that ignores .ic.
-.options itl1=500
+* static: read, hold and unassisted SNM and the write margin of libas_bitcell, at the levels that libas_sram16x16 gives its word line
+* Default tolerances. Every op of the block ends in gmin stepping, so noopiter skips the plain Newton
+* attempt that always fails first (half the op's CPU time in the block rate study, figures unchanged).
+* A pseudo-transient op ignores .ic, and libas.measure.oplog refuses such a log.
+.options klu noopiter
 .param vdd=1.2
+* Data of row 15: even and odd columns hold Q = 1 where the parameter is 1
+.param even=0 odd=0
 
-* Precharge, then one access
-* REN = 0 until 5 ns, so every rail starts at VDDP. RSEL of row 15 is up from 5.5 to 9.5 ns, REN from 5 to 10 ns.
 vdd vdd 0 {vdd}
-vren ren 0 pwl(0 0 4.95n 0 5.05n {vdd} 9.95n {vdd} 10.05n 0)
-vrsel rsel 0 pwl(0 0 5.45n 0 5.55n {vdd} 9.45n {vdd} 9.55n 0)
 
-* Rows, one per data pattern
-* The cells abut, so a row's word line is one net (wl_*_15) with its wiring inside the extracted cells.
-* Cell 15 reads through vbl_* and vblb_*.
+* Read, then a write one 10 ns cycle later
+* The operating point is the precharged state, so the read's own precharge is cut to 1 ns; the
+* write gets the full 5 ns. Edges take 100 ps. Read: REN and PRE_N rise at 1 ns, RSEL[15] and
+* CSEL[3] are up from 1.5 to 5.5 ns, SEN from 4.5 ns, REN falls at 6 ns. Write: the same 10 ns
+* later, with WE from 11 ns and BOOST_EN from 13.5 ns until REN falls at 16 ns.
+vpre pre_n 0 pwl(0 0 0.95n 0 1.05n {vdd} 5.95n {vdd} 6.05n 0 10.95n 0 11.05n {vdd} 15.95n {vdd} 16.05n 0)
+vren ren 0 pwl(0 0 0.95n 0 1.05n {vdd} 5.95n {vdd} 6.05n 0 10.95n 0 11.05n {vdd} 15.95n {vdd} 16.05n 0)
+vrsel rsel15 0 pwl(0 0 1.45n 0 1.55n {vdd} 5.45n {vdd} 5.55n 0 11.45n 0 11.55n {vdd} 15.45n {vdd} 15.55n 0)
+vcsel csel3 0 pwl(0 0 1.45n 0 1.55n {vdd} 5.45n {vdd} 5.55n 0 11.45n 0 11.55n {vdd} 15.45n {vdd} 15.55n 0)
+vsen sen 0 pwl(0 0 4.45n 0 4.55n {vdd} 5.95n {vdd} 6.05n 0)
+vwe we 0 pwl(0 0 10.95n 0 11.05n {vdd} 15.95n {vdd} 16.05n 0)
+vboost boost_en 0 pwl(0 0 13.45n 0 13.55n {vdd} 15.95n {vdd} 16.05n 0)
 
-* All 0
-xhead_zero vdd vddp_zero 0 libas_header
-xgen_zero vddp_zero 0 ren vwl_zero libas_lwl_gen
-xdrv_zero_0 0 0 wl_zero_0 vddp_zero vwl_zero 0 libas_wl_drv
-xdrv_zero_1 0 0 wl_zero_1 vddp_zero vwl_zero 0 libas_wl_drv
-xdrv_zero_2 0 0 wl_zero_2 vddp_zero vwl_zero 0 libas_wl_drv
-xdrv_zero_3 0 0 wl_zero_3 vddp_zero vwl_zero 0 libas_wl_drv
-xdrv_zero_4 0 0 wl_zero_4 vddp_zero vwl_zero 0 libas_wl_drv
-xdrv_zero_5 0 0 wl_zero_5 vddp_zero vwl_zero 0 libas_wl_drv
-xdrv_zero_6 0 0 wl_zero_6 vddp_zero vwl_zero 0 libas_wl_drv
-xdrv_zero_7 0 0 wl_zero_7 vddp_zero vwl_zero 0 libas_wl_drv
-xdrv_zero_8 0 0 wl_zero_8 vddp_zero vwl_zero 0 libas_wl_drv
-xdrv_zero_9 0 0 wl_zero_9 vddp_zero vwl_zero 0 libas_wl_drv
-xdrv_zero_10 0 0 wl_zero_10 vddp_zero vwl_zero 0 libas_wl_drv
-xdrv_zero_11 0 0 wl_zero_11 vddp_zero vwl_zero 0 libas_wl_drv
-xdrv_zero_12 0 0 wl_zero_12 vddp_zero vwl_zero 0 libas_wl_drv
-xdrv_zero_13 0 0 wl_zero_13 vddp_zero vwl_zero 0 libas_wl_drv
-xdrv_zero_14 0 0 wl_zero_14 vddp_zero vwl_zero 0 libas_wl_drv
-xdrv_zero_15 rsel 0 wl_zero_15 vddp_zero vwl_zero 0 libas_wl_drv
-vbl_zero vdd bl_zero 0
-vblb_zero vdd blb_zero 0
-xcell_zero_0 vdd vdd wl_zero_15 vdd 0 q_zero_0 qb_zero_0 libas_bitcell
-xcell_zero_1 vdd vdd wl_zero_15 vdd 0 q_zero_1 qb_zero_1 libas_bitcell
-xcell_zero_2 vdd vdd wl_zero_15 vdd 0 q_zero_2 qb_zero_2 libas_bitcell
-xcell_zero_3 vdd vdd wl_zero_15 vdd 0 q_zero_3 qb_zero_3 libas_bitcell
-xcell_zero_4 vdd vdd wl_zero_15 vdd 0 q_zero_4 qb_zero_4 libas_bitcell
-xcell_zero_5 vdd vdd wl_zero_15 vdd 0 q_zero_5 qb_zero_5 libas_bitcell
-xcell_zero_6 vdd vdd wl_zero_15 vdd 0 q_zero_6 qb_zero_6 libas_bitcell
-xcell_zero_7 vdd vdd wl_zero_15 vdd 0 q_zero_7 qb_zero_7 libas_bitcell
-xcell_zero_8 vdd vdd wl_zero_15 vdd 0 q_zero_8 qb_zero_8 libas_bitcell
-xcell_zero_9 vdd vdd wl_zero_15 vdd 0 q_zero_9 qb_zero_9 libas_bitcell
-xcell_zero_10 vdd vdd wl_zero_15 vdd 0 q_zero_10 qb_zero_10 libas_bitcell
-xcell_zero_11 vdd vdd wl_zero_15 vdd 0 q_zero_11 qb_zero_11 libas_bitcell
-xcell_zero_12 vdd vdd wl_zero_15 vdd 0 q_zero_12 qb_zero_12 libas_bitcell
-xcell_zero_13 vdd vdd wl_zero_15 vdd 0 q_zero_13 qb_zero_13 libas_bitcell
-xcell_zero_14 vdd vdd wl_zero_15 vdd 0 q_zero_14 qb_zero_14 libas_bitcell
-xcell_zero_15 bl_zero blb_zero wl_zero_15 vdd 0 q_zero_15 qb_zero_15 libas_bitcell
-.ic v(q_zero_0)=0 v(qb_zero_0)={vdd} v(q_zero_1)=0 v(qb_zero_1)={vdd} v(q_zero_2)=0 v(qb_zero_2)={vdd} v(q_zero_3)=0 v(qb_zero_3)={vdd}
-.ic v(q_zero_4)=0 v(qb_zero_4)={vdd} v(q_zero_5)=0 v(qb_zero_5)={vdd} v(q_zero_6)=0 v(qb_zero_6)={vdd} v(q_zero_7)=0 v(qb_zero_7)={vdd}
-.ic v(q_zero_8)=0 v(qb_zero_8)={vdd} v(q_zero_9)=0 v(qb_zero_9)={vdd} v(q_zero_10)=0 v(qb_zero_10)={vdd} v(q_zero_11)=0 v(qb_zero_11)={vdd}
-.ic v(q_zero_12)=0 v(qb_zero_12)={vdd} v(q_zero_13)=0 v(qb_zero_13)={vdd} v(q_zero_14)=0 v(qb_zero_14)={vdd} v(q_zero_15)=0 v(qb_zero_15)={vdd}
+* The word is written with the inverse of its data. Its four cells (columns 3, 7, 11, 15) are odd.
+vdin din 0 {vdd*(1-odd)}
 
-* All 1
-xhead_one vdd vddp_one 0 libas_header
-xgen_one vddp_one 0 ren vwl_one libas_lwl_gen
-xdrv_one_0 0 0 wl_one_0 vddp_one vwl_one 0 libas_wl_drv
-xdrv_one_1 0 0 wl_one_1 vddp_one vwl_one 0 libas_wl_drv
-xdrv_one_2 0 0 wl_one_2 vddp_one vwl_one 0 libas_wl_drv
-xdrv_one_3 0 0 wl_one_3 vddp_one vwl_one 0 libas_wl_drv
-xdrv_one_4 0 0 wl_one_4 vddp_one vwl_one 0 libas_wl_drv
-xdrv_one_5 0 0 wl_one_5 vddp_one vwl_one 0 libas_wl_drv
-xdrv_one_6 0 0 wl_one_6 vddp_one vwl_one 0 libas_wl_drv
-xdrv_one_7 0 0 wl_one_7 vddp_one vwl_one 0 libas_wl_drv
-xdrv_one_8 0 0 wl_one_8 vddp_one vwl_one 0 libas_wl_drv
-xdrv_one_9 0 0 wl_one_9 vddp_one vwl_one 0 libas_wl_drv
-xdrv_one_10 0 0 wl_one_10 vddp_one vwl_one 0 libas_wl_drv
-xdrv_one_11 0 0 wl_one_11 vddp_one vwl_one 0 libas_wl_drv
-xdrv_one_12 0 0 wl_one_12 vddp_one vwl_one 0 libas_wl_drv
-xdrv_one_13 0 0 wl_one_13 vddp_one vwl_one 0 libas_wl_drv
-xdrv_one_14 0 0 wl_one_14 vddp_one vwl_one 0 libas_wl_drv
-xdrv_one_15 rsel 0 wl_one_15 vddp_one vwl_one 0 libas_wl_drv
-vbl_one vdd bl_one 0
-vblb_one vdd blb_one 0
-xcell_one_0 vdd vdd wl_one_15 vdd 0 q_one_0 qb_one_0 libas_bitcell
-xcell_one_1 vdd vdd wl_one_15 vdd 0 q_one_1 qb_one_1 libas_bitcell
-xcell_one_2 vdd vdd wl_one_15 vdd 0 q_one_2 qb_one_2 libas_bitcell
-xcell_one_3 vdd vdd wl_one_15 vdd 0 q_one_3 qb_one_3 libas_bitcell
-xcell_one_4 vdd vdd wl_one_15 vdd 0 q_one_4 qb_one_4 libas_bitcell
-xcell_one_5 vdd vdd wl_one_15 vdd 0 q_one_5 qb_one_5 libas_bitcell
-xcell_one_6 vdd vdd wl_one_15 vdd 0 q_one_6 qb_one_6 libas_bitcell
-xcell_one_7 vdd vdd wl_one_15 vdd 0 q_one_7 qb_one_7 libas_bitcell
-xcell_one_8 vdd vdd wl_one_15 vdd 0 q_one_8 qb_one_8 libas_bitcell
-xcell_one_9 vdd vdd wl_one_15 vdd 0 q_one_9 qb_one_9 libas_bitcell
-xcell_one_10 vdd vdd wl_one_15 vdd 0 q_one_10 qb_one_10 libas_bitcell
-xcell_one_11 vdd vdd wl_one_15 vdd 0 q_one_11 qb_one_11 libas_bitcell
-xcell_one_12 vdd vdd wl_one_15 vdd 0 q_one_12 qb_one_12 libas_bitcell
-xcell_one_13 vdd vdd wl_one_15 vdd 0 q_one_13 qb_one_13 libas_bitcell
-xcell_one_14 vdd vdd wl_one_15 vdd 0 q_one_14 qb_one_14 libas_bitcell
-xcell_one_15 bl_one blb_one wl_one_15 vdd 0 q_one_15 qb_one_15 libas_bitcell
-.ic v(q_one_0)={vdd} v(qb_one_0)=0 v(q_one_1)={vdd} v(qb_one_1)=0 v(q_one_2)={vdd} v(qb_one_2)=0 v(q_one_3)={vdd} v(qb_one_3)=0
-.ic v(q_one_4)={vdd} v(qb_one_4)=0 v(q_one_5)={vdd} v(qb_one_5)=0 v(q_one_6)={vdd} v(qb_one_6)=0 v(q_one_7)={vdd} v(qb_one_7)=0
-.ic v(q_one_8)={vdd} v(qb_one_8)=0 v(q_one_9)={vdd} v(qb_one_9)=0 v(q_one_10)={vdd} v(qb_one_10)=0 v(q_one_11)={vdd} v(qb_one_11)=0
-.ic v(q_one_12)={vdd} v(qb_one_12)=0 v(q_one_13)={vdd} v(qb_one_13)=0 v(q_one_14)={vdd} v(qb_one_14)=0 v(q_one_15)={vdd} v(qb_one_15)=0
+* The block
+* Bus pins get nodes of the deck's own, because the control language reads v(rsel[0]) as an index.
+xdut vdd 0 0
++ rsel15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ csel3 0 0 0
++ pre_n ren we boost_en sen
++ din din din din
++ dout3 dout2 dout1 dout0
++ vwl nbl3 nbl2 nbl1 nbl0 wlmon blmon blbmon
++ libas_sram16x16
 
-* Alternating, cell 0 holding Q = 0
-xhead_alt vdd vddp_alt 0 libas_header
-xgen_alt vddp_alt 0 ren vwl_alt libas_lwl_gen
-xdrv_alt_0 0 0 wl_alt_0 vddp_alt vwl_alt 0 libas_wl_drv
-xdrv_alt_1 0 0 wl_alt_1 vddp_alt vwl_alt 0 libas_wl_drv
-xdrv_alt_2 0 0 wl_alt_2 vddp_alt vwl_alt 0 libas_wl_drv
-xdrv_alt_3 0 0 wl_alt_3 vddp_alt vwl_alt 0 libas_wl_drv
-xdrv_alt_4 0 0 wl_alt_4 vddp_alt vwl_alt 0 libas_wl_drv
-xdrv_alt_5 0 0 wl_alt_5 vddp_alt vwl_alt 0 libas_wl_drv
-xdrv_alt_6 0 0 wl_alt_6 vddp_alt vwl_alt 0 libas_wl_drv
-xdrv_alt_7 0 0 wl_alt_7 vddp_alt vwl_alt 0 libas_wl_drv
-xdrv_alt_8 0 0 wl_alt_8 vddp_alt vwl_alt 0 libas_wl_drv
-xdrv_alt_9 0 0 wl_alt_9 vddp_alt vwl_alt 0 libas_wl_drv
-xdrv_alt_10 0 0 wl_alt_10 vddp_alt vwl_alt 0 libas_wl_drv
-xdrv_alt_11 0 0 wl_alt_11 vddp_alt vwl_alt 0 libas_wl_drv
-xdrv_alt_12 0 0 wl_alt_12 vddp_alt vwl_alt 0 libas_wl_drv
-xdrv_alt_13 0 0 wl_alt_13 vddp_alt vwl_alt 0 libas_wl_drv
-xdrv_alt_14 0 0 wl_alt_14 vddp_alt vwl_alt 0 libas_wl_drv
-xdrv_alt_15 rsel 0 wl_alt_15 vddp_alt vwl_alt 0 libas_wl_drv
-vbl_alt vdd bl_alt 0
-vblb_alt vdd blb_alt 0
-xcell_alt_0 vdd vdd wl_alt_15 vdd 0 q_alt_0 qb_alt_0 libas_bitcell
-xcell_alt_1 vdd vdd wl_alt_15 vdd 0 q_alt_1 qb_alt_1 libas_bitcell
-xcell_alt_2 vdd vdd wl_alt_15 vdd 0 q_alt_2 qb_alt_2 libas_bitcell
-xcell_alt_3 vdd vdd wl_alt_15 vdd 0 q_alt_3 qb_alt_3 libas_bitcell
-xcell_alt_4 vdd vdd wl_alt_15 vdd 0 q_alt_4 qb_alt_4 libas_bitcell
-xcell_alt_5 vdd vdd wl_alt_15 vdd 0 q_alt_5 qb_alt_5 libas_bitcell
-xcell_alt_6 vdd vdd wl_alt_15 vdd 0 q_alt_6 qb_alt_6 libas_bitcell
-xcell_alt_7 vdd vdd wl_alt_15 vdd 0 q_alt_7 qb_alt_7 libas_bitcell
-xcell_alt_8 vdd vdd wl_alt_15 vdd 0 q_alt_8 qb_alt_8 libas_bitcell
-xcell_alt_9 vdd vdd wl_alt_15 vdd 0 q_alt_9 qb_alt_9 libas_bitcell
-xcell_alt_10 vdd vdd wl_alt_15 vdd 0 q_alt_10 qb_alt_10 libas_bitcell
-xcell_alt_11 vdd vdd wl_alt_15 vdd 0 q_alt_11 qb_alt_11 libas_bitcell
-xcell_alt_12 vdd vdd wl_alt_15 vdd 0 q_alt_12 qb_alt_12 libas_bitcell
-xcell_alt_13 vdd vdd wl_alt_15 vdd 0 q_alt_13 qb_alt_13 libas_bitcell
-xcell_alt_14 vdd vdd wl_alt_15 vdd 0 q_alt_14 qb_alt_14 libas_bitcell
-xcell_alt_15 bl_alt blb_alt wl_alt_15 vdd 0 q_alt_15 qb_alt_15 libas_bitcell
-.ic v(q_alt_0)=0 v(qb_alt_0)={vdd} v(q_alt_1)={vdd} v(qb_alt_1)=0 v(q_alt_2)=0 v(qb_alt_2)={vdd} v(q_alt_3)={vdd} v(qb_alt_3)=0
-.ic v(q_alt_4)=0 v(qb_alt_4)={vdd} v(q_alt_5)={vdd} v(qb_alt_5)=0 v(q_alt_6)=0 v(qb_alt_6)={vdd} v(q_alt_7)={vdd} v(qb_alt_7)=0
-.ic v(q_alt_8)=0 v(qb_alt_8)={vdd} v(q_alt_9)={vdd} v(qb_alt_9)=0 v(q_alt_10)=0 v(qb_alt_10)={vdd} v(q_alt_11)={vdd} v(qb_alt_11)=0
-.ic v(q_alt_12)=0 v(qb_alt_12)={vdd} v(q_alt_13)={vdd} v(qb_alt_13)=0 v(q_alt_14)=0 v(qb_alt_14)={vdd} v(q_alt_15)={vdd} v(qb_alt_15)=0
+* Stored data
+* Rows 0 to 14 hold Q = 1, the data whose pass gates leak most from a boosted BL. The .nodeset
+* copies give the DC analyses below a stable state for the block's cells.
+.ic v(xdut.q_0_0)={vdd} v(xdut.qb_0_0)=0 v(xdut.q_0_1)={vdd} v(xdut.qb_0_1)=0 v(xdut.q_0_2)={vdd} v(xdut.qb_0_2)=0 v(xdut.q_0_3)={vdd} v(xdut.qb_0_3)=0
+.ic v(xdut.q_0_4)={vdd} v(xdut.qb_0_4)=0 v(xdut.q_0_5)={vdd} v(xdut.qb_0_5)=0 v(xdut.q_0_6)={vdd} v(xdut.qb_0_6)=0 v(xdut.q_0_7)={vdd} v(xdut.qb_0_7)=0
+.ic v(xdut.q_0_8)={vdd} v(xdut.qb_0_8)=0 v(xdut.q_0_9)={vdd} v(xdut.qb_0_9)=0 v(xdut.q_0_10)={vdd} v(xdut.qb_0_10)=0 v(xdut.q_0_11)={vdd} v(xdut.qb_0_11)=0
+.ic v(xdut.q_0_12)={vdd} v(xdut.qb_0_12)=0 v(xdut.q_0_13)={vdd} v(xdut.qb_0_13)=0 v(xdut.q_0_14)={vdd} v(xdut.qb_0_14)=0 v(xdut.q_0_15)={vdd} v(xdut.qb_0_15)=0
+.ic v(xdut.q_1_0)={vdd} v(xdut.qb_1_0)=0 v(xdut.q_1_1)={vdd} v(xdut.qb_1_1)=0 v(xdut.q_1_2)={vdd} v(xdut.qb_1_2)=0 v(xdut.q_1_3)={vdd} v(xdut.qb_1_3)=0
+.ic v(xdut.q_1_4)={vdd} v(xdut.qb_1_4)=0 v(xdut.q_1_5)={vdd} v(xdut.qb_1_5)=0 v(xdut.q_1_6)={vdd} v(xdut.qb_1_6)=0 v(xdut.q_1_7)={vdd} v(xdut.qb_1_7)=0
+.ic v(xdut.q_1_8)={vdd} v(xdut.qb_1_8)=0 v(xdut.q_1_9)={vdd} v(xdut.qb_1_9)=0 v(xdut.q_1_10)={vdd} v(xdut.qb_1_10)=0 v(xdut.q_1_11)={vdd} v(xdut.qb_1_11)=0
+.ic v(xdut.q_1_12)={vdd} v(xdut.qb_1_12)=0 v(xdut.q_1_13)={vdd} v(xdut.qb_1_13)=0 v(xdut.q_1_14)={vdd} v(xdut.qb_1_14)=0 v(xdut.q_1_15)={vdd} v(xdut.qb_1_15)=0
+.ic v(xdut.q_2_0)={vdd} v(xdut.qb_2_0)=0 v(xdut.q_2_1)={vdd} v(xdut.qb_2_1)=0 v(xdut.q_2_2)={vdd} v(xdut.qb_2_2)=0 v(xdut.q_2_3)={vdd} v(xdut.qb_2_3)=0
+.ic v(xdut.q_2_4)={vdd} v(xdut.qb_2_4)=0 v(xdut.q_2_5)={vdd} v(xdut.qb_2_5)=0 v(xdut.q_2_6)={vdd} v(xdut.qb_2_6)=0 v(xdut.q_2_7)={vdd} v(xdut.qb_2_7)=0
+.ic v(xdut.q_2_8)={vdd} v(xdut.qb_2_8)=0 v(xdut.q_2_9)={vdd} v(xdut.qb_2_9)=0 v(xdut.q_2_10)={vdd} v(xdut.qb_2_10)=0 v(xdut.q_2_11)={vdd} v(xdut.qb_2_11)=0
+.ic v(xdut.q_2_12)={vdd} v(xdut.qb_2_12)=0 v(xdut.q_2_13)={vdd} v(xdut.qb_2_13)=0 v(xdut.q_2_14)={vdd} v(xdut.qb_2_14)=0 v(xdut.q_2_15)={vdd} v(xdut.qb_2_15)=0
+.ic v(xdut.q_3_0)={vdd} v(xdut.qb_3_0)=0 v(xdut.q_3_1)={vdd} v(xdut.qb_3_1)=0 v(xdut.q_3_2)={vdd} v(xdut.qb_3_2)=0 v(xdut.q_3_3)={vdd} v(xdut.qb_3_3)=0
+.ic v(xdut.q_3_4)={vdd} v(xdut.qb_3_4)=0 v(xdut.q_3_5)={vdd} v(xdut.qb_3_5)=0 v(xdut.q_3_6)={vdd} v(xdut.qb_3_6)=0 v(xdut.q_3_7)={vdd} v(xdut.qb_3_7)=0
+.ic v(xdut.q_3_8)={vdd} v(xdut.qb_3_8)=0 v(xdut.q_3_9)={vdd} v(xdut.qb_3_9)=0 v(xdut.q_3_10)={vdd} v(xdut.qb_3_10)=0 v(xdut.q_3_11)={vdd} v(xdut.qb_3_11)=0
+.ic v(xdut.q_3_12)={vdd} v(xdut.qb_3_12)=0 v(xdut.q_3_13)={vdd} v(xdut.qb_3_13)=0 v(xdut.q_3_14)={vdd} v(xdut.qb_3_14)=0 v(xdut.q_3_15)={vdd} v(xdut.qb_3_15)=0
+.ic v(xdut.q_4_0)={vdd} v(xdut.qb_4_0)=0 v(xdut.q_4_1)={vdd} v(xdut.qb_4_1)=0 v(xdut.q_4_2)={vdd} v(xdut.qb_4_2)=0 v(xdut.q_4_3)={vdd} v(xdut.qb_4_3)=0
+.ic v(xdut.q_4_4)={vdd} v(xdut.qb_4_4)=0 v(xdut.q_4_5)={vdd} v(xdut.qb_4_5)=0 v(xdut.q_4_6)={vdd} v(xdut.qb_4_6)=0 v(xdut.q_4_7)={vdd} v(xdut.qb_4_7)=0
+.ic v(xdut.q_4_8)={vdd} v(xdut.qb_4_8)=0 v(xdut.q_4_9)={vdd} v(xdut.qb_4_9)=0 v(xdut.q_4_10)={vdd} v(xdut.qb_4_10)=0 v(xdut.q_4_11)={vdd} v(xdut.qb_4_11)=0
+.ic v(xdut.q_4_12)={vdd} v(xdut.qb_4_12)=0 v(xdut.q_4_13)={vdd} v(xdut.qb_4_13)=0 v(xdut.q_4_14)={vdd} v(xdut.qb_4_14)=0 v(xdut.q_4_15)={vdd} v(xdut.qb_4_15)=0
+.ic v(xdut.q_5_0)={vdd} v(xdut.qb_5_0)=0 v(xdut.q_5_1)={vdd} v(xdut.qb_5_1)=0 v(xdut.q_5_2)={vdd} v(xdut.qb_5_2)=0 v(xdut.q_5_3)={vdd} v(xdut.qb_5_3)=0
+.ic v(xdut.q_5_4)={vdd} v(xdut.qb_5_4)=0 v(xdut.q_5_5)={vdd} v(xdut.qb_5_5)=0 v(xdut.q_5_6)={vdd} v(xdut.qb_5_6)=0 v(xdut.q_5_7)={vdd} v(xdut.qb_5_7)=0
+.ic v(xdut.q_5_8)={vdd} v(xdut.qb_5_8)=0 v(xdut.q_5_9)={vdd} v(xdut.qb_5_9)=0 v(xdut.q_5_10)={vdd} v(xdut.qb_5_10)=0 v(xdut.q_5_11)={vdd} v(xdut.qb_5_11)=0
+.ic v(xdut.q_5_12)={vdd} v(xdut.qb_5_12)=0 v(xdut.q_5_13)={vdd} v(xdut.qb_5_13)=0 v(xdut.q_5_14)={vdd} v(xdut.qb_5_14)=0 v(xdut.q_5_15)={vdd} v(xdut.qb_5_15)=0
+.ic v(xdut.q_6_0)={vdd} v(xdut.qb_6_0)=0 v(xdut.q_6_1)={vdd} v(xdut.qb_6_1)=0 v(xdut.q_6_2)={vdd} v(xdut.qb_6_2)=0 v(xdut.q_6_3)={vdd} v(xdut.qb_6_3)=0
+.ic v(xdut.q_6_4)={vdd} v(xdut.qb_6_4)=0 v(xdut.q_6_5)={vdd} v(xdut.qb_6_5)=0 v(xdut.q_6_6)={vdd} v(xdut.qb_6_6)=0 v(xdut.q_6_7)={vdd} v(xdut.qb_6_7)=0
+.ic v(xdut.q_6_8)={vdd} v(xdut.qb_6_8)=0 v(xdut.q_6_9)={vdd} v(xdut.qb_6_9)=0 v(xdut.q_6_10)={vdd} v(xdut.qb_6_10)=0 v(xdut.q_6_11)={vdd} v(xdut.qb_6_11)=0
+.ic v(xdut.q_6_12)={vdd} v(xdut.qb_6_12)=0 v(xdut.q_6_13)={vdd} v(xdut.qb_6_13)=0 v(xdut.q_6_14)={vdd} v(xdut.qb_6_14)=0 v(xdut.q_6_15)={vdd} v(xdut.qb_6_15)=0
+.ic v(xdut.q_7_0)={vdd} v(xdut.qb_7_0)=0 v(xdut.q_7_1)={vdd} v(xdut.qb_7_1)=0 v(xdut.q_7_2)={vdd} v(xdut.qb_7_2)=0 v(xdut.q_7_3)={vdd} v(xdut.qb_7_3)=0
+.ic v(xdut.q_7_4)={vdd} v(xdut.qb_7_4)=0 v(xdut.q_7_5)={vdd} v(xdut.qb_7_5)=0 v(xdut.q_7_6)={vdd} v(xdut.qb_7_6)=0 v(xdut.q_7_7)={vdd} v(xdut.qb_7_7)=0
+.ic v(xdut.q_7_8)={vdd} v(xdut.qb_7_8)=0 v(xdut.q_7_9)={vdd} v(xdut.qb_7_9)=0 v(xdut.q_7_10)={vdd} v(xdut.qb_7_10)=0 v(xdut.q_7_11)={vdd} v(xdut.qb_7_11)=0
+.ic v(xdut.q_7_12)={vdd} v(xdut.qb_7_12)=0 v(xdut.q_7_13)={vdd} v(xdut.qb_7_13)=0 v(xdut.q_7_14)={vdd} v(xdut.qb_7_14)=0 v(xdut.q_7_15)={vdd} v(xdut.qb_7_15)=0
+.ic v(xdut.q_8_0)={vdd} v(xdut.qb_8_0)=0 v(xdut.q_8_1)={vdd} v(xdut.qb_8_1)=0 v(xdut.q_8_2)={vdd} v(xdut.qb_8_2)=0 v(xdut.q_8_3)={vdd} v(xdut.qb_8_3)=0
+.ic v(xdut.q_8_4)={vdd} v(xdut.qb_8_4)=0 v(xdut.q_8_5)={vdd} v(xdut.qb_8_5)=0 v(xdut.q_8_6)={vdd} v(xdut.qb_8_6)=0 v(xdut.q_8_7)={vdd} v(xdut.qb_8_7)=0
+.ic v(xdut.q_8_8)={vdd} v(xdut.qb_8_8)=0 v(xdut.q_8_9)={vdd} v(xdut.qb_8_9)=0 v(xdut.q_8_10)={vdd} v(xdut.qb_8_10)=0 v(xdut.q_8_11)={vdd} v(xdut.qb_8_11)=0
+.ic v(xdut.q_8_12)={vdd} v(xdut.qb_8_12)=0 v(xdut.q_8_13)={vdd} v(xdut.qb_8_13)=0 v(xdut.q_8_14)={vdd} v(xdut.qb_8_14)=0 v(xdut.q_8_15)={vdd} v(xdut.qb_8_15)=0
+.ic v(xdut.q_9_0)={vdd} v(xdut.qb_9_0)=0 v(xdut.q_9_1)={vdd} v(xdut.qb_9_1)=0 v(xdut.q_9_2)={vdd} v(xdut.qb_9_2)=0 v(xdut.q_9_3)={vdd} v(xdut.qb_9_3)=0
+.ic v(xdut.q_9_4)={vdd} v(xdut.qb_9_4)=0 v(xdut.q_9_5)={vdd} v(xdut.qb_9_5)=0 v(xdut.q_9_6)={vdd} v(xdut.qb_9_6)=0 v(xdut.q_9_7)={vdd} v(xdut.qb_9_7)=0
+.ic v(xdut.q_9_8)={vdd} v(xdut.qb_9_8)=0 v(xdut.q_9_9)={vdd} v(xdut.qb_9_9)=0 v(xdut.q_9_10)={vdd} v(xdut.qb_9_10)=0 v(xdut.q_9_11)={vdd} v(xdut.qb_9_11)=0
+.ic v(xdut.q_9_12)={vdd} v(xdut.qb_9_12)=0 v(xdut.q_9_13)={vdd} v(xdut.qb_9_13)=0 v(xdut.q_9_14)={vdd} v(xdut.qb_9_14)=0 v(xdut.q_9_15)={vdd} v(xdut.qb_9_15)=0
+.ic v(xdut.q_10_0)={vdd} v(xdut.qb_10_0)=0 v(xdut.q_10_1)={vdd} v(xdut.qb_10_1)=0 v(xdut.q_10_2)={vdd} v(xdut.qb_10_2)=0 v(xdut.q_10_3)={vdd} v(xdut.qb_10_3)=0
+.ic v(xdut.q_10_4)={vdd} v(xdut.qb_10_4)=0 v(xdut.q_10_5)={vdd} v(xdut.qb_10_5)=0 v(xdut.q_10_6)={vdd} v(xdut.qb_10_6)=0 v(xdut.q_10_7)={vdd} v(xdut.qb_10_7)=0
+.ic v(xdut.q_10_8)={vdd} v(xdut.qb_10_8)=0 v(xdut.q_10_9)={vdd} v(xdut.qb_10_9)=0 v(xdut.q_10_10)={vdd} v(xdut.qb_10_10)=0 v(xdut.q_10_11)={vdd} v(xdut.qb_10_11)=0
+.ic v(xdut.q_10_12)={vdd} v(xdut.qb_10_12)=0 v(xdut.q_10_13)={vdd} v(xdut.qb_10_13)=0 v(xdut.q_10_14)={vdd} v(xdut.qb_10_14)=0 v(xdut.q_10_15)={vdd} v(xdut.qb_10_15)=0
+.ic v(xdut.q_11_0)={vdd} v(xdut.qb_11_0)=0 v(xdut.q_11_1)={vdd} v(xdut.qb_11_1)=0 v(xdut.q_11_2)={vdd} v(xdut.qb_11_2)=0 v(xdut.q_11_3)={vdd} v(xdut.qb_11_3)=0
+.ic v(xdut.q_11_4)={vdd} v(xdut.qb_11_4)=0 v(xdut.q_11_5)={vdd} v(xdut.qb_11_5)=0 v(xdut.q_11_6)={vdd} v(xdut.qb_11_6)=0 v(xdut.q_11_7)={vdd} v(xdut.qb_11_7)=0
+.ic v(xdut.q_11_8)={vdd} v(xdut.qb_11_8)=0 v(xdut.q_11_9)={vdd} v(xdut.qb_11_9)=0 v(xdut.q_11_10)={vdd} v(xdut.qb_11_10)=0 v(xdut.q_11_11)={vdd} v(xdut.qb_11_11)=0
+.ic v(xdut.q_11_12)={vdd} v(xdut.qb_11_12)=0 v(xdut.q_11_13)={vdd} v(xdut.qb_11_13)=0 v(xdut.q_11_14)={vdd} v(xdut.qb_11_14)=0 v(xdut.q_11_15)={vdd} v(xdut.qb_11_15)=0
+.ic v(xdut.q_12_0)={vdd} v(xdut.qb_12_0)=0 v(xdut.q_12_1)={vdd} v(xdut.qb_12_1)=0 v(xdut.q_12_2)={vdd} v(xdut.qb_12_2)=0 v(xdut.q_12_3)={vdd} v(xdut.qb_12_3)=0
+.ic v(xdut.q_12_4)={vdd} v(xdut.qb_12_4)=0 v(xdut.q_12_5)={vdd} v(xdut.qb_12_5)=0 v(xdut.q_12_6)={vdd} v(xdut.qb_12_6)=0 v(xdut.q_12_7)={vdd} v(xdut.qb_12_7)=0
+.ic v(xdut.q_12_8)={vdd} v(xdut.qb_12_8)=0 v(xdut.q_12_9)={vdd} v(xdut.qb_12_9)=0 v(xdut.q_12_10)={vdd} v(xdut.qb_12_10)=0 v(xdut.q_12_11)={vdd} v(xdut.qb_12_11)=0
+.ic v(xdut.q_12_12)={vdd} v(xdut.qb_12_12)=0 v(xdut.q_12_13)={vdd} v(xdut.qb_12_13)=0 v(xdut.q_12_14)={vdd} v(xdut.qb_12_14)=0 v(xdut.q_12_15)={vdd} v(xdut.qb_12_15)=0
+.ic v(xdut.q_13_0)={vdd} v(xdut.qb_13_0)=0 v(xdut.q_13_1)={vdd} v(xdut.qb_13_1)=0 v(xdut.q_13_2)={vdd} v(xdut.qb_13_2)=0 v(xdut.q_13_3)={vdd} v(xdut.qb_13_3)=0
+.ic v(xdut.q_13_4)={vdd} v(xdut.qb_13_4)=0 v(xdut.q_13_5)={vdd} v(xdut.qb_13_5)=0 v(xdut.q_13_6)={vdd} v(xdut.qb_13_6)=0 v(xdut.q_13_7)={vdd} v(xdut.qb_13_7)=0
+.ic v(xdut.q_13_8)={vdd} v(xdut.qb_13_8)=0 v(xdut.q_13_9)={vdd} v(xdut.qb_13_9)=0 v(xdut.q_13_10)={vdd} v(xdut.qb_13_10)=0 v(xdut.q_13_11)={vdd} v(xdut.qb_13_11)=0
+.ic v(xdut.q_13_12)={vdd} v(xdut.qb_13_12)=0 v(xdut.q_13_13)={vdd} v(xdut.qb_13_13)=0 v(xdut.q_13_14)={vdd} v(xdut.qb_13_14)=0 v(xdut.q_13_15)={vdd} v(xdut.qb_13_15)=0
+.ic v(xdut.q_14_0)={vdd} v(xdut.qb_14_0)=0 v(xdut.q_14_1)={vdd} v(xdut.qb_14_1)=0 v(xdut.q_14_2)={vdd} v(xdut.qb_14_2)=0 v(xdut.q_14_3)={vdd} v(xdut.qb_14_3)=0
+.ic v(xdut.q_14_4)={vdd} v(xdut.qb_14_4)=0 v(xdut.q_14_5)={vdd} v(xdut.qb_14_5)=0 v(xdut.q_14_6)={vdd} v(xdut.qb_14_6)=0 v(xdut.q_14_7)={vdd} v(xdut.qb_14_7)=0
+.ic v(xdut.q_14_8)={vdd} v(xdut.qb_14_8)=0 v(xdut.q_14_9)={vdd} v(xdut.qb_14_9)=0 v(xdut.q_14_10)={vdd} v(xdut.qb_14_10)=0 v(xdut.q_14_11)={vdd} v(xdut.qb_14_11)=0
+.ic v(xdut.q_14_12)={vdd} v(xdut.qb_14_12)=0 v(xdut.q_14_13)={vdd} v(xdut.qb_14_13)=0 v(xdut.q_14_14)={vdd} v(xdut.qb_14_14)=0 v(xdut.q_14_15)={vdd} v(xdut.qb_14_15)=0
+.ic v(xdut.q_15_0)={vdd*even} v(xdut.qb_15_0)={vdd*(1-even)} v(xdut.q_15_1)={vdd*odd} v(xdut.qb_15_1)={vdd*(1-odd)} v(xdut.q_15_2)={vdd*even} v(xdut.qb_15_2)={vdd*(1-even)} v(xdut.q_15_3)={vdd*odd} v(xdut.qb_15_3)={vdd*(1-odd)}
+.ic v(xdut.q_15_4)={vdd*even} v(xdut.qb_15_4)={vdd*(1-even)} v(xdut.q_15_5)={vdd*odd} v(xdut.qb_15_5)={vdd*(1-odd)} v(xdut.q_15_6)={vdd*even} v(xdut.qb_15_6)={vdd*(1-even)} v(xdut.q_15_7)={vdd*odd} v(xdut.qb_15_7)={vdd*(1-odd)}
+.ic v(xdut.q_15_8)={vdd*even} v(xdut.qb_15_8)={vdd*(1-even)} v(xdut.q_15_9)={vdd*odd} v(xdut.qb_15_9)={vdd*(1-odd)} v(xdut.q_15_10)={vdd*even} v(xdut.qb_15_10)={vdd*(1-even)} v(xdut.q_15_11)={vdd*odd} v(xdut.qb_15_11)={vdd*(1-odd)}
+.ic v(xdut.q_15_12)={vdd*even} v(xdut.qb_15_12)={vdd*(1-even)} v(xdut.q_15_13)={vdd*odd} v(xdut.qb_15_13)={vdd*(1-odd)} v(xdut.q_15_14)={vdd*even} v(xdut.qb_15_14)={vdd*(1-even)} v(xdut.q_15_15)={vdd*odd} v(xdut.qb_15_15)={vdd*(1-odd)}
+.nodeset v(xdut.q_0_0)={vdd} v(xdut.qb_0_0)=0 v(xdut.q_0_1)={vdd} v(xdut.qb_0_1)=0 v(xdut.q_0_2)={vdd} v(xdut.qb_0_2)=0 v(xdut.q_0_3)={vdd} v(xdut.qb_0_3)=0
+.nodeset v(xdut.q_0_4)={vdd} v(xdut.qb_0_4)=0 v(xdut.q_0_5)={vdd} v(xdut.qb_0_5)=0 v(xdut.q_0_6)={vdd} v(xdut.qb_0_6)=0 v(xdut.q_0_7)={vdd} v(xdut.qb_0_7)=0
+.nodeset v(xdut.q_0_8)={vdd} v(xdut.qb_0_8)=0 v(xdut.q_0_9)={vdd} v(xdut.qb_0_9)=0 v(xdut.q_0_10)={vdd} v(xdut.qb_0_10)=0 v(xdut.q_0_11)={vdd} v(xdut.qb_0_11)=0
+.nodeset v(xdut.q_0_12)={vdd} v(xdut.qb_0_12)=0 v(xdut.q_0_13)={vdd} v(xdut.qb_0_13)=0 v(xdut.q_0_14)={vdd} v(xdut.qb_0_14)=0 v(xdut.q_0_15)={vdd} v(xdut.qb_0_15)=0
+.nodeset v(xdut.q_1_0)={vdd} v(xdut.qb_1_0)=0 v(xdut.q_1_1)={vdd} v(xdut.qb_1_1)=0 v(xdut.q_1_2)={vdd} v(xdut.qb_1_2)=0 v(xdut.q_1_3)={vdd} v(xdut.qb_1_3)=0
+.nodeset v(xdut.q_1_4)={vdd} v(xdut.qb_1_4)=0 v(xdut.q_1_5)={vdd} v(xdut.qb_1_5)=0 v(xdut.q_1_6)={vdd} v(xdut.qb_1_6)=0 v(xdut.q_1_7)={vdd} v(xdut.qb_1_7)=0
+.nodeset v(xdut.q_1_8)={vdd} v(xdut.qb_1_8)=0 v(xdut.q_1_9)={vdd} v(xdut.qb_1_9)=0 v(xdut.q_1_10)={vdd} v(xdut.qb_1_10)=0 v(xdut.q_1_11)={vdd} v(xdut.qb_1_11)=0
+.nodeset v(xdut.q_1_12)={vdd} v(xdut.qb_1_12)=0 v(xdut.q_1_13)={vdd} v(xdut.qb_1_13)=0 v(xdut.q_1_14)={vdd} v(xdut.qb_1_14)=0 v(xdut.q_1_15)={vdd} v(xdut.qb_1_15)=0
+.nodeset v(xdut.q_2_0)={vdd} v(xdut.qb_2_0)=0 v(xdut.q_2_1)={vdd} v(xdut.qb_2_1)=0 v(xdut.q_2_2)={vdd} v(xdut.qb_2_2)=0 v(xdut.q_2_3)={vdd} v(xdut.qb_2_3)=0
+.nodeset v(xdut.q_2_4)={vdd} v(xdut.qb_2_4)=0 v(xdut.q_2_5)={vdd} v(xdut.qb_2_5)=0 v(xdut.q_2_6)={vdd} v(xdut.qb_2_6)=0 v(xdut.q_2_7)={vdd} v(xdut.qb_2_7)=0
+.nodeset v(xdut.q_2_8)={vdd} v(xdut.qb_2_8)=0 v(xdut.q_2_9)={vdd} v(xdut.qb_2_9)=0 v(xdut.q_2_10)={vdd} v(xdut.qb_2_10)=0 v(xdut.q_2_11)={vdd} v(xdut.qb_2_11)=0
+.nodeset v(xdut.q_2_12)={vdd} v(xdut.qb_2_12)=0 v(xdut.q_2_13)={vdd} v(xdut.qb_2_13)=0 v(xdut.q_2_14)={vdd} v(xdut.qb_2_14)=0 v(xdut.q_2_15)={vdd} v(xdut.qb_2_15)=0
+.nodeset v(xdut.q_3_0)={vdd} v(xdut.qb_3_0)=0 v(xdut.q_3_1)={vdd} v(xdut.qb_3_1)=0 v(xdut.q_3_2)={vdd} v(xdut.qb_3_2)=0 v(xdut.q_3_3)={vdd} v(xdut.qb_3_3)=0
+.nodeset v(xdut.q_3_4)={vdd} v(xdut.qb_3_4)=0 v(xdut.q_3_5)={vdd} v(xdut.qb_3_5)=0 v(xdut.q_3_6)={vdd} v(xdut.qb_3_6)=0 v(xdut.q_3_7)={vdd} v(xdut.qb_3_7)=0
+.nodeset v(xdut.q_3_8)={vdd} v(xdut.qb_3_8)=0 v(xdut.q_3_9)={vdd} v(xdut.qb_3_9)=0 v(xdut.q_3_10)={vdd} v(xdut.qb_3_10)=0 v(xdut.q_3_11)={vdd} v(xdut.qb_3_11)=0
+.nodeset v(xdut.q_3_12)={vdd} v(xdut.qb_3_12)=0 v(xdut.q_3_13)={vdd} v(xdut.qb_3_13)=0 v(xdut.q_3_14)={vdd} v(xdut.qb_3_14)=0 v(xdut.q_3_15)={vdd} v(xdut.qb_3_15)=0
+.nodeset v(xdut.q_4_0)={vdd} v(xdut.qb_4_0)=0 v(xdut.q_4_1)={vdd} v(xdut.qb_4_1)=0 v(xdut.q_4_2)={vdd} v(xdut.qb_4_2)=0 v(xdut.q_4_3)={vdd} v(xdut.qb_4_3)=0
+.nodeset v(xdut.q_4_4)={vdd} v(xdut.qb_4_4)=0 v(xdut.q_4_5)={vdd} v(xdut.qb_4_5)=0 v(xdut.q_4_6)={vdd} v(xdut.qb_4_6)=0 v(xdut.q_4_7)={vdd} v(xdut.qb_4_7)=0
+.nodeset v(xdut.q_4_8)={vdd} v(xdut.qb_4_8)=0 v(xdut.q_4_9)={vdd} v(xdut.qb_4_9)=0 v(xdut.q_4_10)={vdd} v(xdut.qb_4_10)=0 v(xdut.q_4_11)={vdd} v(xdut.qb_4_11)=0
+.nodeset v(xdut.q_4_12)={vdd} v(xdut.qb_4_12)=0 v(xdut.q_4_13)={vdd} v(xdut.qb_4_13)=0 v(xdut.q_4_14)={vdd} v(xdut.qb_4_14)=0 v(xdut.q_4_15)={vdd} v(xdut.qb_4_15)=0
+.nodeset v(xdut.q_5_0)={vdd} v(xdut.qb_5_0)=0 v(xdut.q_5_1)={vdd} v(xdut.qb_5_1)=0 v(xdut.q_5_2)={vdd} v(xdut.qb_5_2)=0 v(xdut.q_5_3)={vdd} v(xdut.qb_5_3)=0
+.nodeset v(xdut.q_5_4)={vdd} v(xdut.qb_5_4)=0 v(xdut.q_5_5)={vdd} v(xdut.qb_5_5)=0 v(xdut.q_5_6)={vdd} v(xdut.qb_5_6)=0 v(xdut.q_5_7)={vdd} v(xdut.qb_5_7)=0
+.nodeset v(xdut.q_5_8)={vdd} v(xdut.qb_5_8)=0 v(xdut.q_5_9)={vdd} v(xdut.qb_5_9)=0 v(xdut.q_5_10)={vdd} v(xdut.qb_5_10)=0 v(xdut.q_5_11)={vdd} v(xdut.qb_5_11)=0
+.nodeset v(xdut.q_5_12)={vdd} v(xdut.qb_5_12)=0 v(xdut.q_5_13)={vdd} v(xdut.qb_5_13)=0 v(xdut.q_5_14)={vdd} v(xdut.qb_5_14)=0 v(xdut.q_5_15)={vdd} v(xdut.qb_5_15)=0
+.nodeset v(xdut.q_6_0)={vdd} v(xdut.qb_6_0)=0 v(xdut.q_6_1)={vdd} v(xdut.qb_6_1)=0 v(xdut.q_6_2)={vdd} v(xdut.qb_6_2)=0 v(xdut.q_6_3)={vdd} v(xdut.qb_6_3)=0
+.nodeset v(xdut.q_6_4)={vdd} v(xdut.qb_6_4)=0 v(xdut.q_6_5)={vdd} v(xdut.qb_6_5)=0 v(xdut.q_6_6)={vdd} v(xdut.qb_6_6)=0 v(xdut.q_6_7)={vdd} v(xdut.qb_6_7)=0
+.nodeset v(xdut.q_6_8)={vdd} v(xdut.qb_6_8)=0 v(xdut.q_6_9)={vdd} v(xdut.qb_6_9)=0 v(xdut.q_6_10)={vdd} v(xdut.qb_6_10)=0 v(xdut.q_6_11)={vdd} v(xdut.qb_6_11)=0
+.nodeset v(xdut.q_6_12)={vdd} v(xdut.qb_6_12)=0 v(xdut.q_6_13)={vdd} v(xdut.qb_6_13)=0 v(xdut.q_6_14)={vdd} v(xdut.qb_6_14)=0 v(xdut.q_6_15)={vdd} v(xdut.qb_6_15)=0
+.nodeset v(xdut.q_7_0)={vdd} v(xdut.qb_7_0)=0 v(xdut.q_7_1)={vdd} v(xdut.qb_7_1)=0 v(xdut.q_7_2)={vdd} v(xdut.qb_7_2)=0 v(xdut.q_7_3)={vdd} v(xdut.qb_7_3)=0
+.nodeset v(xdut.q_7_4)={vdd} v(xdut.qb_7_4)=0 v(xdut.q_7_5)={vdd} v(xdut.qb_7_5)=0 v(xdut.q_7_6)={vdd} v(xdut.qb_7_6)=0 v(xdut.q_7_7)={vdd} v(xdut.qb_7_7)=0
+.nodeset v(xdut.q_7_8)={vdd} v(xdut.qb_7_8)=0 v(xdut.q_7_9)={vdd} v(xdut.qb_7_9)=0 v(xdut.q_7_10)={vdd} v(xdut.qb_7_10)=0 v(xdut.q_7_11)={vdd} v(xdut.qb_7_11)=0
+.nodeset v(xdut.q_7_12)={vdd} v(xdut.qb_7_12)=0 v(xdut.q_7_13)={vdd} v(xdut.qb_7_13)=0 v(xdut.q_7_14)={vdd} v(xdut.qb_7_14)=0 v(xdut.q_7_15)={vdd} v(xdut.qb_7_15)=0
+.nodeset v(xdut.q_8_0)={vdd} v(xdut.qb_8_0)=0 v(xdut.q_8_1)={vdd} v(xdut.qb_8_1)=0 v(xdut.q_8_2)={vdd} v(xdut.qb_8_2)=0 v(xdut.q_8_3)={vdd} v(xdut.qb_8_3)=0
+.nodeset v(xdut.q_8_4)={vdd} v(xdut.qb_8_4)=0 v(xdut.q_8_5)={vdd} v(xdut.qb_8_5)=0 v(xdut.q_8_6)={vdd} v(xdut.qb_8_6)=0 v(xdut.q_8_7)={vdd} v(xdut.qb_8_7)=0
+.nodeset v(xdut.q_8_8)={vdd} v(xdut.qb_8_8)=0 v(xdut.q_8_9)={vdd} v(xdut.qb_8_9)=0 v(xdut.q_8_10)={vdd} v(xdut.qb_8_10)=0 v(xdut.q_8_11)={vdd} v(xdut.qb_8_11)=0
+.nodeset v(xdut.q_8_12)={vdd} v(xdut.qb_8_12)=0 v(xdut.q_8_13)={vdd} v(xdut.qb_8_13)=0 v(xdut.q_8_14)={vdd} v(xdut.qb_8_14)=0 v(xdut.q_8_15)={vdd} v(xdut.qb_8_15)=0
+.nodeset v(xdut.q_9_0)={vdd} v(xdut.qb_9_0)=0 v(xdut.q_9_1)={vdd} v(xdut.qb_9_1)=0 v(xdut.q_9_2)={vdd} v(xdut.qb_9_2)=0 v(xdut.q_9_3)={vdd} v(xdut.qb_9_3)=0
+.nodeset v(xdut.q_9_4)={vdd} v(xdut.qb_9_4)=0 v(xdut.q_9_5)={vdd} v(xdut.qb_9_5)=0 v(xdut.q_9_6)={vdd} v(xdut.qb_9_6)=0 v(xdut.q_9_7)={vdd} v(xdut.qb_9_7)=0
+.nodeset v(xdut.q_9_8)={vdd} v(xdut.qb_9_8)=0 v(xdut.q_9_9)={vdd} v(xdut.qb_9_9)=0 v(xdut.q_9_10)={vdd} v(xdut.qb_9_10)=0 v(xdut.q_9_11)={vdd} v(xdut.qb_9_11)=0
+.nodeset v(xdut.q_9_12)={vdd} v(xdut.qb_9_12)=0 v(xdut.q_9_13)={vdd} v(xdut.qb_9_13)=0 v(xdut.q_9_14)={vdd} v(xdut.qb_9_14)=0 v(xdut.q_9_15)={vdd} v(xdut.qb_9_15)=0
+.nodeset v(xdut.q_10_0)={vdd} v(xdut.qb_10_0)=0 v(xdut.q_10_1)={vdd} v(xdut.qb_10_1)=0 v(xdut.q_10_2)={vdd} v(xdut.qb_10_2)=0 v(xdut.q_10_3)={vdd} v(xdut.qb_10_3)=0
+.nodeset v(xdut.q_10_4)={vdd} v(xdut.qb_10_4)=0 v(xdut.q_10_5)={vdd} v(xdut.qb_10_5)=0 v(xdut.q_10_6)={vdd} v(xdut.qb_10_6)=0 v(xdut.q_10_7)={vdd} v(xdut.qb_10_7)=0
+.nodeset v(xdut.q_10_8)={vdd} v(xdut.qb_10_8)=0 v(xdut.q_10_9)={vdd} v(xdut.qb_10_9)=0 v(xdut.q_10_10)={vdd} v(xdut.qb_10_10)=0 v(xdut.q_10_11)={vdd} v(xdut.qb_10_11)=0
+.nodeset v(xdut.q_10_12)={vdd} v(xdut.qb_10_12)=0 v(xdut.q_10_13)={vdd} v(xdut.qb_10_13)=0 v(xdut.q_10_14)={vdd} v(xdut.qb_10_14)=0 v(xdut.q_10_15)={vdd} v(xdut.qb_10_15)=0
+.nodeset v(xdut.q_11_0)={vdd} v(xdut.qb_11_0)=0 v(xdut.q_11_1)={vdd} v(xdut.qb_11_1)=0 v(xdut.q_11_2)={vdd} v(xdut.qb_11_2)=0 v(xdut.q_11_3)={vdd} v(xdut.qb_11_3)=0
+.nodeset v(xdut.q_11_4)={vdd} v(xdut.qb_11_4)=0 v(xdut.q_11_5)={vdd} v(xdut.qb_11_5)=0 v(xdut.q_11_6)={vdd} v(xdut.qb_11_6)=0 v(xdut.q_11_7)={vdd} v(xdut.qb_11_7)=0
+.nodeset v(xdut.q_11_8)={vdd} v(xdut.qb_11_8)=0 v(xdut.q_11_9)={vdd} v(xdut.qb_11_9)=0 v(xdut.q_11_10)={vdd} v(xdut.qb_11_10)=0 v(xdut.q_11_11)={vdd} v(xdut.qb_11_11)=0
+.nodeset v(xdut.q_11_12)={vdd} v(xdut.qb_11_12)=0 v(xdut.q_11_13)={vdd} v(xdut.qb_11_13)=0 v(xdut.q_11_14)={vdd} v(xdut.qb_11_14)=0 v(xdut.q_11_15)={vdd} v(xdut.qb_11_15)=0
+.nodeset v(xdut.q_12_0)={vdd} v(xdut.qb_12_0)=0 v(xdut.q_12_1)={vdd} v(xdut.qb_12_1)=0 v(xdut.q_12_2)={vdd} v(xdut.qb_12_2)=0 v(xdut.q_12_3)={vdd} v(xdut.qb_12_3)=0
+.nodeset v(xdut.q_12_4)={vdd} v(xdut.qb_12_4)=0 v(xdut.q_12_5)={vdd} v(xdut.qb_12_5)=0 v(xdut.q_12_6)={vdd} v(xdut.qb_12_6)=0 v(xdut.q_12_7)={vdd} v(xdut.qb_12_7)=0
+.nodeset v(xdut.q_12_8)={vdd} v(xdut.qb_12_8)=0 v(xdut.q_12_9)={vdd} v(xdut.qb_12_9)=0 v(xdut.q_12_10)={vdd} v(xdut.qb_12_10)=0 v(xdut.q_12_11)={vdd} v(xdut.qb_12_11)=0
+.nodeset v(xdut.q_12_12)={vdd} v(xdut.qb_12_12)=0 v(xdut.q_12_13)={vdd} v(xdut.qb_12_13)=0 v(xdut.q_12_14)={vdd} v(xdut.qb_12_14)=0 v(xdut.q_12_15)={vdd} v(xdut.qb_12_15)=0
+.nodeset v(xdut.q_13_0)={vdd} v(xdut.qb_13_0)=0 v(xdut.q_13_1)={vdd} v(xdut.qb_13_1)=0 v(xdut.q_13_2)={vdd} v(xdut.qb_13_2)=0 v(xdut.q_13_3)={vdd} v(xdut.qb_13_3)=0
+.nodeset v(xdut.q_13_4)={vdd} v(xdut.qb_13_4)=0 v(xdut.q_13_5)={vdd} v(xdut.qb_13_5)=0 v(xdut.q_13_6)={vdd} v(xdut.qb_13_6)=0 v(xdut.q_13_7)={vdd} v(xdut.qb_13_7)=0
+.nodeset v(xdut.q_13_8)={vdd} v(xdut.qb_13_8)=0 v(xdut.q_13_9)={vdd} v(xdut.qb_13_9)=0 v(xdut.q_13_10)={vdd} v(xdut.qb_13_10)=0 v(xdut.q_13_11)={vdd} v(xdut.qb_13_11)=0
+.nodeset v(xdut.q_13_12)={vdd} v(xdut.qb_13_12)=0 v(xdut.q_13_13)={vdd} v(xdut.qb_13_13)=0 v(xdut.q_13_14)={vdd} v(xdut.qb_13_14)=0 v(xdut.q_13_15)={vdd} v(xdut.qb_13_15)=0
+.nodeset v(xdut.q_14_0)={vdd} v(xdut.qb_14_0)=0 v(xdut.q_14_1)={vdd} v(xdut.qb_14_1)=0 v(xdut.q_14_2)={vdd} v(xdut.qb_14_2)=0 v(xdut.q_14_3)={vdd} v(xdut.qb_14_3)=0
+.nodeset v(xdut.q_14_4)={vdd} v(xdut.qb_14_4)=0 v(xdut.q_14_5)={vdd} v(xdut.qb_14_5)=0 v(xdut.q_14_6)={vdd} v(xdut.qb_14_6)=0 v(xdut.q_14_7)={vdd} v(xdut.qb_14_7)=0
+.nodeset v(xdut.q_14_8)={vdd} v(xdut.qb_14_8)=0 v(xdut.q_14_9)={vdd} v(xdut.qb_14_9)=0 v(xdut.q_14_10)={vdd} v(xdut.qb_14_10)=0 v(xdut.q_14_11)={vdd} v(xdut.qb_14_11)=0
+.nodeset v(xdut.q_14_12)={vdd} v(xdut.qb_14_12)=0 v(xdut.q_14_13)={vdd} v(xdut.qb_14_13)=0 v(xdut.q_14_14)={vdd} v(xdut.qb_14_14)=0 v(xdut.q_14_15)={vdd} v(xdut.qb_14_15)=0
+.nodeset v(xdut.q_15_0)={vdd*even} v(xdut.qb_15_0)={vdd*(1-even)} v(xdut.q_15_1)={vdd*odd} v(xdut.qb_15_1)={vdd*(1-odd)} v(xdut.q_15_2)={vdd*even} v(xdut.qb_15_2)={vdd*(1-even)} v(xdut.q_15_3)={vdd*odd} v(xdut.qb_15_3)={vdd*(1-odd)}
+.nodeset v(xdut.q_15_4)={vdd*even} v(xdut.qb_15_4)={vdd*(1-even)} v(xdut.q_15_5)={vdd*odd} v(xdut.qb_15_5)={vdd*(1-odd)} v(xdut.q_15_6)={vdd*even} v(xdut.qb_15_6)={vdd*(1-even)} v(xdut.q_15_7)={vdd*odd} v(xdut.qb_15_7)={vdd*(1-odd)}
+.nodeset v(xdut.q_15_8)={vdd*even} v(xdut.qb_15_8)={vdd*(1-even)} v(xdut.q_15_9)={vdd*odd} v(xdut.qb_15_9)={vdd*(1-odd)} v(xdut.q_15_10)={vdd*even} v(xdut.qb_15_10)={vdd*(1-even)} v(xdut.q_15_11)={vdd*odd} v(xdut.qb_15_11)={vdd*(1-odd)}
+.nodeset v(xdut.q_15_12)={vdd*even} v(xdut.qb_15_12)={vdd*(1-even)} v(xdut.q_15_13)={vdd*odd} v(xdut.qb_15_13)={vdd*(1-odd)} v(xdut.q_15_14)={vdd*even} v(xdut.qb_15_14)={vdd*(1-even)} v(xdut.q_15_15)={vdd*odd} v(xdut.qb_15_15)={vdd*(1-odd)}
 
-* Butterfly: xqforced has Q forced to s and gives QB = f(Q); xqbforced has QB forced to s and gives Q = g(QB).
+* Bit cells of the DC analyses
+* xqforced has Q forced to s and gives QB = f(Q); xqbforced has QB forced to s and gives Q = g(QB).
+* xwrite holds Q = 1 while its BL is swept down with BLB at VDD.
 vwlsnm wlsnm 0 0
 vs s 0 0
 xqforced vdd vdd wlsnm vdd 0 s qbfree libas_bitcell
 xqbforced vdd vdd wlsnm vdd 0 qfree s libas_bitcell
+vwlwrite wlwrite 0 0
+vblwrite blwrite 0 {vdd}
+xwrite blwrite vdd wlwrite vdd 0 qwrite qbwrite libas_bitcell
+
+* Start of the bitline sweep
+* The block's op ends in gmin stepping, which drops .nodeset and left xwrite metastable
+* (Q = QB = 0.56 V at tt). So the sweep starts 0.1 V above VDD, where swset pulls QB to VSS,
+* and the switch opens 50 mV above VDD, with the cell then holding Q = 1.
+swset qbwrite 0 blwrite 0 setswitch
+.model setswitch sw vt={vdd+0.05} vh=0 ron=1k roff=1e15
+
+* Only the probed nets are kept, to save memory on the block.
+.save v(wlmon) v(blmon) v(blbmon) v(nbl3) v(vdd) v(qfree) v(qbfree) v(qwrite) v(qbwrite)
 
 .control
-tran 10p 10.5n
+* Read, all 0
+tran 20p 6.5n
+meas tran wl_all0 max v(wlmon) from=1n to=6n
+set level_all0 = "$&wl_all0"
 
-* Peak of each row's word line
-* At tt, fs_hot and sf_cold the peak is the kick at RSEL's fall (the driver's gate-drain coupling),
-* 10 to 14 mV above the level that the word line holds before it.
-meas tran wl_all0 max v(wl_zero_15) from=5n to=10n
-meas tran wl_all1 max v(wl_one_15) from=5n to=10n
-meas tran wl_alt max v(wl_alt_15) from=5n to=10n
-let wl_read_all0_mv = wl_all0 * 1000
+* Read, alternating (even columns 0, odd 1)
+alterparam odd=1
+reset
+tran 20p 6.5n
+meas tran wl_alt max v(wlmon) from=1n to=6n
+set level_alt = "$&wl_alt"
+
+* Read, all 1, then the write
+* The write window starts 1 ns after RSEL[15] rises, when the word line has settled, and ends as
+* RSEL[15] starts to fall.
+alterparam even=1
+reset
+tran 20p 16.5n
+meas tran wl_all1 max v(wlmon) from=1n to=6n
+meas tran wl_write min v(wlmon) from=12.5n to=15.45n
+meas tran wl_up find v(wlmon) at=15.45n
+let wl_half = wl_up / 2
+meas tran t_wl_fall when v(wlmon)=$&wl_half fall=1 from=15.45n
+meas tran bl_fall find v(blmon) at=$&t_wl_fall
+meas tran blb_fall find v(blbmon) at=$&t_wl_fall
+meas tran nbl_low min v(nbl3) from=11n to=16.5n
+let wl_read_all0_mv = $level_all0 * 1000
 let wl_read_all1_mv = wl_all1 * 1000
-let wl_read_alt_mv = wl_alt * 1000
+let wl_read_alt_mv = $level_alt * 1000
 print wl_read_all0_mv wl_read_all1_mv wl_read_alt_mv
 
-* Read level and current
-* Cell 15 of the highest row reads on its 0 side (BL in the all-0 row, BLB in the others), at the
-* last time step within 1 uV of that row's peak (meas max can differ from every stored point in the
-* last digits). On a tie the first of all 0, all 1 and alternating is taken.
+* Read level and write level
 let levels = vector(3)
-let levels[0] = wl_all0
+let levels[0] = $level_all0
 let levels[1] = wl_all1
-let levels[2] = wl_alt
+let levels[2] = $level_alt
 let wl_read = vecmax(levels)
-if wl_all0 >= wl_read
-  let at_peak = vecmax((v(wl_zero_15) ge wl_all0 - 1e-6) * time)
-  set reader = vbl_zero
-else
-  if wl_all1 >= wl_read
-    let at_peak = vecmax((v(wl_one_15) ge wl_all1 - 1e-6) * time)
-    set reader = vblb_one
-  else
-    let at_peak = vecmax((v(wl_alt_15) ge wl_alt - 1e-6) * time)
-    set reader = vblb_alt
-  end
-end
-if at_peak < 5n
-  echo static: no time step of the access reaches the read level
-  quit 1
-end
-set peak_time = "$&at_peak"
-meas tran iread find i($reader) at=$peak_time
 let wl_read_mv = wl_read * 1000
-let read_current_ua = iread * 1e6
-print wl_read_mv read_current_ua
+let wl_write_mv = wl_write * 1000
+print wl_read_mv wl_write_mv
 
-* The butterflies, each a sweep of s from 0 to the supply in 5 mV steps. Values are kept as
-* variables because each analysis starts a new plot.
+* Bitlines at the farthest cell as the word line falls
+* The post script takes the lower of the two as V_NBL.
+let blmon_fall_mv = bl_fall * 1000
+let blbmon_fall_mv = blb_fall * 1000
+let nbl_node_mv = nbl_low * 1000
+print blmon_fall_mv blbmon_fall_mv nbl_node_mv
+
+* Butterflies and the bitline sweep
+* Each sweep steps 5 mV. Levels are kept as variables because each analysis starts a new plot.
 let supply = v(vdd)[0]
 let top = floor(supply / 0.005 + 0.5) * 0.005
-set wl_level = "$&wl_read"
+set read_level = "$&wl_read"
+set write_level = "$&wl_write"
 set supply_level = "$&supply"
+let start = top + 0.1
 set sweep_top = "$&top"
-alter vwlsnm dc = $wl_level
+set sweep_start = "$&start"
+alter vwlsnm dc = $read_level
 dc vs 0 $sweep_top 0.005
 wrdata butterfly_read.txt v(qbfree) v(qfree)
 alter vwlsnm dc = 0
@@ -209,5 +257,8 @@ wrdata butterfly_hold.txt v(qbfree) v(qfree)
 alter vwlsnm dc = $supply_level
 dc vs 0 $sweep_top 0.005
 wrdata butterfly_unassisted.txt v(qbfree) v(qfree)
+alter vwlwrite dc = $write_level
+dc vblwrite $sweep_start -0.6 -0.005
+wrdata bitline_sweep.txt v(qwrite) v(qbwrite)
 .endc
 .end

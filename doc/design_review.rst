@@ -29,10 +29,11 @@ generator.
      - high
      - V_NBL is the written bitline at the farthest cell (BLMON) when the word line falls. The NBL
        pin is printed for information only.
-     - Not yet: the static bench's write half needs the block's BLMON. The periphery case
-       ``test_boost_holds_until_the_word_line_falls`` (tests/test_periphery_char.py) reads the
-       bitline, not the pin, when the word line would fall. Pending
-       ``sram16x16:spec:write_margin``, ``brief:budget:block_rate``.
+     - The static bench reads V_NBL at BLMON on the extracted block when WLMON falls through half
+       its level, and prints NBL[3] apart (``signoff run``). It shows the pin and the bitline far
+       apart: NBL[3] reaches -155 to -191 mV while BLMON is back at about -12 mV when the word line
+       falls, because the written cell drains the boost (P-5). The write-margin row is missed at
+       every corner. Pending ``sram16x16:spec:write_margin``.
    * - DR-2
      - The first read after wake ran with the word line at full VDDP, because P1 charged VWL in
        sleep and only the bleeder pulled it down.
@@ -52,32 +53,43 @@ generator.
        judged on figures read from them. DOUT is strobed at fixed times and access_ns is in
        may_fail.
      - Partly: libas_sram16x16 and libas_sram16x4 label every pin and the monitors in the top cell
-       (drc, lvs, pex and lef of ``signoff run``). The planted faults run today on the cell-level
-       benches: the diode short through the lwl bench's ports, the pass-gate fault through lvs and
-       the static bench's own rows. No bench reads the block's monitors yet
-       (``brief:budget:block_rate``).
+       (drc, lvs, pex and lef of ``signoff run``). The static bench reads WLMON, BLMON, BLBMON and
+       NBL[3] of the extracted block, and the pass-gate fault's read_snm entry runs on it: the
+       faulted block extracts with size mismatches only, because the patch keeps the cell's width
+       and the block carries the row drivers' lines to a taller cell's pitch. The bench's ``.ic``
+       reaches the cells' q_R_C nets under that fault too. The diode short runs through the lwl
+       bench's ports. No rw, wake or march bench exists yet.
    * - DR-4
      - A cell without its own well ties fails DRC (LU.b) and LVS alone.
      - high
      - Every cell ties its own wells. The bit cell's ties sit on its edge and its area includes them.
      - ``make test``: drc and lvs of all nine cells alone and of both blocks pass. Tiling needed the
        bit cell's single word-line stack, libas_colmux4's inset data lines and tie, and a 0.05 um
-       filled gap between rows mirrored about a shared tie (doc/cells/libas_sram16x16.md).
+       filled gap between rows mirrored about a shared tie (doc/cells/libas_sram16x16.md). A bit
+       cell taller than the row driver now gets the driver's Metal2 lines carried to its pitch
+       (tests/test_block.py). A cell of another width still breaks the block, because the column
+       periphery is drawn at 3.36 um (``libas/colgroup.py``).
    * - DR-5
      - Sign-off cannot finish on 2 cores (113 block transients at 2 to 5 CPU-s per ns).
      - high
      - Budget of runs x ns x rate in the plan. Short ``.ic`` starts, the 16x4 trim for the march,
        and the rate measured on the first block transient.
-     - Partly: ``make test`` prints the sign-off's wall time: 166 s on 8 cores in the clean-clone
-       ``.ci/run`` after the lwl access bench landed (4 min 2 s in all, pytest 59 s), of which the
-       lwl bench's six corners and the diode fault's two take most (about 80 CPU-s each). The
-       block extracts in 7 s (38,170 lines, 1902 devices, 23,965 C, 12,442 R), but scratch runs of
-       one read access at tt (one thread, decks not kept) show it far over the line of about 2 CPU-s
-       per ns: the default solver had not finished the operating point after 15 CPU-min, even with
-       nodesets on every cell and itl1=500. With ``.options klu`` and a 50 ps step one 10 ns read
-       took 208 CPU-s: 148 CPU-s for the operating point (a 20 ps run) and about 6 CPU-s per ns
-       after it. The levers were not measured one by one against the default settings. Pending ``brief:budget:block_rate``,
-       ``brief:bench:rw``.
+     - Partly. The levers of section 9 were measured one by one on the extracted block (study
+       ``doc/studies/block_rate``, one read and one boosted write of the corner word at tt, 20 ns,
+       one thread, against a reference of default tolerances, a 10 ps step, every vector and
+       ``.options klu``). The reference runs at 21.4 CPU-s per ns after a 59.5 CPU-s operating
+       point. A 20 ps step, shorter windows, ``.save`` and ``.options noopiter`` keep every figure
+       and give 12.3 CPU-s per ns after 27.5 CPU-s. A 50 ps step, ngspice's transient op, ``uic``
+       and merging resistors above 5 ohm move a figure or lose the stored data. Most of the time
+       is KLU's factorisation: 11,321 equations fill in from 123,697 to 940,581 nonzeros. The
+       default solver's operating point took about 8.5 min and its transient had not finished
+       after 105 CPU-min. At sf_cold the static bench's operating point ends in source stepping
+       (6.2 min for one op alone); ``gminsteps=40`` cut that op to 40 s with the same initial
+       solution to the printed digits there, and within 0.3 mV at tt and sf_hot, but at fs_hot it
+       settled the sense amplifier's latch the other way and at fs_cold it too fell to source
+       stepping (stopped unfinished), so it is not used (scratch runs, decks not kept). The static bench takes 9 to 29 min a
+       run with eight runs sharing the cores, so its bench allows 60 min. Sign-off fits the 8-core
+       machine but not a 2-core one. Pending ``brief:budget:block_rate``, ``brief:bench:rw``.
    * - DR-6
      - The diode stack is too deep for SG13G2, and the word-line level moves against the cell.
      - medium
@@ -98,8 +110,8 @@ generator.
      - Probes on split nets of an rc extraction land on NET__n pieces that change between builds.
      - medium
      - Labels WLMON, BLMON and BLBMON fix the probe points (with DR-3).
-     - Partly: the labels exist in both blocks' top cells. No bench probes them yet
-       (``brief:budget:block_rate``).
+     - The static bench probes WLMON, BLMON, BLBMON and NBL[3] on the extracted block
+       (``signoff run``). The rw, wake and march benches will probe the same labels.
    * - DR-9
      - The sizer would take 40 min or more, and this ngspice ignores OMP_NUM_THREADS.
      - low
@@ -149,7 +161,8 @@ generator.
      - The budget ignored the cycle time and the steady access (about 800 CPU-min).
      - high
      - Every access starts from the same state, so rows run single accesses at a 10 ns cycle.
-     - Not yet: the block runs far over the budget's rate (DR-5). Pending ``brief:budget:block_rate``,
+     - Partly: the static bench runs single accesses (three reads and one write, 40 ns). The block
+       still runs at six times the budget's rate (DR-5). Pending ``brief:budget:block_rate``,
        ``brief:bench:rw``.
    * - DR-16
      - Two planted faults cannot fail their rows: the pass-gate fault leaves 297 mV of read SNM,
@@ -219,7 +232,9 @@ generator.
        also driven to -0.4 V during the boost.
      - ``test_boost_holds_until_the_word_line_falls`` (tests/test_periphery_char.py, bleed at most
        10 % of the trough): met at tt (1.9 mV of -140.8 mV), a listed miss at fs_hot (15.0 mV of
-       -125.6 mV, 11.9 %), ``make test``. Pending ``brief:periphery:boost_hold``.
+       -125.6 mV, 11.9 %), ``make test`` with the 4.1 fF Cboost. With the 8.31 fF Cboost the
+       fs_hot case loses 47.0 mV of -196.2 mV (23.9 %, doc/studies/write_path, on the earlier bit
+       cell). Pending ``brief:periphery:boost_hold``.
    * - P-2
      - A boosted write puts about 1.48 V (VDDP minus NBL) across thin-oxide sg13_lv devices: the
        active pull-down and the idle pull inverter in libas_write_drv, the column mux's NMOS and
@@ -236,8 +251,13 @@ generator.
        cell's single word-line stack (for tiling) later took C_WL to about 29 fF.
      - medium
      - The reservoir is sized from the extraction: 5.105 x 5.105 um on the first bit cell, 4.5 x
-       4.5 um (31 fF at cap_typ) on the tiling one, and the generator is 7.54 x 6.305 um. It must be sized again from the block's extraction, whose rail
-       wiring replaces the study's 3.4 fF estimate.
+       4.5 um (31 fF at cap_typ) on the tiling one, and 5.4 um after the write trip study doubled the
+       pass gates (the generator is 7.78 x 7.205 um). On the block the word line lands lower than in
+       the lwl bench on the same extracted cells: WLMON reads 752 to 791 mV against 829 to 848 mV,
+       and the write level is 737 to 760 mV. Sizing from the block was tried and stopped: with a
+       5.8, 6.0, 6.2 or 6.5 um reservoir (and 6.6 x 5.4 um) the block's channel between the
+       generator and row 0 shorts VWL to VDDP (``signoff extract``). Pending
+       ``brief:lwl:reservoir_from_block``.
      - ``doc/studies/lwl_access``; the C_WL reader against a ramp's charge (tests/test_hand.py,
        1.08 of the ramp at tt); the hand equations against the lwl bench (``make test``).
    * - P-4
@@ -249,14 +269,33 @@ generator.
        upper row reads the kick, which is the safe side.
      - ``doc/studies/ren_timing`` (its kick check); the peaks of the lwl bench.
    * - P-5
-     - A trial of the static bench on the extracted block (not merged) found the boosted write
-       leaving the farthest bitline above ground: BLMON at +219 to +279 mV when the word line fell
-       (tt, fs_hot, sf_hot), NBL[3] at -89 to -106 mV. The cell's V_flip at the write level was -7
-       to -122 mV, so the write-margin row needs about -170 to -270 mV at the farthest cell.
+     - The boosted write misses the write-margin row on the block. A trial on the first bit cell
+       left BLMON at +219 to +279 mV when the word line fell, because the cell (V_flip -7 to -122
+       mV) did not flip and fed its pull-up's current into the floating NBL node
+       (``doc/studies/write_path``: 13 uA into about 47 fF at tt, NBL from -106 back to +206 mV).
+       With the write trip study's cell (pg 0.4 um, pu_l 0.19 um) and the 8.31 fF Cboost the cell
+       flips at four corners before the boost fires, then drains the boost through its pass gate
+       and pull-down, so BLMON is back at about -12 mV when the word line falls (2 ns after
+       BOOST_EN) and the margin is about V_flip plus 12 mV: 29.8 to 130.0 mV. At sf_cold V_flip is
+       -46.9 mV at the 744 mV write level, the cell does not flip and the margin is -209.2 mV.
      - high
-     - None yet. The trial's stimulus, the write path into column 15 and its 4 ns window are not
-       yet ruled out. No limit or device was changed.
-     - Not covered. Pending ``sram16x16:spec:write_margin``, ``brief:budget:block_rate``.
+     - Three attempts, recorded in the pending row: the first cell with 4.1 fF, the new cell with
+       4.1 fF, the new cell with 8.31 fF. A boost 0.5 ns before RSEL falls gave 31.8 mV at fs_cold
+       against 29.8 mV, so the timing is not the lever. The row needs V_flip of about 140 mV at
+       every corner, which the cell reaches only with a longer pull-up than the 3.36 um column pitch
+       holds (doc/studies/write_trip), or a write level at the lwl bench's, which waits for P-3. No
+       limit was changed.
+     - The static bench on the block (``signoff run``): the write-margin row is printed as missed.
+       Pending ``sram16x16:spec:write_margin``.
+   * - P-6
+     - Two timing faults of the column periphery, seen in the block's write and read studies.
+       DOUT[3] rises 0.87 ns before SEN, because the isolation PMOS pass DLB to the latch while
+       SEN is low (``doc/studies/block_rate``). CSEL[3] falls about 0.15 ns before WLMON reaches
+       half its level, so the bitlines are cut from the data lines while the far cell is still
+       open and BLBMON drops to 0.95 V at tt and 0.86 V at fs_hot (``doc/studies/write_path``).
+     - medium
+     - None yet. The static bench reads neither DOUT nor the unwritten bitline; the rw bench will.
+     - Not covered. Pending ``brief:sense_amp:dout_gating``, ``brief:colmux:csel_timing``.
 
 Left open by the first review and not yet covered: the sense amplifier's offset under mismatch
 against the 100 mV differential (``brief:sense_amp:offset``) and the header's in-rush on wake

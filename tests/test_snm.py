@@ -252,7 +252,7 @@ def _post(folder: Path | None, env_dir: str | None) -> subprocess.CompletedProce
     return subprocess.run(args, capture_output=True, text=True, env=env, cwd=ROOT, timeout=60)
 
 
-def test_static_post_prints_three_figures() -> None:
+def test_static_post_prints_the_three_snms_first() -> None:
     folder = CASES / "static"
     expected = [
         f"{name}_snm_mv = {1000.0 * snm(read_butterfly(folder / f'butterfly_{name}.txt')):.2f}"
@@ -261,9 +261,10 @@ def test_static_post_prints_three_figures() -> None:
     for run in (_post(folder, None), _post(None, str(folder))):
         assert run.returncode == 0, run.stderr
         lines = run.stdout.splitlines()
-        assert lines == expected
+        assert lines[:3] == expected
         for line in lines:
-            assert re.fullmatch(r"(read|hold|unassisted)_snm_mv = -?\d+\.\d\d", line)
+            assert re.fullmatch(r"(read_snm|hold_snm|unassisted_snm|v_nbl|v_flip|write_margin)_mv = -?\d+\.\d\d",
+                                line)
 
 
 def test_static_post_fails_on_missing_file(tmp_path: Path) -> None:

@@ -1,4 +1,4 @@
-"""Generates the butterfly files in tests/cases/snm/ that tests/test_snm.py reads.
+"""Generates the butterfly and bitline-sweep files in tests/cases/snm/ that tests/test_snm.py reads.
 
     python tests/cases/snm/make_cases.py [OUT_DIR]
 
@@ -30,6 +30,23 @@ def wrdata_text(s: FloatArray, qb_of_q: FloatArray, q_of_qb: FloatArray) -> str:
     for a, b, c in zip(s, qb_of_q, q_of_qb):
         rows.append("".join(f"{v: .8e} " for v in (a, b, a, c)))
     return "\n".join(rows) + "\n"
+
+
+# The write sweep: BL from 1.2 V down to -0.6 V in 5 mV steps, with Q and QB in the same layout.
+BL = (240 - np.arange(361, dtype=np.float64)) / 200.0
+FLIP_AFTER = 0.105
+
+
+def bitline_sweep() -> tuple[FloatArray, FloatArray]:
+    """Q and QB of a cell holding Q = 1 that flips between BL = 0.105 V and 0.100 V.
+
+    Above the flip Q droops with BL (0.6 + 0.5 BL) and QB rises (0.05 + 0.1 (1.2 - BL)); below it
+    Q sits at 0.01 V and QB at 1.19 V.
+    """
+    held = BL >= FLIP_AFTER - 1e-12
+    q = np.where(held, 0.6 + 0.5 * BL, 0.01)
+    qb = np.where(held, 0.05 + 0.1 * (VDD - BL), 1.19)
+    return q, qb
 
 
 def step_vtc(switch: float, high: float, low: float) -> FloatArray:
@@ -95,6 +112,9 @@ def cases() -> dict[str, str]:
     out["static/butterfly_unassisted.txt"] = wrdata_text(
         S, tanh_vtc(0.500, 6.0, VDD, 0.260), tanh_vtc(0.580, 12.0, VDD, 0.320)
     )
+
+    q, qb = bitline_sweep()
+    out["static/bitline_sweep.txt"] = wrdata_text(BL, q, qb)
 
     # Faults, one per file, most of them cut from the good read-like case.
     good = out["tanh_unequal.txt"].splitlines(keepends=True)

@@ -53,7 +53,7 @@ runs its word line at full VDDP, and a REN edge while a word line is up moves it
 | wake | SLEEP = 0 with REN = 0 and every RSEL = 0, so P1 charges the rail as VDDP rises; precharge; then a read |
 
 The REN set-up before RSEL and its hold after RSEL falls, at which the word line's peak moves by
-less than 10 mV, are in doc/studies/ren_timing for each of the six corners of the lwl rows. The
+less than 10 mV, are in doc/studies/ren_timing for each of the six corners of the lwl rows (run on the bit cell before the write trip study). The
 benches keep 0.5 ns on both sides.
 
 ## Where it stands
@@ -63,8 +63,8 @@ circuits and floorplans are described in `doc/cells/`.
 
 | cell | what | width x height, um | against |
 |---|---|---|---|
-| libas_bitcell | 6T, ties on its edge | 3.36 x 3.40 | stretch row at most 8 um2: 11.424 um2, missed |
-| libas_lwl_gen | reference Fig. 2, k = 1, bleeder gated off, reservoir MIM 4.5 x 4.5 um | 7.54 x 6.305 | |
+| libas_bitcell | 6T, ties on its edge; pd 0.4/0.13, pg 0.4/0.13, pu 0.15/0.19 um | 3.36 x 3.40 | stretch row at most 8 um2: 11.424 um2, missed |
+| libas_lwl_gen | reference Fig. 2, k = 1, bleeder gated off, reservoir MIM 5.4 x 5.4 um | 7.78 x 7.205 | |
 | libas_precharge | two PMOS and an equaliser, PRE_N | 3.36 x 2.60 | one column pitch, 3.36 |
 | libas_colmux4 | NMOS write path, PMOS read path, local CSEL inverters | 13.44 x 3.63 | four column pitches, 13.44 |
 | libas_write_drv | pulls DL or DLB to NBL per DIN when WE = 1, holds the other high; pull signals swing VDDP to NBL | 10.76 x 5.87 | four column pitches, 13.44 |
@@ -76,9 +76,9 @@ circuits and floorplans are described in `doc/cells/`.
 The block generator (`libas/block.py`) builds libas_sram16x16 and its trim libas_sram16x4 (one
 data bit) from these cells: the bit-cell array with a row driver per row on its left, a column group
 per data bit below it, the generator and the header in the left column, and the supply trunks
-(`doc/cells/libas_sram16x16.md`). The block is 62.82 x 75.96 um (4771.8 um2, of which the 256 bit
-cells take 61.3 %) and the trim 22.5 x 75.96 um. Both are clean in drc, lvs, pex and lef of
-`signoff run`. No bench runs on the block yet.
+(`doc/cells/libas_sram16x16.md`). The block is 63.06 x 75.96 um (4790.0 um2, of which the 256 bit
+cells take 61.1 %) and the trim 22.74 x 75.96 um. Both are clean in drc, lvs, pex and lef of
+`signoff run`. The static bench runs on the block (below).
 
 The lowered word line is measured by the lwl bench: libas_header, libas_lwl_gen, 16 libas_wl_drv and
 one row of 16 cells, on the extracted netlists, first woken from a rail at 0 V and then accessed 16
@@ -87,41 +87,46 @@ times at a 10 ns cycle. Its project rows (in `signoff/sram16x16.toml`, with thei
 
 | row | limit | tt | fs_cold | fs_hot | sf_cold | sf_hot | ss_cold |
 |---|---|---|---|---|---|---|---|
-| wl_first, word line's first peak, mV | at least 560 | 852.4 | 839.5 | 838.4 | 841.3 | 838.6 | 844.6 |
-| wl_steady, its 16th peak, mV | at least 560 | 856.2 | 842.7 | 842.2 | 844.3 | 843.0 | 847.4 |
-| wl_first_fs, mV | at most 1025 (fs only) | | 839.5 | 838.4 | | | |
-| vwl_wake, ns | at most 5 | 0.77 | 0.74 | 0.84 | 0.61 | 0.69 | 0.80 |
+| wl_first, word line's first peak, mV | at least 560 | 845.3 | 829.0 | 829.4 | 831.4 | 830.4 | 834.4 |
+| wl_steady, its 16th peak, mV | at least 560 | 848.4 | 831.6 | 832.5 | 833.8 | 833.9 | 836.8 |
+| wl_first_fs, mV | at most 1025 (fs only) | | 829.0 | 829.4 | | | |
+| vwl_wake, ns | at most 5 | 0.96 | 0.91 | 1.04 | 0.75 | 0.85 | 1.00 |
 
-The reservoir was first sized at 5.105 um against the bit cell's earlier two word-line stacks. Taking
-the second stack out so that columns tile took capacitance off the word line and lifted the peaks by
-about 40 mV (886.0 mV at tt), so the reservoir is now 4.5 um. At ff_hot and at the cap_wcs copies of
-the fs and sf corners the first peak is 858.6 to 866.3 mV.
+The reservoir was first sized at 5.105 um against the bit cell's earlier two word-line stacks, and
+then at 4.5 um when the second stack came out so that columns tile. The write trip study
+(`doc/studies/write_trip`) then doubled the pass gates (and took pu_l to 0.19 um, which keeps the
+cell 3.36 um wide), adding 6.6 fF to the word line, so the reservoir is now 5.4 um. The figures above
+are from `make vwl` on that design.
 
-Every corner is steady from the first access. With REN held at 1 the chain alone sets VWL at 742
+Every corner is steady from the first access. With REN held at 1 the chain alone sets VWL at 725
 (ss_cold) to 1042 mV (sf_hot). The planted fault `diode_stack_shorted` (a kit rsil of half a square
 from VDDP to VWL, `tests/faults/`) lifts the first peak above 1200 mV at the fs corners (1207 to 1210 mV with the 5.105 um reservoir) and is
 caught by wl_first_fs (`signoff run signoff/sram16x16.toml --only faults`).
 
-The static bench's figures on the extracted netlists, from `signoff sim signoff/sram16x16.toml static
---corner X` at each acceptance corner. The bench gives each data pattern its own row (header,
-generator, 16 drivers, 16 cells) and takes the peak of row 15's word line during one access after
-a precharge. The all-0 row is the highest or level with the others at every corner, by at most
-0.02 mV, and its cell 15 gives the read current.
+The static bench runs on the extracted block (libas_sram16x16) and one extracted libas_bitcell. Row
+15 is read once for each of its data patterns (all 0, all 1, alternating), with every other row
+holding 1, and the read level is the highest peak at WLMON. Then the corner word (row 15, CSEL3) is
+written with the inverse of all 1 and the boost fires 2 ns before the word line falls. The write
+level is the lowest WLMON while the word line is up, and V_NBL is the lower of BLMON and BLBMON when
+WLMON falls through half its level. The bit cell's butterflies and bitline sweep are then taken at
+those levels. Figures from `signoff sim signoff/sram16x16.toml static --corner X` on this design
+(one run per corner, eight runs sharing the cores, 9 to 29 min each):
 
-| corner | word line, all 0, mV | all 1, mV | alternating, mV | read SNM, mV | hold SNM, mV | SNM with WL at VDD, mV | read current, uA |
-|---|---|---|---|---|---|---|---|
-| tt | 854.69 | 854.68 | 854.68 | 380.6 | 482.6 | 252.5 | 23.8 |
-| fs_cold | 840.48 | 840.48 | 840.48 | 379.2 | 490.0 | 244.3 | 25.4 |
-| fs_hot | 842.00 | 841.98 | 841.99 | 318.7 | 433.0 | 196.1 | 27.3 |
-| sf_cold | 842.93 | 842.93 | 842.93 | 429.9 | 504.2 | 291.0 | 17.4 |
-| sf_hot | 841.36 | 841.35 | 841.35 | 375.2 | 457.5 | 251.7 | 19.7 |
+| corner | WLMON all 0, mV | all 1, mV | alternating, mV | read SNM, mV | hold SNM, mV | SNM with WL at VDD, mV | write level, mV | NBL[3] lowest, mV | V_NBL, mV | V_flip, mV | write margin, mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 785.04 | 789.52 | 787.46 | 369.1 | 477.0 | 191.3 | 760.1 | -171.3 | -11.9 | 43.2 | 55.0 |
+| fs_cold | 757.68 | 762.68 | 760.37 | 384.4 | 485.5 | 194.7 | 737.0 | -162.8 | -11.6 | 18.2 | 29.8 |
+| fs_hot | 752.27 | 761.37 | 759.67 | 300.8 | 418.6 | 119.0 | 741.3 | -190.9 | -11.7 | 118.3 | 130.0 |
+| sf_cold | 787.55 | 790.56 | 789.16 | 423.4 | 509.2 | 241.3 | 744.5 | -171.1 | +162.3 | -46.9 | -209.2 |
+| sf_hot | 780.47 | 784.31 | 782.54 | 351.0 | 453.6 | 176.1 | 745.7 | -155.2 | -12.2 | 38.3 | 50.6 |
 
-The data hardly moves a charge-shared level, because every cell loads the word line with one pass
-gate on its 0 side and one on its 1 side. The peak is the kick when RSEL falls, above the level that
-the word line holds just before it (10 to 14 mV in the runs on the 3.0 x 3.0 um working reservoir;
-not measured on the drawn one).
-
-The read-SNM row (at least 120 mV) is met at all five corners.
+The read-SNM row (at least 120 mV) is met at all five corners. The write-margin row (at least 150 mV)
+is missed at all five. Where the cell writes, it flips before the boost and then drains the boost
+through its pass gate and pull-down, so the bitline is back at about -12 mV when the word line
+falls, and the margin is about V_flip plus 12 mV. At sf_cold V_flip is below ground at the write
+level, the cell does not flip, and it pulls BLMON up to +162 mV. The block's word line lands 40 to 75
+mV below the lwl bench's level, which takes the same off V_flip (`doc/design_review.rst`, P-3 and
+P-5; pending `sram16x16:spec:write_margin`).
 
 The periphery's characterisation on the extracted netlists (tests/test_periphery_char.py, run by
 `make test`, which prints these lines from build/char; figures of 2026-12-23). Delays count from
@@ -134,7 +139,7 @@ the 50 % point of the control edge.
 | sense amplifier: 50 mV, DL higher and DL lower, DOUT 1.5 ns after SEN | within 60 mV of the rail | 1200.0 and 0.0 mV | the same at sf_cold |
 | negative bitline into 16 cells: simulated against -VDD x Cboost / (Cboost + CBL) | 25 % | -277.9 against -286.1 mV | -271.0 against -265.2 mV at sf_cold |
 | CBL of 16 cells: reader (wiring and junctions) against a ramp's charge | 0.7 to 1.1 of the ramp's | 11.10 against 12.70 fF | not run |
-| boost hold: a write through the write driver, NBL driver and mux into 4 x 16 cells; BL0's trough and its loss 2 ns after BOOST_EN | trough under -80 mV, loss at most 10 % | -140.8 mV, 1.9 mV lost (1.3 %) | -125.6 mV, 15.0 mV lost (11.9 %) at fs_hot: a listed miss |
+| boost hold: a write through the write driver, NBL driver and mux into 4 x 16 cells; BL0's trough and its loss 2 ns after BOOST_EN | trough under -80 mV, loss at most 10 % | printed by `make test` | -196.2 mV, 47.0 mV lost (23.9 %) at fs_hot with the 8.31 fF Cboost and the earlier bit cell: a listed miss |
 
 Everything else of the specification is open, above all the benches that run on the block:
 `signoff/pending` lists each row with its reason, and the last line is SIGNOFF OPEN, which is not a sign-off.
@@ -170,5 +175,8 @@ Everything else of the specification is open, above all the benches that run on 
 | `doc/studies/lwl_access/` | the generator under access: the reservoir's size against the rival schemes |
 | `doc/studies/wl_limits/` | the derivation of the lwl rows' limits |
 | `doc/studies/ren_timing/` | REN set-up and hold per corner |
+| `doc/studies/write_trip/` | the bit cell's V_flip and SNM over pg_w and pu_l, which set the cell's sizes |
+| `doc/studies/write_path/` | one boosted write on the extracted block: where the level goes, CBL of the written path, Cboost |
+| `doc/studies/block_rate/` | the extracted block's simulation rate, lever by lever |
 
 Nothing under `build/` is committed: GDS, extracted netlists and waveforms are rebuilt.

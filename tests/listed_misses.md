@@ -53,9 +53,9 @@ CI, and each has its row in `signoff/pending`.
 
 | fault | row it should fail | what the clean design gives | under the fault | run |
 |---|---|---|---|---|
-| pass_gate_doubled_snm (`tests/faults/pass_gate_doubled.patch`) | read_snm, at least 120 mV | 318.7 mV at fs_hot | 312.3 mV at fs_hot, 370.1 to 435.1 mV elsewhere | `signoff run` of the clean-clone `.ci/run` |
+| pass_gate_doubled_snm (`tests/faults/pass_gate_doubled.patch`) | read_snm, at least 120 mV | 300.8 mV at fs_hot | 307.2 mV at fs_hot | `signoff sim signoff/sram16x16.toml static --corner fs_hot` on a patched copy of this design, before the clean-clone `.ci/run` |
 
-The bit cell holds 139 mV of read SNM at fs_hot even with its pass gates doubled and its word line at
-VDD, and the wider gates also pull the charge-shared word line down (785 mV against 842 mV), so the
-row cannot catch this fault. The same patch is caught by lvs (its second entry). The cell is not
-weakened to make the SNM entry catch it (DR-16).
+The static bench reads the faulted block's WLMON. The doubled pass gates (0.8 um) load the word line
+so much that it lands at 647 mV against 761 mV clean, and the lower read level more than makes up
+for the stronger pass gates: read SNM rises. The row cannot catch this fault. The same patch is
+caught by lvs (its second entry). The cell is not weakened to make the SNM entry catch it (DR-16).

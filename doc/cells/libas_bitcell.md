@@ -9,6 +9,12 @@ The cell is drawn under logic rules and carries its own well ties.
 | VDD, VSS | array supply, ground |
 | Q, QB | the stored nodes, labelled for the static bench |
 
+## Sizes
+
+pd 0.4/0.13 um, pg 0.4/0.13 um and pu 0.15/0.19 um (W/L), from the write trip study
+(doc/studies/write_trip). The wider pass gates and the longer pull-up raise V_flip at the write level,
+and pu_l = 0.19 um is the length at which the cell keeps the 3.36 um column pitch.
+
 ## Floorplan
 
 From the bottom up: a substrate tie (ptap, VSS rail on Metal1); the word line in GatPoly joining

@@ -22,9 +22,11 @@ land at
 
 where C_res is the reservoir MIM (cres_w x cres_l, VWL on the top plate, VSS on the bottom) plus the
 rail's wiring and the junctions of the generator and the 16 drivers, and C_WL is the word line's
-wiring and its 32 pass gates. On the extracted cells C_WL is about 29 fF and the rail's own share
-about 32 fF, so the 4.5 um square MIM (about 31 fF at cap_typ) gives 852 mV at tt and 838 to
-845 mV at the fs, sf and ss corners at cap_bcs (`make vwl`). Every access starts from the same
+wiring and its 32 pass gates. On the extracted cells of the first tiling bit cell C_WL was about
+29 fF and the rail's own share about 32 fF, and a 4.5 um square MIM gave 852 mV at tt. The write trip
+study's cell (pass gates at 0.4 um) adds about 6.6 fF, so the MIM is now 5.4 um square, which gives
+845 mV at tt and 829 to 834 mV at the fs, sf and ss corners at cap_bcs (`make vwl`). On the block the
+same access lands 40 to 75 mV lower (doc/design_review.rst, P-3). Every access starts from the same
 state, so the first and the 16th access differ by a few millivolts only, and the rail is back at
 VDDP within 0.84 ns of SLEEP falling at every corner.
 
@@ -57,8 +59,8 @@ P1's drain. The cell ties its own wells (DR-4), so it passes DRC (LU.a, LU.b) an
 The reservoir lies over the row. Its Metal5 bottom plate is flush with the row's right edge and
 starts just above the substrate tie, where VSS climbs from the bleeder's gate strap through Via1 to
 Via4 into it. The MIM sits 0.81 um above that stack's Via4 (the spacing that Magic's IHP deck asks
-for), so the cell is cres_l + 1.805 um tall once that passes the row's 2.84 um (7.54 x 6.305 um at
-4.5 x 4.5 um). VWL reaches the top plate at a Metal5 island left of the plate. The island stands on
+for), so the cell is cres_l + 1.805 um tall once that passes the row's 2.84 um (7.78 x 7.205 um at
+5.4 x 5.4 um). VWL reaches the top plate at a Metal5 island left of the plate. The island stands on
 VWL's Metal2 line (Via2 to Via4) and carries the TopVia1 to one TopMetal1 rectangle that covers the
 MIM and the island, and VWL's TopMetal1 is part of its LEF pin. The plate always leaves 1.18 um on
 its left for the island and its TopMetal1, so a plate close to the row's width widens the cell

@@ -14,11 +14,11 @@ All figures are in um from the block's lower-left corner, for libas_sram16x16.
 | part | x | y |
 |---|---|---|
 | libas_header | 0 to 4.49 | 0 to 3.33 |
-| libas_lwl_gen | 0 to 7.54 | 14.035 to 20.34 |
-| row drivers | 1.625 to 8.16 | from 21.66 up, one per row |
-| column group of bit b | 8.16 + 13.44 b, 13.44 wide | 0 to 21.66 |
-| bit-cell array | 8.16 to 61.92 | 21.66 to 75.96 |
-| VDD strap | 61.92 to 62.32 | 1.2 to 75.96 |
+| libas_lwl_gen | 0 to 7.78 | 13.135 to 20.34 |
+| row drivers | 1.865 to 8.40 | from 21.66 up, one per row |
+| column group of bit b | 8.40 + 13.44 b, 13.44 wide | 0 to 21.66 |
+| bit-cell array | 8.40 to 62.16 | 21.66 to 75.96 |
+| VDD strap | 62.16 to 62.56 | 1.2 to 75.96 |
 
 Row 0's substrate-tie edge sits on the column groups' top edge (y = 21.66). The groups keep the
 room that the bottom row's tie and pSD need above their precharge row, so the bitlines continue on
@@ -104,8 +104,8 @@ their own to these ports.
 
 | cell | width x height, um | area, um2 | bit-cell array efficiency |
 |---|---|---|---|
-| libas_sram16x16 | 62.82 x 75.96 | 4771.8 | 61.3 % |
-| libas_sram16x4 | 22.5 x 75.96 | 1709.1 | 42.8 % |
+| libas_sram16x16 | 63.06 x 75.96 | 4790.0 | 61.1 % |
+| libas_sram16x4 | 22.74 x 75.96 | 1727.3 | 42.3 % |
 
 The efficiency is the bit cells' area (11.424 um2 each, 256 of them in the block and 64 in the trim)
 over the block's area.
@@ -119,12 +119,13 @@ cells in the same run:
 |---|---|---|
 | drc | no violation | no violation |
 | lvs | 1902 devices and 44 ports match | 543 devices and 35 ports match |
-| pex | 1160.8 fF of wiring | 368.4 fF of wiring |
-| lef | 44 pins, 62.82 by 75.96 um | 35 pins, 22.5 by 75.96 um |
+| pex | 1171.8 fF of wiring | 371.8 fF of wiring |
+| lef | 44 pins, 63.06 by 75.96 um | 35 pins, 22.74 by 75.96 um |
 
 The whole run took 11 s on three cores. For the block, Magic's extraction and netgen took about
 4 s for lvs and about 4 s more for the RC extraction.
 
-`signoff extract signoff/sram16x16.toml libas_sram16x16` took 6.4 s and wrote a flat netlist of
-38,152 lines: 1902 devices, 23,839 capacitors and 12,408 resistors. The trim's took 2.5 s, with
-11,210 lines, 543 devices, 6780 capacitors and 3884 resistors.
+`signoff extract signoff/sram16x16.toml libas_sram16x16 libas_sram16x4` took 7.0 s for both and wrote
+a flat netlist of 35,349 lines for the block (1902 devices, 21,367 capacitors and 12,077 resistors) and
+one of 10,460 lines for the trim (543 devices, 6152 capacitors and 3762 resistors). These are the
+figures of the design with the write trip study's bit cell, the 5.4 um reservoir and the 8.31 fF Cboost.

@@ -21,4 +21,5 @@ The files carry no comments because wrdata writes none and the reader takes none
 | `monostable.txt` | Step inverters that cross once: the Q-low state is gone |
 | `tanh_unequal.txt`, `tanh_unequal_swapped.txt` | Read-like tanh pair with unequal gains and switching points, and its swap |
 | `static/butterfly_{read,hold,unassisted}.txt` | A run folder for `libas.measure.static_post` |
+| `static/bitline_sweep.txt` | The write sweep of that run folder: BL from 1.2 V down to -0.6 V, Q and QB in the same four-column layout, the cell flipping between 0.105 V and 0.100 V (V_flip 103.527 mV, derived in `tests/test_static_post.py`) |
 | `bad/*.txt` | One fault each: empty, blank lines, truncated line, garbled field, three columns (`wr_singlescale` set), header (`wr_vecnames` set), repeated point, descending sweep, NaN, sweep columns that differ, nine points, a curve that rises |
