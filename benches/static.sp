@@ -170,16 +170,14 @@ xdut vdd 0 0
 
 * Bit cells of the DC analyses
 * xqforced has Q forced to s and gives QB = f(Q); xqbforced has QB forced to s and gives Q = g(QB).
-* xwrite holds Q = 1 while its BL is swept down with BLB at VDD. They have a supply of their own,
-* so that the block can be switched off for the DC analyses.
-vddc vddc 0 {vdd}
+* xwrite holds Q = 1 while its BL is swept down with BLB at VDD.
 vwlsnm wlsnm 0 0
 vs s 0 0
-xqforced vddc vddc wlsnm vddc 0 s qbfree libas_bitcell
-xqbforced vddc vddc wlsnm vddc 0 qfree s libas_bitcell
+xqforced vdd vdd wlsnm vdd 0 s qbfree libas_bitcell
+xqbforced vdd vdd wlsnm vdd 0 qfree s libas_bitcell
 vwlwrite wlwrite 0 0
 vblwrite blwrite 0 {vdd}
-xwrite blwrite vddc wlwrite vddc 0 qwrite qbwrite libas_bitcell
+xwrite blwrite vdd wlwrite vdd 0 qwrite qbwrite libas_bitcell
 
 * Start of the bitline sweep
 * The block's op ends in gmin stepping, which drops .nodeset and left xwrite metastable
@@ -250,9 +248,6 @@ set supply_level = "$&supply"
 let start = top + 0.1
 set sweep_top = "$&top"
 set sweep_start = "$&start"
-* The block is switched off first: with it powered, each sweep's operating point solves the block
-* too, and at sf_cold that went through source stepping.
-alter vdd dc = 0
 alter vwlsnm dc = $read_level
 dc vs 0 $sweep_top 0.005
 wrdata butterfly_read.txt v(qbfree) v(qfree)

@@ -87,12 +87,8 @@ generator.
        (6.2 min for one op alone); ``gminsteps=40`` cut that op to 40 s with the same initial
        solution to the printed digits there, and within 0.3 mV at tt and sf_hot, but at fs_hot it
        settled the sense amplifier's latch the other way and at fs_cold it too fell to source
-       stepping (stopped unfinished), so it is not used (scratch runs, decks not kept). The
-       static bench took 9 to 29 min a run with eight runs sharing the cores, most of sf_cold's in
-       the DC sweeps, whose operating points solved the block too. With the block switched off for
-       the DC sweeps (the bit cells have a supply of their own) sf_cold took 12.4 min and fs_hot
-       10.2 min, with read SNM within 0.03 mV and the write margin within 0.01 mV of the earlier
-       runs. The bench allows 60 min. Sign-off fits the 8-core
+       stepping (stopped unfinished), so it is not used (scratch runs, decks not kept). The static bench takes 9 to 29 min a
+       run with eight runs sharing the cores, so its bench allows 60 min. Sign-off fits the 8-core
        machine but not a 2-core one. Pending ``brief:budget:block_rate``, ``brief:bench:rw``.
    * - DR-6
      - The diode stack is too deep for SG13G2, and the word-line level moves against the cell.

@@ -110,8 +110,7 @@ written with the inverse of all 1 and the boost fires 2 ns before the word line 
 level is the lowest WLMON while the word line is up, and V_NBL is the lower of BLMON and BLBMON when
 WLMON falls through half its level. The bit cell's butterflies and bitline sweep are then taken at
 those levels. Figures from `signoff sim signoff/sram16x16.toml static --corner X` on this design
-(one run per corner, eight runs sharing the cores, 9 to 29 min each before the block was switched off
-for the bit cell's DC sweeps, which brought sf_cold to 12.4 min with the same figures):
+(one run per corner, eight runs sharing the cores, 9 to 29 min each):
 
 | corner | WLMON all 0, mV | all 1, mV | alternating, mV | read SNM, mV | hold SNM, mV | SNM with WL at VDD, mV | write level, mV | NBL[3] lowest, mV | V_NBL, mV | V_flip, mV | write margin, mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|
