@@ -20,6 +20,7 @@ setup: $(VENV)/.done
 
 build: setup
 	$(PY) -m libas build
+	$(PY) -m libas reduce
 
 size: setup
 	$(PY) -m libas size

@@ -12,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from . import design as design_file
+from . import reduce as reduction
 from .block import Block
 from .devices import FieldError
 
@@ -48,6 +49,9 @@ def _gds_bytes(drawing) -> bytes:
 def build(design_path: Path, out: Path) -> design_file.Design:
     design = design_file.load(design_path)
     files = views(design)
+    # The reduced netlists belong to the views that are replaced here
+    for stale in (out / "reduced").glob("*.spice"):
+        stale.unlink()
     for relative, data in files.items():
         path = out / relative
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -138,8 +142,9 @@ def vwl(corner_names: list[str], workers: int) -> int:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="libas", description="Build and size the Libas views, and print VWL.")
-    parser.add_argument("command", choices=["build", "size", "vwl"],
-                        help="build: SPICE, GDS and LEF of every cell; size: the same and the table of sizes; "
+    parser.add_argument("command", choices=["build", "reduce", "size", "vwl"],
+                        help="build: SPICE, GDS and LEF of every cell; reduce: signoff extract of the blocks and "
+                             "their reduced netlists under build/reduced; size: build and the table of sizes; "
                              "vwl: the lwl bench at corners of the specification")
     parser.add_argument("--design", type=Path, default=design_file.DESIGN)
     parser.add_argument("--out", type=Path, default=design_file.ROOT / "build")
@@ -156,10 +161,13 @@ def main(argv: list[str] | None = None) -> int:
                 print("The optuna sizer is not built yet: these are the committed hand first-cut sizes of "
                       f"{args.design}, built into every view.\n")
                 print(table(design))
+        elif args.command == "reduce":
+            for reduced in reduction.extract_and_reduce(design_file.ROOT, CONFIG, args.out / "reduced"):
+                print(f"reduced {reduced.summary()}")
         else:
             names = [name for name in args.corner.split(",") if name] or design_file.corners()
             vwl(names, args.jobs)
-    except (FieldError, RuntimeError) as error:
+    except (FieldError, RuntimeError, reduction.ReduceError) as error:
         print(f"libas: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,0 +1,5 @@
+* cellx, extracted by Magic
+.subckt cellx A B G VSS
+X0 A__n1 G VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+R0 A A__n1 4.9x9
+.ends cellx

@@ -1,0 +1,7 @@
+* cellx, extracted by Magic
+.subckt cellx A G VSS
+X0 A G VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+.ends cellx
+.subckt celly A G VSS
+X0 A G VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+.ends celly
