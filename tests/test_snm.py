@@ -2,7 +2,9 @@
 
 from __future__ import annotations
 
+import contextlib
 import importlib.util
+import io
 import math
 import os
 import re
@@ -244,12 +246,21 @@ def test_comparison_catches_diagonal_and_swapped_lobe() -> None:
 
 
 def _post(folder: Path | None, env_dir: str | None) -> subprocess.CompletedProcess[str]:
-    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
-    env["PYTHONPATH"] = str(ROOT)
+    """static_post.main in this process, given the folder or SIGNOFF_DIR, with the DC analyses
+    replaced by the butterflies that the folder holds already (cell_dc is tested in
+    tests/test_cell_dc.py)."""
+    saved = os.environ.pop("SIGNOFF_DIR", None)
     if env_dir is not None:
-        env["SIGNOFF_DIR"] = env_dir
-    args = [sys.executable, "-m", "libas.measure.static_post"] + ([str(folder)] if folder else [])
-    return subprocess.run(args, capture_output=True, text=True, env=env, cwd=ROOT, timeout=60)
+        os.environ["SIGNOFF_DIR"] = env_dir
+    out, err = io.StringIO(), io.StringIO()
+    try:
+        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+            code = static_post.main([str(folder)] if folder else [], dc=lambda *args: None)
+    finally:
+        os.environ.pop("SIGNOFF_DIR", None)
+        if saved is not None:
+            os.environ["SIGNOFF_DIR"] = saved
+    return subprocess.CompletedProcess([], code, out.getvalue(), err.getvalue())
 
 
 def test_static_post_prints_the_three_snms_first() -> None:

@@ -2,7 +2,8 @@
 
 from __future__ import annotations
 
-import os
+import contextlib
+import io
 import shutil
 import subprocess
 import sys
@@ -185,11 +186,13 @@ def test_garbled_bitline_level_fails(tmp_path: Path, garbled: str) -> None:
 
 # The margin at its limit
 
-def _post(folder: Path) -> subprocess.CompletedProcess[str]:
-    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
-    env["PYTHONPATH"] = str(ROOT)
-    return subprocess.run([sys.executable, "-m", "libas.measure.static_post", str(folder)],
-                          capture_output=True, text=True, env=env, cwd=ROOT, timeout=60)
+def _post(folder: Path, calls: list | None = None) -> subprocess.CompletedProcess[str]:
+    """static_post.main in this process, with the DC analyses replaced by the sweep files that the
+    folder holds already (cell_dc.run is tested in tests/test_cell_dc.py)."""
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        code = static_post.main([str(folder)], dc=lambda *args: (calls if calls is not None else []).append(args))
+    return subprocess.CompletedProcess([], code, out.getvalue(), err.getvalue())
 
 
 def _folder(tmp_path: Path, v_nbl: str, sweep: tuple[np.ndarray, np.ndarray] | None = None) -> Path:
@@ -237,3 +240,32 @@ def test_post_with_an_unflipped_cell_prints_nothing(tmp_path: Path) -> None:
     assert run.returncode == 1
     assert run.stdout == ""
     assert "does not fall through QB" in run.stderr
+
+
+def test_post_runs_the_dc_at_the_printed_levels() -> None:
+    calls: list = []
+    run = _post(CASES, calls)
+    assert run.returncode == 0, run.stderr
+    # wl_read_mv and wl_write_mv of the case's run.log, in volts
+    assert len(calls) == 1 and calls[0][0] == CASES
+    assert calls[0][1:] == pytest.approx((0.5930683, 0.5802147), abs=1e-9)
+
+
+def test_post_without_a_write_level_prints_nothing(tmp_path: Path) -> None:
+    folder = _folder(tmp_path, "-1.5000000000e+02")
+    log = folder / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("wl_write_mv")))
+    calls: list = []
+    run = _post(folder, calls)
+    assert run.returncode == 1 and run.stdout == "" and calls == []
+    assert "wl_write_mv" in run.stderr
+
+
+def test_post_whose_dc_fails_prints_nothing(tmp_path: Path) -> None:
+    def failing(*args):
+        raise MeasureError("cell_dc.log: ngspice exit 1")
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        code = static_post.main([str(_folder(tmp_path, "-150.0"))], dc=failing)
+    assert code == 1 and out.getvalue() == ""
+    assert "ngspice exit 1" in err.getvalue()

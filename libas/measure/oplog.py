@@ -38,8 +38,8 @@ def run_dir(argv: list[str]) -> Path:
     return path
 
 
-def check(folder: Path) -> None:
-    log = folder / "run.log"
+def check(folder: Path, name: str = "run.log") -> None:
+    log = folder / name
     try:
         text = log.read_text(errors="replace")
     except FileNotFoundError:

@@ -1,4 +1,5 @@
-"""Static bench post script: SNM from the run folder's butterflies, and the write margin."""
+"""Static bench post script: the DC analyses on the bit cell alone (libas.measure.cell_dc), then SNM from
+the butterflies they write and the write margin."""
 
 from __future__ import annotations
 
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from libas.measure import oplog
+from libas.measure import cell_dc, oplog
 from libas.measure.oplog import run_dir
 from libas.measure.snm import MIN_POINTS, WRDATA_COLUMNS, MeasureError, read_butterfly, snm
 
@@ -21,6 +22,7 @@ CONDITIONS = (
 
 PATTERN_LEVELS = ("wl_read_all0_mv", "wl_read_all1_mv", "wl_read_alt_mv")
 READ_LEVEL = "wl_read_mv"
+WRITE_LEVEL = "wl_write_mv"
 
 BITLINE_SWEEP = "bitline_sweep.txt"
 WRITTEN_LEVELS = ("blmon_fall_mv", "blbmon_fall_mv")
@@ -49,6 +51,12 @@ def check_read_level(folder: Path) -> None:
     if level != levels[highest]:
         raise MeasureError(f"run.log: {READ_LEVEL} = {level} is not the highest pattern level, "
                            f"{highest} = {levels[highest]}")
+
+
+def levels(folder: Path) -> tuple[float, float]:
+    """(read, write) word-line levels in volts, as the transient printed them in mV."""
+    text = (folder / "run.log").read_text(errors="replace")
+    return printed(text, READ_LEVEL) / 1000.0, printed(text, WRITE_LEVEL) / 1000.0
 
 
 def written_bitline(folder: Path) -> float:
@@ -130,12 +138,14 @@ def figures(folder: Path) -> list[tuple[str, float]]:
     return results
 
 
-def main(argv: list[str] | None = None) -> int:
-    # Every figure is computed before any is printed, so a fault in one file prints none.
+def main(argv: list[str] | None = None, dc=cell_dc.run) -> int:
+    """The DC analyses (dc: cell_dc.run, which tests replace with files of their own), then every
+    figure. Every figure is computed before any is printed, so a fault in one file prints none."""
     try:
         folder = run_dir(sys.argv[1:] if argv is None else argv)
         oplog.check(folder)
         check_read_level(folder)
+        dc(folder, *levels(folder))
         results = figures(folder)
     except MeasureError as e:
         print(f"static_post: {e}", file=sys.stderr)

@@ -1,0 +1,4 @@
+* run at tt, 1.2 V, 27 C
+.lib /kit/models/cornerMOSlv.lib mos_tt
+.temp 27
+.include other.spice
