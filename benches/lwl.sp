@@ -4,6 +4,9 @@
 .options itl1=500
 * KLU gave the default solver's figures to 0.1 mV at tt and sf_cold, in 80 s against 90 s at tt.
 .options klu
+* Step control: ngspice's truncation-error control sets the step, up to 50 ps, with trtol 1 in place
+* of the default 7 (the study "CI budget" (doc/studies/ci_budget) compares it with a forced 10 ps step).
+.options trtol=1
 .param vdd=1.2
 
 vdd vdd 0 {vdd}
@@ -130,7 +133,7 @@ xcell_dc15 vdd vdd wl_dc15 vdd 0 q_dc15 qb_dc15 libas_bitcell
 .nodeset v(q_dc12)=0 v(qb_dc12)={vdd} v(q_dc13)={vdd} v(qb_dc13)=0 v(q_dc14)=0 v(qb_dc14)={vdd} v(q_dc15)={vdd} v(qb_dc15)=0
 
 .control
-tran 10p 181n
+tran 10p 181n 0 50p
 
 * DC level from the operating point
 let vwl_dc_mv = v(vwl_dc)[0] * 1000

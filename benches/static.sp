@@ -1,8 +1,10 @@
 * static: read, hold and unassisted SNM and the write margin of libas_bitcell, at the levels that libas_sram16x16 gives its word line
-* Default tolerances. Every op of the block ends in gmin stepping, so noopiter skips the plain Newton
-* attempt that always fails first (half the op's CPU time in the block rate study, figures unchanged).
+* Every op of the block ends in gmin stepping, so noopiter skips the plain Newton attempt that
+* always fails first (half the op's CPU time in the block rate study, figures unchanged).
 * A pseudo-transient op ignores .ic, and libas.measure.oplog refuses such a log.
-.options klu noopiter
+* Step control: ngspice's truncation-error control sets the step, up to 50 ps, with trtol 1 in
+* place of the default 7 (the study "CI budget" (doc/studies/ci_budget) compares it with a forced 10 ps step).
+.options klu noopiter trtol=1
 .param vdd=1.2
 * Data of row 15: even and odd columns hold Q = 1 where the parameter is 1
 .param even=0 odd=0
@@ -168,37 +170,25 @@ xdut vdd 0 0
 .nodeset v(xdut.q_15_8)={vdd*even} v(xdut.qb_15_8)={vdd*(1-even)} v(xdut.q_15_9)={vdd*odd} v(xdut.qb_15_9)={vdd*(1-odd)} v(xdut.q_15_10)={vdd*even} v(xdut.qb_15_10)={vdd*(1-even)} v(xdut.q_15_11)={vdd*odd} v(xdut.qb_15_11)={vdd*(1-odd)}
 .nodeset v(xdut.q_15_12)={vdd*even} v(xdut.qb_15_12)={vdd*(1-even)} v(xdut.q_15_13)={vdd*odd} v(xdut.qb_15_13)={vdd*(1-odd)} v(xdut.q_15_14)={vdd*even} v(xdut.qb_15_14)={vdd*(1-even)} v(xdut.q_15_15)={vdd*odd} v(xdut.qb_15_15)={vdd*(1-odd)}
 
-* Bit cells of the DC analyses
-* xqforced has Q forced to s and gives QB = f(Q); xqbforced has QB forced to s and gives Q = g(QB).
-* xwrite holds Q = 1 while its BL is swept down with BLB at VDD.
-vwlsnm wlsnm 0 0
-vs s 0 0
-xqforced vdd vdd wlsnm vdd 0 s qbfree libas_bitcell
-xqbforced vdd vdd wlsnm vdd 0 qfree s libas_bitcell
-vwlwrite wlwrite 0 0
-vblwrite blwrite 0 {vdd}
-xwrite blwrite vdd wlwrite vdd 0 qwrite qbwrite libas_bitcell
-
-* Start of the bitline sweep
-* The block's op ends in gmin stepping, which drops .nodeset and left xwrite metastable
-* (Q = QB = 0.56 V at tt). So the sweep starts 0.1 V above VDD, where swset pulls QB to VSS,
-* and the switch opens 50 mV above VDD, with the cell then holding Q = 1.
-swset qbwrite 0 blwrite 0 setswitch
-.model setswitch sw vt={vdd+0.05} vh=0 ron=1k roff=1e15
+* The DC analyses (butterflies, bitline sweep) run after this deck, on libas_bitcell alone:
+* libas.measure.static_post composes cell_dc.sp from this run's models, its extracted libas_bitcell,
+* the levels printed below and benches/static_cell.sp. This cell only makes signoff supply the
+* extracted libas_bitcell in cells.spice; it holds Q = 0 with its word line at VSS.
+xheld vdd vdd 0 vdd 0 qheld qbheld libas_bitcell
 
 * Only the probed nets are kept, to save memory on the block.
-.save v(wlmon) v(blmon) v(blbmon) v(nbl3) v(vdd) v(qfree) v(qbfree) v(qwrite) v(qbwrite)
+.save v(wlmon) v(blmon) v(blbmon) v(nbl3)
 
 .control
 * Read, all 0
-tran 20p 6.5n
+tran 10p 6.5n 0 50p
 meas tran wl_all0 max v(wlmon) from=1n to=6n
 set level_all0 = "$&wl_all0"
 
 * Read, alternating (even columns 0, odd 1)
 alterparam odd=1
 reset
-tran 20p 6.5n
+tran 10p 6.5n 0 50p
 meas tran wl_alt max v(wlmon) from=1n to=6n
 set level_alt = "$&wl_alt"
 
@@ -207,7 +197,7 @@ set level_alt = "$&wl_alt"
 * RSEL[15] starts to fall.
 alterparam even=1
 reset
-tran 20p 16.5n
+tran 10p 16.5n 0 50p
 meas tran wl_all1 max v(wlmon) from=1n to=6n
 meas tran wl_write min v(wlmon) from=12.5n to=15.45n
 meas tran wl_up find v(wlmon) at=15.45n
@@ -238,27 +228,5 @@ let blbmon_fall_mv = blb_fall * 1000
 let nbl_node_mv = nbl_low * 1000
 print blmon_fall_mv blbmon_fall_mv nbl_node_mv
 
-* Butterflies and the bitline sweep
-* Each sweep steps 5 mV. Levels are kept as variables because each analysis starts a new plot.
-let supply = v(vdd)[0]
-let top = floor(supply / 0.005 + 0.5) * 0.005
-set read_level = "$&wl_read"
-set write_level = "$&wl_write"
-set supply_level = "$&supply"
-let start = top + 0.1
-set sweep_top = "$&top"
-set sweep_start = "$&start"
-alter vwlsnm dc = $read_level
-dc vs 0 $sweep_top 0.005
-wrdata butterfly_read.txt v(qbfree) v(qfree)
-alter vwlsnm dc = 0
-dc vs 0 $sweep_top 0.005
-wrdata butterfly_hold.txt v(qbfree) v(qfree)
-alter vwlsnm dc = $supply_level
-dc vs 0 $sweep_top 0.005
-wrdata butterfly_unassisted.txt v(qbfree) v(qfree)
-alter vwlwrite dc = $write_level
-dc vblwrite $sweep_start -0.6 -0.005
-wrdata bitline_sweep.txt v(qwrite) v(qbwrite)
 .endc
 .end
