@@ -4,7 +4,8 @@ Design review table
 Each row is a finding against the plan or the built cells: the case that fails, how much it
 matters, the fix (or why there is none) and the test or run that covers it now. DR-1 to DR-12 come
 from the first review of the plan, DR-13 to DR-20 from the second (the word line under access);
-DR-19 and DR-20 are the two cases of a second reading of the plan. P-1 onwards are findings of the
+DR-19 and DR-20 are the two cases of a second reading of the plan; DR-23 to DR-26 are from the
+third review (the CI budget). P-1 onwards are findings of the
 work on the drawn cells. A row that is not yet covered names its line in ``signoff/pending``.
 
 Severity: *high* loses data or voids a sign-off figure, *medium* gives a figure that is wrong but
@@ -72,24 +73,21 @@ generator.
    * - DR-5
      - Sign-off cannot finish on 2 cores (113 block transients at 2 to 5 CPU-s per ns).
      - high
-     - Budget of runs x ns x rate in the plan. Short ``.ic`` starts, the 16x4 trim for the march,
-       and the rate measured on the first block transient.
-     - Partly. The levers of section 9 were measured one by one on the extracted block (study
-       ``doc/studies/block_rate``, one read and one boosted write of the corner word at tt, 20 ns,
-       one thread, against a reference of default tolerances, a 10 ps step, every vector and
-       ``.options klu``). The reference runs at 21.4 CPU-s per ns after a 59.5 CPU-s operating
-       point. A 20 ps step, shorter windows, ``.save`` and ``.options noopiter`` keep every figure
-       and give 12.3 CPU-s per ns after 27.5 CPU-s. A 50 ps step, ngspice's transient op, ``uic``
-       and merging resistors above 5 ohm move a figure or lose the stored data. Most of the time
-       is KLU's factorisation: 11,321 equations fill in from 123,697 to 940,581 nonzeros. The
-       default solver's operating point took about 8.5 min and its transient had not finished
-       after 105 CPU-min. At sf_cold the static bench's operating point ends in source stepping
-       (6.2 min for one op alone); ``gminsteps=40`` cut that op to 40 s with the same initial
-       solution to the printed digits there, and within 0.3 mV at tt and sf_hot, but at fs_hot it
-       settled the sense amplifier's latch the other way and at fs_cold it too fell to source
-       stepping (stopped unfinished), so it is not used (scratch runs, decks not kept). The static bench takes 9 to 29 min a
-       run with eight runs sharing the cores, so its bench allows 60 min. Sign-off fits the 8-core
-       machine but not a 2-core one. Pending ``brief:budget:block_rate``, ``brief:bench:rw``.
+     - Budget of runs x ns x rate in the plan. The benches let ngspice's truncation-error control
+       set the step (at most 50 ps, trtol 1); the blocks are simulated on their reduced netlists
+       (``libas reduce``: Magic's wire resistors under 5 ohm merged, every device and capacitor
+       kept); the static bench's DC analyses run on the bit cell alone; fault entries run at their
+       judging corners only. Short ``.ic`` starts and the 16x4 trim for the march.
+     - Partly. A clean clone's ``.ci/run`` with an empty HOME took 282 s on 8 cores shared with
+       other runs and 561 s under ``taskset -c 0,1`` (``signoff run`` 448 s, pytest 81 s), on the
+       commit that adds the study ``doc/studies/ci_budget``. That study measures each bench per
+       corner (static 103 to 148 CPU-s, 269 at sf_cold; lwl 22 to 24 CPU-s) and the rates: the
+       reduced block 1.55 CPU-s per ns after a 17.8 CPU-s operating point, the 16x4 trim 0.34
+       after 0.9 s, the lwl netlist 0.09 after 0.5 s. At those rates the benches still to come
+       (rw at 10 corners and 40 samples, wake at 2, march at 5 on the trim, and the faults at
+       their judging corners) add about 4,000 to 4,600 CPU-s, about 34 to 39 min on 2 cores, for a
+       projected CI of 43 to 49 min. The projection is not a measurement: each new bench is timed
+       in a whole 2-core CI before the next (``brief:budget:block_rate``).
    * - DR-6
      - The diode stack is too deep for SG13G2, and the word-line level moves against the cell.
      - medium
@@ -176,10 +174,11 @@ generator.
        (``signoff run``, faults). Its entry on half_select_flips waits for the rw bench
        (``brief:fault:diode_stack_flips``), where the expected miss is to be listed. The pass-gate
        fault is planted (``tests/faults/pass_gate_doubled.patch``): caught by lvs, and a listed miss
-       on read_snm, 312.3 mV at fs_hot against 318.7 mV clean (``signoff run`` of the clean-clone
-       ``.ci/run``;
-       ``sram16x16:faults:pass_gate_doubled_snm``, tests/listed_misses.md). It reads the static
-       bench's own rows until the block's monitors exist.
+       on read_snm at fs_hot (the project row ``read_snm_fs_hot``), 306.6 mV against 300.7 mV clean
+       (``signoff sim`` of the static bench at fs_hot on a patched copy with Magic's netlist,
+       outside CI). In CI the entry stops at its build, because ``signoff extract`` refuses the
+       faulted layout and so no reduced netlist can be written (a 'tool:' row,
+       ``sram16x16:faults:pass_gate_doubled_snm``; tests/listed_misses.md).
    * - DR-17
      - bl_diff was measured on an undefined access with an undefined sign.
      - medium
@@ -215,6 +214,47 @@ generator.
        (``doc/studies/ren_timing``): REN may rise up to 0.10 ns after RSEL and fall as soon as RSEL
        falls at all six corners; REN 1.0 ns late or early puts the word line at 1.19 to 1.22 V.
        The benches keep 0.5 ns on both sides. No Verilog model yet (``brief:view:verilog``).
+   * - DR-23
+     - CI ran 81 minutes on 8 cores and a fault entry (the pass gate on read SNM) stopped at
+       signoff's 60-minute time-out.
+     - high
+     - Step control, the reduced netlist, the static bench's DC on the bit cell alone, and fault
+       entries at their judging corners (DR-5).
+     - The clean-clone ``.ci/run``: 282 s on 8 cores, 561 s on 2 (DR-5); no signoff item timed out
+       and no ngspice run was left after either. A time-out forced with ``minutes = 1`` on the
+       static bench in a scratch copy (``signoff sim`` at sf_cold) ended its ngspice with it.
+       Step control against a forced 10 ps step: within 1.6 mV and 1 ps on the static bench at tt
+       and fs_hot and the lwl bench at tt (``doc/studies/ci_budget``).
+   * - DR-24
+     - Magic's rc extraction of the block is not repeatable to the resistor.
+     - low
+     - Figures are compared, not files. The reduced netlist is written again in every build.
+     - This session's builds: 12,084 to 12,225 R before reduction, 10,680 to 10,742 after, 21,367
+       to 21,381 C (1171.8 fF in each). At tt, sf_cold and sf_hot the static bench's figures agree
+       within 0.05 mV between builds; at the fs corners the read level differs by up to 4.2 mV
+       (fs_hot 757.5 to 761.6 mV, read SNM 300.7 to 302.2 mV), more than the reduction moves it
+       (``doc/studies/ci_budget``, "Results"). The reduced block against Magic's full netlist:
+       within 0.92 mV at tt and sf_cold, within 1.49 mV at fs_hot at a forced step, 3.1 mV on the
+       NBL[3] pin (an information figure) at fs_hot with step control.
+   * - DR-25
+     - The plan's own budget did not fit 60 minutes on 2 cores.
+     - high
+     - Fault entries run only at their judging corners through project rows restricted to them;
+       lwl and march are priced at their own netlists' rates; the static DC runs on the bit cell
+       alone; a whole 2-core CI is timed before each new bench.
+     - ``read_snm_fs_hot`` (the read_snm row at fs_hot) for the pass-gate fault; ``wl_first_fs``
+       already holds the diode short to the fs corners. lwl 0.09 and the trim 0.34 CPU-s per ns
+       (``doc/studies/ci_budget``). The static bench's DC takes 0.5 s a corner
+       (``tests/test_cell_dc.py`` runs it on the built cell). 2-core CI: 561 s.
+   * - DR-26
+     - Faults that change the block would run on the clean reduced netlist.
+     - high
+     - ``libas build`` deletes the reduced netlists and every fault whose entry simulates runs
+       ``libas reduce`` in its faulted copy.
+     - ``test_cboost_halved_design_gives_halved_cmim`` (tests/test_reduce.py): the Cboost-halved
+       design, built and reduced in a copy, carries four cap_cmim of 1.6 x 1.65 um on NBL against
+       3.2 x 1.65 um in this design. The diode fault's entry rebuilds and is caught by
+       ``wl_first_fs`` (``signoff run``, faults).
    * - P-1
      - In libas_write_drv the idle pull-down has its source on NBL and its gate at VSS, and
        libas_nbl_drv's switch is gated by K at VSS, so both conduct while NBL is boosted and bleed

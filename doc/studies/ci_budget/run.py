@@ -55,6 +55,8 @@ RUNS = {run.name: run for run in [
     Run("static_fs_cold", "static", "fs_cold"),
     Run("static_fs_hot", "static", "fs_hot"),
     Run("static_fs_hot_full", "static", "fs_hot", full=True),
+    Run("static_fs_hot_forced", "static", "fs_hot", forced=True),
+    Run("static_fs_hot_full_forced", "static", "fs_hot", forced=True, full=True),
     Run("static_sf_hot", "static", "sf_hot"),
     Run("lwl_tt", "lwl", "tt"),
     Run("lwl_tt_forced", "lwl", "tt", forced=True),
@@ -68,6 +70,10 @@ PAIRS = [
     ("reduced block against Magic's full netlist", "static_tt", "static_tt_full"),
     ("reduced block against Magic's full netlist", "static_sf_cold", "static_sf_cold_full"),
     ("reduced block against Magic's full netlist", "static_fs_hot", "static_fs_hot_full"),
+    ("step control against a forced 10 ps step", "static_fs_hot", "static_fs_hot_forced"),
+    ("step control against a forced 10 ps step, Magic's full netlist", "static_fs_hot_full", "static_fs_hot_full_forced"),
+    ("reduced block against Magic's full netlist, both at a forced 10 ps step", "static_fs_hot_forced",
+     "static_fs_hot_full_forced"),
 ]
 
 TRAN = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.M)
@@ -122,7 +128,7 @@ def parse(stdout: str, bench: str, corner: str) -> dict[str, float]:
 
 def simulate(run: Run, config: str) -> dict:
     folder = OUT / run.name
-    command = ["signoff", "sim", config, run.bench, "--corner", run.corner, "--out", str(folder / "sim")]
+    command = ["signoff", "sim", config, run.bench, "--corner", run.corner, "--out", str((folder / "sim").relative_to(ROOT))]
     if run.full:
         command += FULL
     folder.mkdir(parents=True, exist_ok=True)
@@ -187,7 +193,8 @@ def table() -> str:
     for name in RUNS:
         if name in results:
             r = results[name]
-            lines.append(f"| {name} | {r['exit']} | {r['cpu_s']} | `{r['command']}` |")
+            command = r["command"].replace(f"{ROOT}/", "")
+            lines.append(f"| {name} | {r['exit']} | {r['cpu_s']} | `{command}` |")
         else:
             lines.append(f"| {name} | not run | | |")
     for bench, corners in (("static", ("tt", "fs_cold", "fs_hot", "sf_cold", "sf_hot")),

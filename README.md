@@ -13,7 +13,7 @@ Sreenivasulu, Veerabadra Chary).
 ## The two commands
 
     make size     # the main job on the default 16x16 array
-    make test     # builds from source, runs pytest and `signoff run signoff/sram16x16.toml`, prints signoff/pending
+    make test     # builds from source (views, then the blocks' reduced netlists), runs pytest and `signoff run signoff/sram16x16.toml`, prints signoff/pending
 
 Both set up the Python environment (`.venv`, Python 3.11, from `pyproject.toml`) first.
 
@@ -87,46 +87,69 @@ times at a 10 ns cycle. Its project rows (in `signoff/sram16x16.toml`, with thei
 
 | row | limit | tt | fs_cold | fs_hot | sf_cold | sf_hot | ss_cold |
 |---|---|---|---|---|---|---|---|
-| wl_first, word line's first peak, mV | at least 560 | 845.3 | 829.0 | 829.4 | 831.4 | 830.4 | 834.4 |
-| wl_steady, its 16th peak, mV | at least 560 | 848.4 | 831.6 | 832.5 | 833.8 | 833.9 | 836.8 |
-| wl_first_fs, mV | at most 1025 (fs only) | | 829.0 | 829.4 | | | |
-| vwl_wake, ns | at most 5 | 0.96 | 0.91 | 1.04 | 0.75 | 0.85 | 1.00 |
+| wl_first, word line's first peak, mV | at least 560 | 844.6 | 828.3 | 829.0 | 831.3 | 830.1 | 833.9 |
+| wl_steady, its 16th peak, mV | at least 560 | 847.6 | 830.9 | 832.1 | 833.8 | 833.6 | 836.2 |
+| wl_first_fs, mV | at most 1025 (fs only) | | 828.3 | 829.0 | | | |
+| vwl_wake, ns | at most 5 | 0.96 | 0.91 | 1.04 | 0.75 | 0.85 | 0.99 |
 
 The reservoir was first sized at 5.105 um against the bit cell's earlier two word-line stacks, and
 then at 4.5 um when the second stack came out so that columns tile. The write trip study
 (`doc/studies/write_trip`) then doubled the pass gates (and took pu_l to 0.19 um, which keeps the
 cell 3.36 um wide), adding 6.6 fF to the word line, so the reservoir is now 5.4 um. The figures above
-are from `make vwl` on that design.
+are from `signoff sim signoff/sram16x16.toml lwl --corner X` on this design with step control (the
+study "CI budget", `doc/studies/ci_budget/results.txt`; `make vwl` runs the same bench); against a
+forced 10 ps step the peaks sit 0.8 mV lower at tt.
 
 Every corner is steady from the first access. With REN held at 1 the chain alone sets VWL at 725
 (ss_cold) to 1042 mV (sf_hot). The planted fault `diode_stack_shorted` (a kit rsil of half a square
 from VDDP to VWL, `tests/faults/`) lifts the first peak above 1200 mV at the fs corners (1207 to 1210 mV with the 5.105 um reservoir) and is
 caught by wl_first_fs (`signoff run signoff/sram16x16.toml --only faults`).
 
-The static bench runs on the extracted block (libas_sram16x16) and one extracted libas_bitcell. Row
+The static bench runs on the block's reduced netlist (below) and one extracted libas_bitcell. Row
 15 is read once for each of its data patterns (all 0, all 1, alternating), with every other row
 holding 1, and the read level is the highest peak at WLMON. Then the corner word (row 15, CSEL3) is
 written with the inverse of all 1 and the boost fires 2 ns before the word line falls. The write
 level is the lowest WLMON while the word line is up, and V_NBL is the lower of BLMON and BLBMON when
-WLMON falls through half its level. The bit cell's butterflies and bitline sweep are then taken at
-those levels. Figures from `signoff sim signoff/sram16x16.toml static --corner X` on this design
-(one run per corner, eight runs sharing the cores, 9 to 29 min each):
+WLMON falls through half its level. The three transients let ngspice's truncation-error control set
+the step (at most 50 ps, trtol 1). The post script then runs the butterflies and the bitline sweep
+at those levels on a deck that holds the extracted libas_bitcell alone (`libas/measure/cell_dc.py`
+composes it from the run's own header and cells, with `benches/static_cell.sp`; 0.5 s a corner).
+`make test` prints every figure at the five corners. The same figures, from `signoff sim
+signoff/sram16x16.toml static --corner X` on this design, with the CPU time of each run, are in
+`doc/studies/ci_budget/results.txt` (section "static: figures per corner").
 
-| corner | WLMON all 0, mV | all 1, mV | alternating, mV | read SNM, mV | hold SNM, mV | SNM with WL at VDD, mV | write level, mV | NBL[3] lowest, mV | V_NBL, mV | V_flip, mV | write margin, mV |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 785.04 | 789.52 | 787.46 | 369.1 | 477.0 | 191.3 | 760.1 | -171.3 | -11.9 | 43.2 | 55.0 |
-| fs_cold | 757.68 | 762.68 | 760.37 | 384.4 | 485.5 | 194.7 | 737.0 | -162.8 | -11.6 | 18.2 | 29.8 |
-| fs_hot | 752.27 | 761.37 | 759.67 | 300.8 | 418.6 | 119.0 | 741.3 | -190.9 | -11.7 | 118.3 | 130.0 |
-| sf_cold | 787.55 | 790.56 | 789.16 | 423.4 | 509.2 | 241.3 | 744.5 | -171.1 | +162.3 | -46.9 | -209.2 |
-| sf_hot | 780.47 | 784.31 | 782.54 | 351.0 | 453.6 | 176.1 | 745.7 | -155.2 | -12.2 | 38.3 | 50.6 |
-
-The read-SNM row (at least 120 mV) is met at all five corners. The write-margin row (at least 150 mV)
-is missed at all five. Where the cell writes, it flips before the boost and then drains the boost
+The read-SNM row (at least 120 mV) is met at all five corners (300.7 to 423.1 mV in that file). The
+write-margin row (at least 150 mV) is missed at all five (-209.1 to 130.2 mV). Where the cell writes, it flips before the boost and then drains the boost
 through its pass gate and pull-down, so the bitline is back at about -12 mV when the word line
 falls, and the margin is about V_flip plus 12 mV. At sf_cold V_flip is below ground at the write
 level, the cell does not flip, and it pulls BLMON up to +162 mV. The block's word line lands 40 to 75
 mV below the lwl bench's level, which takes the same off V_flip (`doc/design_review.rst`, P-3 and
-P-5; pending `sram16x16:spec:write_margin`).
+P-5; pending `sram16x16:spec:write_margin`). At the crossings of the specification's ranges
+(ss_cold, ff_hot and the cap_wcs copies of the fs and sf corners, run once outside CI, output in
+`doc/studies/ci_budget/crossings.txt`) the block runs at all six; read SNM is 282.7 to 428.8 mV, and
+the write margin is missed at four (-185.5 mV at ss_cold, where the cell does not flip, to 91.4 mV)
+and reaches 156.2 and 160.0 mV at ff_hot and fs_hot_cw.
+
+### The reduced netlist and the CI budget
+
+The blocks are signed off on their own reduced netlists (`extracted = "$block_netlist"` and
+`"$trim_netlist"` in `signoff/sram16x16.toml`). `make build` runs `python -m libas reduce` after the
+views are built: it runs `signoff extract` of libas_sram16x16 and libas_sram16x4 (with those two
+entries emptied, so that signoff extracts with Magic), merges every wire resistor under 5 ohm
+(keeping a resistor between two named nets, so every net that a bench probes stays), keeps every
+device and capacitor, and writes `build/reduced/CELL.spice`, whose first line names its generator.
+`libas build` deletes those files, so a netlist can never outlive its layout, and every planted
+fault whose entry simulates rebuilds them in its faulted copy. Magic's rc extraction is not
+repeatable to the resistor: this session's builds gave 12,084 to 12,225 R before reduction and
+10,680 to 10,742 after, with 21,367 to 21,381 C (1171.8 fF in every one).
+
+The study "CI budget" (`doc/studies/ci_budget`, `run.py`, output `results.txt`) checks each lever:
+step control against a forced 10 ps step, and the reduced block against Magic's full netlist at
+tt, sf_cold and fs_hot, on every figure in mV or ns. It also measures the rates: the block's 20 ns
+access at 1.55 CPU-s per ns after a 17.8 CPU-s operating point, the 16x4 trim's at 0.34 after 0.9 s,
+the lwl bench's netlist at 0.09 after 0.5 s. A clean clone's `.ci/run` with an empty HOME took
+282 s on 8 cores (shared with other runs) and 561 s under `taskset -c 0,1`, of which `signoff run` was 448 s
+(this design, at the commit that adds the study; DR-5).
 
 The periphery's characterisation on the extracted netlists (tests/test_periphery_char.py, run by
 `make test`, which prints these lines from build/char; figures of 2026-12-23). Delays count from
@@ -148,7 +171,7 @@ Everything else of the specification is open, above all the benches that run on 
 
 - `signoff`: the project's sign-off (the kit's KLayout DRC deck, Magic and netgen for LVS and
   extraction, ngspice benches at the specification's corners). It is on this machine's PATH and is
-  not part of the project.
+  not part of the project. Its last line is its verdict, and only `SIGNOFF PASS` is signed off.
 - ngspice, Magic, netgen, KLayout, and the ihp-sg13g2 kit under `$PDK_ROOT`.
 - Python 3.11 with numpy, scipy, optuna, gdstk, klayout, jinja2 and pytest (installed by `make`).
 
@@ -164,9 +187,10 @@ Everything else of the specification is open, above all the benches that run on 
 | `libas/cells/` | one frozen dataclass per cell, emitting SPICE, GDS and LEF: the nine cells above |
 | `libas/measure/` | the SNM calculator, the static and lwl benches' post scripts, the operating-point check of bench logs, the CBL reader (DR-7), waveform figures |
 | `libas/sizing/` | the hand equations of the word-line level, C_WL and C_res from an extraction, the chain's per-corner fit, and their comparison with the lwl bench of a signoff run |
+| `libas/reduce.py` | the blocks' reduced netlists: `signoff extract`'s, with the wire resistors under 5 ohm merged (`python -m libas reduce`, run by `make build`) |
 | `libas/sim.py` | ngspice runs of the characterisation benches at a corner of the specification, on netlists from `signoff extract` |
 | `design/sram16x16.toml` | the sizes in use (a hand first cut) |
-| `benches/` | ngspice decks run by signoff on the extracted netlists: `static.sp` (SNM), `lwl.sp` (the word line under access, wake and DC level); `periphery/`: Jinja2 decks of the periphery's characterisation, run by pytest |
+| `benches/` | ngspice decks run by signoff on the extracted netlists: `static.sp` (SNM), `static_cell.sp` (its DC analyses on the bit cell alone, run by its post script), `lwl.sp` (the word line under access, wake and DC level); `periphery/`: Jinja2 decks of the periphery's characterisation, run by pytest |
 | `signoff/` | the sign-off configuration, the locked limits, and `pending` |
 | `tests/` | pytest; inputs written here in `tests/cases/`, planted faults in `tests/faults/`; `tests/listed_misses.md` lists what the tests know they miss |
 | `doc/design_review.rst` | the project's review table: each finding, its severity, its fix and what covers it |
@@ -178,5 +202,6 @@ Everything else of the specification is open, above all the benches that run on 
 | `doc/studies/write_trip/` | the bit cell's V_flip and SNM over pg_w and pu_l, which set the cell's sizes |
 | `doc/studies/write_path/` | one boosted write on the extracted block: where the level goes, CBL of the written path, Cboost |
 | `doc/studies/block_rate/` | the extracted block's simulation rate, lever by lever |
+| `doc/studies/ci_budget/` | step control and the reduced netlist checked against their references; CPU per bench and corner; the lwl, trim and block rates; the static bench at the crossings |
 
 Nothing under `build/` is committed: GDS, extracted netlists and waveforms are rebuilt.

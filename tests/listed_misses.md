@@ -53,9 +53,13 @@ CI, and each has its row in `signoff/pending`.
 
 | fault | row it should fail | what the clean design gives | under the fault | run |
 |---|---|---|---|---|
-| pass_gate_doubled_snm (`tests/faults/pass_gate_doubled.patch`) | read_snm, at least 120 mV | 300.8 mV at fs_hot | 307.2 mV at fs_hot | `signoff sim signoff/sram16x16.toml static --corner fs_hot` on a patched copy of this design, before the clean-clone `.ci/run` |
+| pass_gate_doubled_snm (`tests/faults/pass_gate_doubled.patch`) | read_snm_fs_hot (the read_snm row at fs_hot), at least 120 mV | 300.7 mV at fs_hot (reduced block, the study "CI budget") | 306.6 mV at fs_hot | `signoff sim signoff/sram16x16.toml static --corner fs_hot -D block_netlist= -D trim_netlist=` on a patched copy of this design (Magic's netlist of the faulted block), outside CI |
 
 The static bench reads the faulted block's WLMON. The doubled pass gates (0.8 um) load the word line
-so much that it lands at 647 mV against 761 mV clean, and the lower read level more than makes up
+so much that it lands at 649 mV against 762 mV clean, and the lower read level more than makes up
 for the stronger pass gates: read SNM rises. The row cannot catch this fault. The same patch is
 caught by lvs (its second entry). The cell is not weakened to make the SNM entry catch it (DR-16).
+
+In CI the entry does not reach a simulation: its build runs `libas reduce`, whose `signoff extract`
+refuses a layout that does not match its schematic, so signoff reports the entry as not caught
+(`signoff/pending`, a 'tool:' row). The figures above are from the run outside CI.
