@@ -84,3 +84,29 @@ def test_static_post_refuses_a_fallback_op(tmp_path: Path) -> None:
     shutil.copy(CASES / "oplog" / "fallback" / "run.log", tmp_path / "run.log")
     done = _post("libas.measure.static_post", tmp_path)
     assert done.returncode == 1 and done.stdout == "" and "did not converge" in done.stderr
+
+
+def test_garbled_log_fails() -> None:
+    # An error line and nothing else: no operating point was solved
+    with pytest.raises(MeasureError, match="no finished operating point"):
+        oplog.check(CASES / "oplog" / "garbled")
+
+
+def test_garbled_log_fails_from_the_command_line() -> None:
+    assert oplog.main([str(CASES / "oplog" / "garbled")]) == 1
+
+
+@pytest.mark.parametrize("text, finished", [
+    ("Initial Transient Solution\n", True),
+    ("No. of Data Rows : 381\n", True),
+    ("Initial Transient Solution was not reached\n", False),
+    ("No. of Data Rows : \n", False),
+    ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n", False),
+])
+def test_finished_operating_point_is_recognised(tmp_path: Path, text: str, finished: bool) -> None:
+    (tmp_path / "run.log").write_text("Circuit: * case\n" + text)
+    if finished:
+        oplog.check(tmp_path)
+    else:
+        with pytest.raises(MeasureError, match="no finished operating point"):
+            oplog.check(tmp_path)

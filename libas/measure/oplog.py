@@ -4,14 +4,15 @@ gives no figure.
 
     python -m libas.measure.oplog [DIR]
 
-DIR is the run folder and defaults to $SIGNOFF_DIR; it must hold run.log. On a log without any of
-the fallback's lines it prints `op_newton = 1` and exits 0; otherwise it prints the first such
-line, with its number, to stderr and exits 1. A missing or empty log fails.
+DIR is the run folder and defaults to $SIGNOFF_DIR; it must hold run.log. It prints `op_newton = 1`
+and exits 0 only on a log that shows a finished operating point (the transient's initial solution,
+or the data rows of an op or DC analysis) and none of the fallback's lines. Anything else fails.
 """
 
 from __future__ import annotations
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -19,6 +20,8 @@ from libas.measure.snm import MeasureError
 
 # Lines ngspice 45 prints when the Newton homotopies fail and the pseudo-transient op takes over.
 FALLBACK = ("source stepping failed", "Transient op started")
+# Lines it prints once an operating point is solved: before a transient, or as an op or DC's rows
+FINISHED = re.compile(r"^\s*(Initial Transient Solution\s*$|No\. of Data Rows\s*:\s*\d+\s*$)")
 
 
 def run_dir(argv: list[str]) -> Path:
@@ -49,6 +52,9 @@ def check(folder: Path, name: str = "run.log") -> None:
     for number, line in enumerate(text.splitlines(), start=1):
         if any(marker in line for marker in FALLBACK):
             raise MeasureError(f"{log}: line {number}: the operating point did not converge by Newton: {line.strip()}")
+    if not any(FINISHED.match(line) for line in text.splitlines()):
+        raise MeasureError(f"{log}: no finished operating point (no 'Initial Transient Solution' and no "
+                           "'No. of Data Rows' line)")
 
 
 def main(argv: list[str] | None = None) -> int:
