@@ -144,8 +144,9 @@ class BoostBleed(AssertionError):
     """The boost-hold limit missed; only this counts as the listed miss, so a crash still fails."""
 
 
-FS_HOT_BLEED_MISS = pytest.mark.xfail(strict=False, raises=BoostBleed, reason="listed miss: BL0 loses 47.0 mV (23.9 %) of its trough at "
-                                                           "fs_hot by the word line's fall, over the 10 % limit")
+# Strict, so that a pass would be seen; the run prints its figures in build/char/boost_hold_fs_hot.txt
+FS_HOT_BLEED_MISS = pytest.mark.xfail(strict=True, raises=BoostBleed, reason="listed miss: at fs_hot BL0 loses more than 10 % of "
+                                                          "its trough by the word line's fall (make pytest prints the figures)")
 
 
 @pytest.mark.parametrize("corner_name", ["tt", pytest.param("fs_hot", marks=FS_HOT_BLEED_MISS)])
