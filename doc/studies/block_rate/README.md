@@ -2,9 +2,9 @@
 
 Every bench on libas_sram16x16 is a transient on the flat netlist that `signoff extract` writes.
 In this build it has 38,174 lines, 1902 devices, 23,965 C and 12,304 R. The CI budget of the
-plan (architecture, section 9) holds on 2 cores only if the block runs at about 2 CPU-s per
+budget (Libas architecture, section 9) holds on 2 cores only if the block runs at about 2 CPU-s per
 simulated ns. Here we measure what one read and one boosted write of the corner word cost at tt,
-and try the plan's levers one at a time. Each lever is judged by whether it leaves the bench's
+and try the budget's levers one at a time. Each lever is judged by whether it leaves the bench's
 figures where the reference run puts them.
 
 ## Testbench
@@ -132,8 +132,8 @@ The best combination that a bench can use on signoff's own netlist (best) takes 
 step, cuts the read's precharge to 1 ns and the tail to 0.5 ns, saves only the probed nets and
 sets `noopiter`. It holds, and runs 16.5 ns in 235 CPU-s against the reference's 491 CPU-s for
 20 ns: 27.5 CPU-s of operating point and 12.34 CPU-s per ns after it. That is about six times the
-plan's line of 2 CPU-s per ns, so the levers of section 9 do not bring the block within the CI
-budget. At 12.3 CPU-s per ns the plan's 2250 block-ns cost about 460 CPU-min, and every run adds
+budget's line of 2 CPU-s per ns, so the levers of section 9 do not bring the block within the CI
+budget. At 12.3 CPU-s per ns the budget's 2250 block-ns cost about 460 CPU-min, and every run adds
 about half a minute of operating point.
 
 The same combination on the 5 ohm copy (best_merged) misses by 0.01 mV: bl_write_mv moves by

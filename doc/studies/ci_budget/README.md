@@ -1,6 +1,6 @@
 # CI budget: step control, the reduced block, and the rates
 
-The plan's budget (architecture, section 9) needs every block bench at about 2 CPU-s per simulated
+The budget of Libas architecture, section 9, needs every block bench at about 2 CPU-s per simulated
 ns, and CI within 60 minutes on 2 cores. This study checks the two levers that the benches now use
 against their references, and measures what each bench costs. `run.py` makes every run and
 `run.py --table` writes `results.txt`; `crossings.txt` is the static bench at the crossings. All
