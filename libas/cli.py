@@ -84,6 +84,9 @@ def table(design: design_file.Design) -> str:
         if cell.name == "libas_bitcell":
             bitcell_area = area
         lines.append(f"| {cell.name} | {x1 - x0:.3f} | {y1 - y0:.3f} | {area:.3f} |")
+    for block in blocks(design):
+        x0, y0, x1, y1 = block.assembly(design).flat().bbox()
+        lines.append(f"| {block.name} | {x1 - x0:.3f} | {y1 - y0:.3f} | {(x1 - x0) * (y1 - y0):.3f} |")
     if bitcell_area is None:
         raise FieldError("the design has no libas_bitcell")
     lines += ["", stretch_area(bitcell_area)]
