@@ -100,6 +100,20 @@ def test_c_card_with_an_extra_field_fails(tmp_path: Path) -> None:
         cbl.read(path)
 
 
+def test_c_card_with_a_bad_value_fails(tmp_path: Path) -> None:
+    path = tmp_path / "x.spice"
+    path.write_text("Cw0 BL VSS 1f\nCw1 BL VSS 1xf\n")
+    with pytest.raises(MeasureError, match="line 2: .*not a SPICE number"):
+        cbl.read(path)
+
+
+def test_mos_card_with_three_nets_fails(tmp_path: Path) -> None:
+    path = tmp_path / "x.spice"
+    path.write_text("X0 BL WL VSS sg13_lv_nmos ad=0.1p pd=1.2u as=0.1p ps=1.2u w=0.2u l=0.13u\n")
+    with pytest.raises(MeasureError, match="X0: a MOS card with 3 nets"):
+        cbl.junction_cap(cbl.read(path), "BL")
+
+
 def test_missing_netlist_fails(tmp_path: Path) -> None:
     with pytest.raises(MeasureError, match="no such file"):
         cbl.read(tmp_path / "none.spice")

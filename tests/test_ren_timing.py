@@ -77,6 +77,7 @@ def test_pick_fails_on_a_grid_that_never_settles() -> None:
     ([0.0, 0.5], [REFERENCE, REFERENCE], float("inf"), "not finite"),
     ([0.0, float("nan")], [REFERENCE, REFERENCE], REFERENCE, "not finite"),
     ([0.0, 0.5], [(REFERENCE, REFERENCE), REFERENCE], (REFERENCE, REFERENCE), "1 values, the reference 2"),
+    (0.5, [REFERENCE], REFERENCE, "grid: 0.5 is not a sequence"),
 ])
 def test_pick_fails_on_missing_or_garbled_input(grid, figures, reference, match) -> None:
     with pytest.raises(MeasureError, match=match):
@@ -131,6 +132,26 @@ def test_access_peaks_of_unequal_bumps_in_both_orders() -> None:
     higher_after = ren_timing.access(T, line(T, 0.72, 1.05), ren, RSEL, 1.2)
     assert higher_after.peak == pytest.approx(1.05, abs=1e-9)
     assert higher_after.fall_high == pytest.approx(1.05, abs=1e-9)
+
+
+def test_fall_high_counts_from_rsel_half_supply() -> None:
+    # RSEL falls slowly, 6.0 to 7.0 ns: through 0.6 V at 6.5 ns, through 0.3 V at 6.75 ns. The word
+    # line holds 0.7 V until 6.5 ns and is down at 7.0 ns, so from RSEL's 50 % point its highest
+    # level is 0.7 V (0.35 V from the 25 % point).
+    rsel = np.interp(T, [1.95e-9, 2.05e-9, 6.0e-9, 7.0e-9], [0.0, 1.2, 1.2, 0.0])
+    wl = np.interp(T, [2.05e-9, 2.3e-9, 6.5e-9, 7.0e-9], [0.0, 0.7, 0.7, 0.0])
+    access = ren_timing.access(T, wl, pulse(T, 1.5e-9, 7.5e-9), rsel, 1.2)
+    assert access.fall_high == pytest.approx(0.7, abs=1e-9)
+    assert access.hold == pytest.approx(1.0e-9, abs=1e-15)
+
+
+def test_fall_ends_at_a_tenth_of_the_supply() -> None:
+    # The word line falls to 0.18 V (not through 0.12 V, a tenth of 1.2 V), kicks back to 0.9 V at
+    # 6.6 ns and then falls: the fall ends after the kick, which the peak and fall_high both hold.
+    wl = np.interp(T, [2.05e-9, 2.3e-9, 5.9e-9, 6.3e-9, 6.6e-9, 6.9e-9], [0.0, 0.7, 0.7, 0.18, 0.9, 0.0])
+    access = ren_timing.access(T, wl, pulse(T, 1.5e-9, 6.5e-9), RSEL, 1.2)
+    assert access.peak == pytest.approx(0.9, abs=1e-9)
+    assert access.fall_high == pytest.approx(0.9, abs=1e-9)
 
 
 def test_access_fails_when_the_word_line_never_falls() -> None:

@@ -115,6 +115,23 @@ def test_hand_case_both_methods() -> None:
     assert abs(left - HAND_LEFT_V) < 0.01 * MV
 
 
+def test_hand_case_moved_off_ground_both_methods() -> None:
+    # The hand case with every level 0.3 V higher (a sweep of 0.3 V to 1.5 V): a square's side
+    # does not depend on where the axes start, so both methods give the hand figures again.
+    b = read_butterfly(CASES / "hand_steps.txt")
+    moved = Butterfly(b.s + 0.3, b.qb_of_q + 0.3, b.q_of_qb + 0.3)
+    right, left = lobe_sides(moved)
+    assert abs(right - HAND_RIGHT_V) < 0.01 * MV
+    assert abs(left - HAND_LEFT_V) < 0.01 * MV
+    search_right, search_left = square_search_sides(moved)
+    assert abs(search_right - HAND_RIGHT_V) < 2 * MV
+    assert abs(search_left - HAND_LEFT_V) < 2 * MV
+    # The search's grid spans the sweep, so it moves with the levels and finds the same squares.
+    unmoved_right, unmoved_left = square_search_sides(b)
+    assert abs(search_right - unmoved_right) < 0.01 * MV
+    assert abs(search_left - unmoved_left) < 0.01 * MV
+
+
 @pytest.mark.parametrize(
     ("case", "right_v", "left_v"),
     [("hand_steps", HAND_RIGHT_V, HAND_LEFT_V), ("hand_steps_swapped", HAND_LEFT_V, HAND_RIGHT_V)],

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -34,6 +35,40 @@ def test_settle_time_of_a_ramp_by_hand() -> None:
     assert wave.settle_time(t, up, 1.2, 0.010, 0.0) == pytest.approx(1.19 / 1.2 * 1e-9, rel=1e-6, abs=0)
     # The falling copy reaches 0 V +- 10 mV at the same time: the sense of the edge does not matter.
     assert wave.settle_time(t, down, 0.0, 0.010, 0.0) == pytest.approx(1.19 / 1.2 * 1e-9, rel=1e-6, abs=0)
+
+
+def test_settle_time_of_an_rc_edge_by_hand() -> None:
+    # 1.2 V * (1 - exp(-t / 100 ps)) sampled every 50 ps: the last sample outside 1.2 V +- 10 mV is
+    # at 450 ps (13.33 mV off), the next at 500 ps (8.09 mV off); the band is entered on the
+    # straight line between those two samples. An edge that is not straight tells that pair from
+    # the two samples before it, which a ramp does not.
+    tau, dt = 100e-12, 50e-12
+    t = np.arange(41) * dt
+    up = 1.2 * (1.0 - np.exp(-t / tau))
+    off_450, off_500 = 1.2 * math.exp(-4.5) - 0.010, 1.2 * math.exp(-5.0) - 0.010
+    by_hand = 450e-12 + dt * off_450 / (off_450 - off_500)
+    assert wave.settle_time(t, up, 1.2, 0.010, 0.0) == pytest.approx(by_hand, rel=1e-9, abs=0)
+    # Within 5 ps of the continuous edge's entry, tau * ln(120) = 478.8 ps.
+    assert wave.settle_time(t, up, 1.2, 0.010, 0.0) == pytest.approx(tau * math.log(120.0), abs=5e-12)
+
+
+def test_settle_time_after_a_ring_is_the_last_entry() -> None:
+    # Inside 1.2 V +- 10 mV from 1.19 ns, out again (1.25 V at 1.5 ns), back in for good at
+    # 1.8 ns: the line 1.25 V to 1.2 V over 1.5 to 2.0 ns crosses 1.21 V at 1.9 ns.
+    t = np.arange(3001) * 1e-12
+    ring = np.interp(t, [0.0, 1.0e-9, 1.5e-9, 2.0e-9], [0.0, 1.2, 1.25, 1.2])
+    assert wave.settle_time(t, ring, 1.2, 0.010, 0.0) == pytest.approx(1.9e-9, rel=1e-6, abs=0)
+
+
+def test_settle_time_of_a_line_inside_throughout_is_zero() -> None:
+    t = np.arange(11) * 1e-10
+    assert wave.settle_time(t, np.full(11, 1.195), 1.2, 0.010, 0.0) == 0.0
+
+
+def test_crossing_of_two_and_three_samples() -> None:
+    # Two samples are the fewest that make an edge.
+    assert wave.crossing(np.array([0.0, 1e-9]), np.array([0.0, 1.2]), 0.6, "rise") == pytest.approx(0.5e-9, rel=1e-12, abs=0)
+    assert wave.crossing(np.array([0.0, 1e-9, 2e-9]), np.array([1.2, 1.2, 0.0]), 0.3, "fall") == pytest.approx(1.75e-9, rel=1e-12, abs=0)
 
 
 def test_settle_time_counts_from_start() -> None:
@@ -118,15 +153,17 @@ def test_settled_by_just_inside_and_just_past_the_limit(begin: float, target: fl
 
 def test_settled_by_fails_when_never_settled() -> None:
     t, (up, _) = ramp()
-    with pytest.raises(MeasureError, match="not settled"):
+    with pytest.raises(MeasureError, match=r"not settled: 1.2 V at the end, target 1.25 V \+- 0.01 V"):
         wave.settled_by(t, up, 1.25, 0.010, 0.0, 1e-9)
 
 
 def test_level_at_interpolates_and_refuses_outside() -> None:
     t, (up, _) = ramp()
     assert wave.level_at(t, up, 0.25e-9) == pytest.approx(0.3, abs=0)
-    with pytest.raises(MeasureError, match="outside"):
+    with pytest.raises(MeasureError, match=r"3e-09 s is outside the run \(0.0 to 2e-09 s\)"):
         wave.level_at(t, up, 3e-9)
+    with pytest.raises(MeasureError, match=r"-1e-10 s is outside the run \(0.0 to 2e-09 s\)"):
+        wave.level_at(t, up, -1e-10)
 
 
 @pytest.mark.parametrize("name, match", [("time_back.txt", "line 3: time does not increase"),
