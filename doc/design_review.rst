@@ -1,10 +1,10 @@
 Design review table
 ==================
 
-Each row is a finding against the plan or the built cells: the case that fails, how much it
+Each row is a finding against the design set out in Libas architecture, or against the built cells: the case that fails, how much it
 matters, the fix (or why there is none) and the test or run that covers it now. DR-1 to DR-12 come
-from the first review of the plan, DR-13 to DR-20 from the second (the word line under access);
-DR-19 and DR-20 are the two cases of a second reading of the plan; DR-23 to DR-26 are from the
+from the first review of Libas architecture, DR-13 to DR-20 from the second (the word line under access);
+DR-19 and DR-20 are the two cases of a second reading of it; DR-23 to DR-26 are from the
 third review (the CI budget). P-1 onwards are findings of the
 work on the drawn cells. A row that is not yet covered names its line in ``signoff/pending``.
 
@@ -39,7 +39,7 @@ generator.
      - The first read after wake ran with the word line at full VDDP, because P1 charged VWL in
        sleep and only the bleeder pulled it down.
      - high
-     - Superseded by DR-14: the plan now recharges the rail through P1 while every word line is
+     - Superseded by DR-14: the design now recharges the rail through P1 while every word line is
        down, and an access lands at the charge-shared level. The wake bench prints the first
        read's word-line level and the half-selected flips.
      - Partly: the lwl bench wakes the rail with REN = 0 and lands every access, the first
@@ -73,7 +73,7 @@ generator.
    * - DR-5
      - Sign-off cannot finish on 2 cores (113 block transients at 2 to 5 CPU-s per ns).
      - high
-     - Budget of runs x ns x rate in the plan. The benches let ngspice's truncation-error control
+     - Budget of runs x ns x rate in Libas architecture, section 9. The benches let ngspice's truncation-error control
        set the step (at most 50 ps, trtol 1); the blocks are simulated on their reduced netlists
        (``libas reduce``: Magic's wire resistors under 5 ohm merged, every device and capacitor
        kept); the static bench's DC analyses run on the bit cell alone; fault entries run at their
@@ -142,18 +142,21 @@ generator.
      - high
      - P1 recharges the rail while every word line is down, and an access lands at
        VDDP C_res / (C_res + C_WL). The lwl bench measures the first and the steady access.
-     - The lwl bench on the extracted cells with the drawn 4.5 um reservoir, rows ``wl_first``
-       and ``wl_steady`` (at least 560 mV) at six corners (``make vwl``): first peaks 838 to 852 mV,
-       16th peaks 842 to 856 mV, steady from the first access. The access study
-       (``doc/studies/lwl_access``) shows the schemes with REN held at 1 collapsing. The hand
-       equation of the access level is within 3 % of the bench at every corner.
+     - The lwl bench on the extracted cells with the drawn 5.4 um reservoir, rows ``wl_first``
+       and ``wl_steady`` (at least 560 mV) at six corners: first peaks 828.3 to 844.6 mV, 16th
+       peaks 830.9 to 847.6 mV, steady from the first access (``signoff sim`` of the lwl bench,
+       this design, ``doc/studies/ci_budget/results.txt``; ``make test`` prints the same rows). The
+       access study (``doc/studies/lwl_access``) shows the schemes with REN held at 1 collapsing.
+       The hand equation of the access level reads 0.953 to 0.955 of the bench at every corner
+       (``make test`` prints each).
    * - DR-14
      - Wake at ss_cold cannot meet 10 ns with REN held at 1: the ramp couples VWL to 595 mV and the
        chain sources under 1 nA above 400 mV.
      - high
      - Wake with REN = 0 and every RSEL = 0, so P1 charges the rail as VDDP rises.
      - Partly: row ``vwl_wake`` (at most 5 ns, from SLEEP falling with the rail at 0 V) is met at
-       six corners, 0.61 to 0.84 ns, ss_cold 0.80 ns (``make vwl``). The read after wake waits for
+       six corners, 0.75 to 1.04 ns, ss_cold 0.99 ns (``signoff sim`` of the lwl bench, this design,
+       ``doc/studies/ci_budget/results.txt``). The read after wake waits for
        the wake bench (``brief:bench:wake``).
    * - DR-15
      - The budget ignored the cycle time and the steady access (about 800 CPU-min).
@@ -163,15 +166,15 @@ generator.
        still runs at six times the budget's rate (DR-5). Pending ``brief:budget:block_rate``,
        ``brief:bench:rw``.
    * - DR-16
-     - Two planted faults cannot fail their rows: the pass-gate fault leaves 297 mV of read SNM,
+     - Two planted faults cannot fail their rows: the pass-gate fault leaves 306.6 mV of read SNM,
        and a full word line flips no half-selected cell of today's cell at nominal.
      - medium
      - Expected misses are listed with their figures. The diode short also meets a row bounding
        the read level from above at the fs corners. Nothing is weakened.
      - Partly: the diode short is planted (``tests/faults/diode_stack_shorted.patch``, an rsil of
        half a square from VDDP to VWL in both views, because extraction refuses two merged ports) and
-       caught by ``wl_first_fs``: 1206 to 1209 mV against at most 1025 mV at fs_cold and fs_hot
-       (``signoff run``, faults). Its entry on half_select_flips waits for the rw bench
+       caught by ``wl_first_fs``: 1205.8 to 1207.5 mV against at most 1025 mV at fs_cold and fs_hot
+       (``signoff run``, faults, of the clean-clone ``.ci/run`` on this design). Its entry on half_select_flips waits for the rw bench
        (``brief:fault:diode_stack_flips``), where the expected miss is to be listed. The pass-gate
        fault is planted (``tests/faults/pass_gate_doubled.patch``): caught by lvs, and a listed miss
        on read_snm at fs_hot (the project row ``read_snm_fs_hot``), 306.6 mV against 300.7 mV clean
@@ -200,9 +203,11 @@ generator.
        alternating), the write level the lowest during a boosted write, and the lwl bench shows the
        first and the steady access.
      - Partly: the static bench reads one access of each of three rows (all 0, all 1, alternating)
-       after a precharge and takes the highest peak, 840 to 855 mV at the acceptance corners (signoff sim of the static bench); the
-       patterns differ by under 0.03 mV. The lwl bench shows the first and the 16th access within
-       4 mV. The write level waits for the block (``sram16x16:spec:write_margin``).
+       after a precharge on the block and takes the highest peak, 761.4 to 791.1 mV at the acceptance
+       corners; the patterns differ by 3.1 to 9.4 mV, all 0 the lowest. The write level is the
+       lowest WLMON in the boosted write, 737.1 to 760.0 mV (``signoff sim`` of the static bench,
+       this design, ``doc/studies/ci_budget/results.txt``). The lwl bench shows the first and the
+       16th access within 3.6 mV. The write-margin row is missed (``sram16x16:spec:write_margin``).
    * - DR-20
      - REN = 0 before or during a write lets P1 charge VWL to VDDP, so the next access runs near
        full VDD and can flip half-selected cells, and the Verilog model stays clean.
@@ -237,7 +242,7 @@ generator.
        within 0.92 mV at tt and sf_cold, within 1.49 mV at fs_hot at a forced step, 3.1 mV on the
        NBL[3] pin (an information figure) at fs_hot with step control.
    * - DR-25
-     - The plan's own budget did not fit 60 minutes on 2 cores.
+     - The budget of Libas architecture, section 9, did not fit 60 minutes on 2 cores.
      - high
      - Fault entries run only at their judging corners through project rows restricted to them;
        lwl and march are priced at their own netlists' rates; the static DC runs on the bit cell
@@ -271,21 +276,23 @@ generator.
        6.9 mV with the word lines at -0.6 V, 10.8 mV with those word lines and the switch's gate
        also driven to -0.4 V during the boost.
      - ``test_boost_holds_until_the_word_line_falls`` (tests/test_periphery_char.py, bleed at most
-       10 % of the trough): met at tt (1.9 mV of -140.8 mV), a listed miss at fs_hot (15.0 mV of
-       -125.6 mV, 11.9 %), ``make test`` with the 4.1 fF Cboost. With the 8.31 fF Cboost the
-       fs_hot case loses 47.0 mV of -196.2 mV (23.9 %, doc/studies/write_path, on the earlier bit
-       cell). Pending ``brief:periphery:boost_hold``.
+       10 % of the trough): on this design, with the 8.31 fF Cboost, met at tt (6.7 mV of
+       -213.7 mV, 3.2 %) and a strict listed miss at fs_hot (46.6 mV of -185.1 mV, 25.2 %), as
+       ``make pytest`` prints them. With the earlier 4.1 fF Cboost the fs_hot case lost 15.0 mV of
+       -125.6 mV. Pending ``brief:periphery:boost_hold``.
    * - P-2
-     - A boosted write puts about 1.48 V (VDDP minus NBL) across thin-oxide sg13_lv devices: the
-       active pull-down and the idle pull inverter in libas_write_drv, the column mux's NMOS and
-       the written cell's pass gate.
+     - A boosted write puts VDDP minus NBL across thin-oxide sg13_lv devices: the active pull-down
+       and the idle pull inverter in libas_write_drv, the column mux's NMOS and the written cell's
+       pass gate. That is about 1.56 V in the NBL driver's characterisation (NBL -359.1 mV at tt,
+       ``make pytest``) and 1.36 to 1.39 V on the block (NBL[3] -159.6 to -189.8 mV, the static
+       bench, ``doc/studies/ci_budget/results.txt``).
      - medium
      - None yet. The negative bitline brings this by its nature (the reference's section 3.3). The
        kit's limit on the voltage across an sg13_lv device was not read here (the SG13G2 Process
        Specification was not opened), and signoff does not check voltages across devices.
      - Not covered. Pending ``brief:device:boost_stress``.
    * - P-3
-     - The plan's section 2a estimated C_WL at about 7.5 fF and the reservoir at about 18 fF. The
+     - Libas architecture, section 2a, estimated C_WL at about 7.5 fF and the reservoir at about 18 fF. The
        extraction gave 30 to 33 fF of word line (22.2 fF of it the cells' wiring) and about 30 fF
        on the rail from the 16 drivers, so a 3.0 x 3.0 um reservoir landed at about 700 mV. The bit
        cell's single word-line stack (for tiling) later took C_WL to about 29 fF.

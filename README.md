@@ -6,19 +6,30 @@ driver, for a microcontroller team whose retention SRAM sleeps most of the time 
 correctly right after wake. The central block is a 16x16 array with a 4:1 column mux, signed off
 after extraction over the specification's corners and mismatch.
 
-The specification is `signoff/sram16x16.limits.toml`, an equal copy of the locked one. The reference
-is "Improvement of SRAM stability using read and write assist techniques" (Pullareddy,
-Sreenivasulu, Veerabadra Chary).
+The specification is `signoff/sram16x16.limits.toml`, an equal copy of the locked one, which lives in
+`../shared/lock/signoff/` beside the checkout. It is copied in with `rsync -rl --exclude pending
+../shared/lock/ .`, and signoff's lock check fails while the two differ. The reference is
+"Improvement of SRAM stability using read and write assist techniques" (Pullareddy, Sreenivasulu,
+Veerabadra Chary).
+
+A few terms used below. P1 is the PMOS of libas_lwl_gen that recharges the word-line rail VWL to
+VDDP while REN = 0. A stretch row is a row of the specification that signoff prints but that gates
+nothing (the bit cell's area, for one). Each line of `signoff/pending` is an open item: its key
+names the configuration and the check or row (`sram16x16:spec:write_margin`), or is one of the
+project's own (`brief:...`), and the rest of the line is its reason.
 
 ## The two commands
 
     make size     # the main job on the default 16x16 array
     make test     # builds from source (views, then the blocks' reduced netlists), runs pytest and `signoff run signoff/sram16x16.toml`, prints signoff/pending
 
-Both set up the Python environment (`.venv`, Python 3.11, from `pyproject.toml`) first.
+Both set up the Python environment (`.venv`, Python 3.11, from `pyproject.toml`) first. The quick
+check is `make pytest`, the build and the tests without the sign-off, whose tests took 81 s under
+`taskset -c 0,1` in the clean-clone CI. The whole `.ci/run` of a clean clone, which sets up and runs
+`make test`, took 282 s on this 8-core machine and 561 s on two cores (this design).
 
 `make size` builds every view (SPICE, GDS, LEF) of the committed design, `design/sram16x16.toml`, and
-prints its sizes and cell areas, with the bit cell's area against its stretch row (at most 8 um2)
+prints its sizes and the size and area of each cell, the block and its trim, with the bit cell's area against its stretch row (at most 8 um2)
 and whether that row is met. **The optuna sizer is not built yet**: the design file holds a hand
 first cut (the generator's from `doc/studies/lwl_sizing/` and `doc/studies/lwl_access/`), and
 `make size` does not search.
@@ -33,8 +44,8 @@ pytest prints its listed misses (cases that fail and stay in, marked xfail) in i
 `make vwl` runs the lwl bench (`signoff sim` on the extracted netlists) at every corner of the
 specification and prints a line per corner as it finishes: the word-line peak of the first and of the
 16th access at a 10 ns cycle, the access from which the peaks stay within 5 mV of each other, VWL
-with REN held at 1, and the wake time of the rail with REN = 0. It runs as many corners at once as
-the process may use cores (`python -m libas vwl --jobs N`).
+with REN held at 1, and the wake time of the rail with REN = 0. It uses every core that the process may
+use, one corner on each (`python -m libas vwl --jobs N` sets fewer).
 
 Every command finds the project's root from its own files, so `python -m libas` may be run from any
 folder. The tests that simulate need `PDK_ROOT` set to the folder that holds the ihp-sg13g2 kit.
@@ -102,8 +113,8 @@ forced 10 ps step the peaks sit 0.8 mV lower at tt.
 
 Every corner is steady from the first access. With REN held at 1 the chain alone sets VWL at 725
 (ss_cold) to 1042 mV (sf_hot). The planted fault `diode_stack_shorted` (a kit rsil of half a square
-from VDDP to VWL, `tests/faults/`) lifts the first peak above 1200 mV at the fs corners (1207 to 1210 mV with the 5.105 um reservoir) and is
-caught by wl_first_fs (`signoff run signoff/sram16x16.toml --only faults`).
+from VDDP to VWL, `tests/faults/`) lifts the first peak to 1205.8 and 1207.5 mV at the fs corners
+and is caught by wl_first_fs (the faults check of `signoff run` in the clean-clone CI, this design).
 
 The static bench runs on the block's reduced netlist (below) and one extracted libas_bitcell. Row
 15 is read once for each of its data patterns (all 0, all 1, alternating), with every other row
@@ -151,18 +162,18 @@ the lwl bench's netlist at 0.09 after 0.5 s. A clean clone's `.ci/run` with an e
 282 s on 8 cores (shared with other runs) and 561 s under `taskset -c 0,1`, of which `signoff run` was 448 s
 (this design, at the commit that adds the study; DR-5).
 
-The periphery's characterisation on the extracted netlists (tests/test_periphery_char.py, run by
-`make test`, which prints these lines from build/char; figures of 2026-12-23). Delays count from
-the 50 % point of the control edge.
+The periphery's characterisation on the extracted netlists (tests/test_periphery_char.py). `make
+pytest` prints a line for each case from build/char, and those lines are the figures of record. The
+table gives them for this design. Delays count from the 50 % point of the control edge.
 
 | case | limit | tt | other corner |
 |---|---|---|---|
-| precharge: BL and BLB of 16 cells from 0 V to within 10 mV of VDDP | 1 ns | 0.304 ns | 0.309 ns at fs_cold |
-| mux: -250 mV from DL to BL0 of 16 cells within 10 mV, NMOS path | 0.5 ns | 0.119 ns | 0.117 ns at sf_cold |
+| precharge: BL and BLB of 16 cells from 0 V to within 10 mV of VDDP | 1 ns | 0.334 ns | 0.339 ns at fs_cold |
+| mux: -250 mV from DL to BL0 of 16 cells within 10 mV, NMOS path | 0.5 ns | 0.140 ns | 0.137 ns at sf_cold |
 | sense amplifier: 50 mV, DL higher and DL lower, DOUT 1.5 ns after SEN | within 60 mV of the rail | 1200.0 and 0.0 mV | the same at sf_cold |
-| negative bitline into 16 cells: simulated against -VDD x Cboost / (Cboost + CBL) | 25 % | -277.9 against -286.1 mV | -271.0 against -265.2 mV at sf_cold |
-| CBL of 16 cells: reader (wiring and junctions) against a ramp's charge | 0.7 to 1.1 of the ramp's | 11.10 against 12.70 fF | not run |
-| boost hold: a write through the write driver, NBL driver and mux into 4 x 16 cells; BL0's trough and its loss 2 ns after BOOST_EN | trough under -80 mV, loss at most 10 % | printed by `make test` | -196.2 mV, 47.0 mV lost (23.9 %) at fs_hot with the 8.31 fF Cboost and the earlier bit cell: a listed miss |
+| negative bitline into 16 cells: simulated against -VDD x Cboost / (Cboost + CBL) | 25 % | -359.1 against -443.4 mV (0.810) | -360.4 against -415.7 mV (0.867) at sf_cold |
+| CBL of 16 cells: reader (wiring and junctions) against a ramp's charge | 0.7 to 1.1 of the ramp's | 11.87 against 15.01 fF (0.791) | not run |
+| boost hold: a write through the write driver, NBL driver and mux into 4 x 16 cells; BL0's trough and its loss 2 ns after BOOST_EN | trough under -80 mV, loss at most 10 % | -213.7 mV, 6.7 mV lost (3.2 %) | -185.1 mV, 46.6 mV lost (25.2 %) at fs_hot: a strict listed miss |
 
 Everything else of the specification is open, above all the benches that run on the block:
 `signoff/pending` lists each row with its reason, and the last line is SIGNOFF OPEN, which is not a sign-off.

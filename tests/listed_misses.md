@@ -6,8 +6,8 @@ A listed miss is a fault that the tests do not catch. It stays open here with it
 
 At review, a mutation score of `libas/measure` was run (seed 20261223, 40 single-point mutants:
 a comparison or arithmetic operator swapped, min and max swapped, or a number doubled), with
-`test_snm.py`, `test_wave.py`, `test_cbl.py` and `test_oplog.py` as the tests. We tried every
-mutant of that kind on the lines of its survivors, one at a time, on a scratch copy of the
+`test_snm.py`, `test_wave.py`, `test_cbl.py` and `test_oplog.py` as the tests. Every mutant of
+that kind on the lines of its survivors was then tried, one at a time, on a scratch copy of the
 checkout. The mutants below still survive those four files. Each change of figure in the table
 is the largest change of `lobe_sides` over every butterfly in `tests/cases/snm` and the two
 short sweeps of `test_lobes_closed_past_the_ends_of_a_short_sweep`, measured on that copy.
@@ -40,14 +40,43 @@ changes, by far less than the 10 µV that `static_post` prints.
 | `snm.py:216` | start index of the right lobe -1 to -2 | The index is only compared by `j > 0`, which both fail. Equivalent | None |
 | `snm.py:216` | start index of the left lobe -1 to -2 | As above. Equivalent | None |
 
+### Second score (seed 20261224)
+
+A second score (seed 20261224, 40 mutants, the fast unit tests only) left 11 survivors. Each was
+written again as a single-line edit of a copy of `libas/measure` (the score's own edit was not
+kept, so the edit in the table is the one tried here) and run against that module's fast test
+file, first with the tests of commit 1f7f30c, where every edit below survived, then with this
+tree's. Killed by a test added for it:
+
+| Place | Mutation tried | Test that kills it |
+| --- | --- | --- |
+| `wave.py:91` | last sample outside the band `[-1]` to `[-2]` | `test_settle_time_of_an_rc_edge_by_hand` (a ramp gives the same answer either way) |
+| `wave.py:55` | `len(t) < 2` to `< 4` | `test_crossing_of_two_and_three_samples` |
+| `wave.py:88` | the "not settled" message changed | `test_settled_by_fails_when_never_settled` (matches the whole message) |
+| `wave.py:118` | the run's start in the "outside the run" message from `t[0]` to `t[1]` | `test_level_at_interpolates_and_refuses_outside` (whole message, both ends) |
+| `ren_timing.py:61` | RSEL's fall at `vdd / 4` in place of `vdd / 2` | `test_fall_high_counts_from_rsel_half_supply` |
+| `ren_timing.py:17` | `FALL_END` 0.10 to 0.20 | `test_fall_ends_at_a_tenth_of_the_supply` |
+| `ren_timing.py:116` | the "not a sequence" raise dropped (an UnboundLocalError escapes) | `test_pick_fails_on_missing_or_garbled_input` (its "not a sequence" case) |
+| `cbl.py:106` | the re-raise for a C card with a bad value dropped (the card was left out) | `test_c_card_with_a_bad_value_fails` |
+| `cbl.py:129` | the raise for a MOS card without four nets dropped (a ValueError escapes) | `test_mos_card_with_three_nets_fails` |
+| `snm.py:256` | the square search's grid from `0.0` in place of `s[0]` | `test_hand_case_moved_off_ground_both_methods` |
+
+Still surviving, with the reason:
+
+| Place | Mutation tried | Why it survives | Slower test that catches it |
+| --- | --- | --- | --- |
+| `snm.py:219` | a lobe's sign from `sign[z]` in place of `sign[a + 1]` | Equivalent: `a` and `z` are consecutive sign changes, so the sign is the same from `a + 1` through `z` | None |
+| `snm.py:219` | `sign[a + 2]` in place of `sign[a + 1]` | Equivalent for every lobe that spans at least two of the 2001 lines; a lobe one line wide (a cell at the edge of monostability) would be dropped and read as 0 V. No test case has such a lobe | None |
+| `snm.py:256` | the square search's grid of 800 or 802 points in place of 801 | Changes the side by the grid step at most (on the hand case 451.10 mV at 801 points, 450.88 at 800, 449.78 at 802, against 451.11 by hand): within the search's stated accuracy of one step | None |
+
 ## Cases that fail
 
 Each is marked xfail in its test, so pytest lists it in its summary (`make test`) without failing
 CI, and each has its row in `signoff/pending`.
 
-| Test | What misses | Figure (make test, 2026-12-23) | Pending row |
+| Test | What misses | Figure (this design; `make pytest` prints it on its `boost_hold_fs_hot` line) | Pending row |
 | --- | --- | --- | --- |
-| `test_boost_holds_until_the_word_line_falls[fs_hot]` (tests/test_periphery_char.py) | BL0 keeps at least 90 % of its trough until the word line would fall | 47.0 mV lost of -196.2 mV, 23.9 % | `brief:periphery:boost_hold` |
+| `test_boost_holds_until_the_word_line_falls[fs_hot]` (tests/test_periphery_char.py) | BL0 keeps at least 90 % of its trough until the word line would fall | 46.6 mV lost of a -185.1 mV trough, 25.2 % | `brief:periphery:boost_hold` |
 
 ## Planted faults
 

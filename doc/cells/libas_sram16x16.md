@@ -112,7 +112,7 @@ over the block's area.
 
 ## Sign-off
 
-From `signoff run signoff/sram16x16.toml --only drc,lvs,pex,lef -v` on this build, with the nine
+From `signoff run signoff/sram16x16.toml --only drc,lvs,pex,lef -v` on this design, with the nine
 cells in the same run:
 
 | check | libas_sram16x16 | libas_sram16x4 |
@@ -122,10 +122,17 @@ cells in the same run:
 | pex | 1171.8 fF of wiring | 371.8 fF of wiring |
 | lef | 44 pins, 63.06 by 75.96 um | 35 pins, 22.74 by 75.96 um |
 
-The whole run took 11 s on three cores. For the block, Magic's extraction and netgen took about
-4 s for lvs and about 4 s more for the RC extraction.
+In the `signoff run` of the clean-clone CI on 8 cores (this design) the four checks took 16.4 s
+(drc), 7.0 s (lvs), 7.1 s (pex) and 1.9 s (lef) for all eleven cells; on two cores lvs and pex took
+16 s each. pex now reads the block's reduced netlist (its `extracted` entry), which holds the same
+1171.8 fF.
 
-`signoff extract signoff/sram16x16.toml libas_sram16x16 libas_sram16x4` took 7.0 s for both and wrote
-a flat netlist of 35,349 lines for the block (1902 devices, 21,367 capacitors and 12,077 resistors) and
-one of 10,460 lines for the trim (543 devices, 6152 capacitors and 3762 resistors). These are the
-figures of the design with the write trip study's bit cell, the 5.4 um reservoir and the 8.31 fF Cboost.
+`signoff extract signoff/sram16x16.toml libas_sram16x16 libas_sram16x4` (with `-D block_netlist=
+-D trim_netlist=`, as `python -m libas reduce` runs it in `make build`) takes about 7 s for both and
+writes flat netlists of about 35,400 lines for the block (1902 devices, 21,367 to 21,381 capacitors
+and 12,084 to 12,225 resistors) and 10,460 lines for the trim (543 devices, 6152 capacitors and
+3762 resistors). Magic's resistor count of the block changes from build to build of the same
+layout (DR-24); these ranges are from this design's builds in the study "CI budget"
+(`doc/studies/ci_budget`) and its two clean-clone CI runs. The reduced netlists that the benches
+simulate keep every device and capacitor and 10,680 to 10,742 of the block's resistors (3371 of the
+trim's).

@@ -17,7 +17,7 @@ the header and SEL_N can no longer be trusted.
 
 drv_p's source is VWL but its body is the NWell at VDDP. VWL never exceeds VDDP, so the junction
 never forward-biases, and LVS compares all four terminals. Note that the body effect raises drv_p's
-threshold as VWL sags below VDDP; the plan's section on the word line under access measures what
+threshold as VWL sags below VDDP; Libas architecture, section 2a (the word line under access), measures what
 that does to an access.
 
 ## Floorplan
