@@ -14,12 +14,14 @@ vdd vdd 0 {vdd}
 * Read, then a write one 10 ns cycle later
 * The operating point is the precharged state, so the read's own precharge is cut to 1 ns; the
 * write gets the full 5 ns. Edges take 100 ps. Read: REN and PRE_N rise at 1 ns, RSEL[15] and
-* CSEL[3] are up from 1.5 to 5.5 ns, SEN from 4.5 ns, REN falls at 6 ns. Write: the same 10 ns
-* later, with WE from 11 ns and BOOST_EN from 13.5 ns until REN falls at 16 ns.
+* CSEL[3] are up from 1.5 to 5.5 ns, SEN from 4.5 ns, REN falls at 6 ns. Write: PRE_N and WE rise
+* at 11 ns with REN held at 0, so P1 holds the rail and the word line rises to VDDP (bypass);
+* RSEL[15] is up from 11.5 to 15.5 ns, BOOST_EN from 13.5 ns; CSEL[3] and BOOST_EN fall at 16 ns,
+* once the word line is down, so the written cell stays on the boosted bitline until it closes.
 vpre pre_n 0 pwl(0 0 0.95n 0 1.05n {vdd} 5.95n {vdd} 6.05n 0 10.95n 0 11.05n {vdd} 15.95n {vdd} 16.05n 0)
-vren ren 0 pwl(0 0 0.95n 0 1.05n {vdd} 5.95n {vdd} 6.05n 0 10.95n 0 11.05n {vdd} 15.95n {vdd} 16.05n 0)
+vren ren 0 pwl(0 0 0.95n 0 1.05n {vdd} 5.95n {vdd} 6.05n 0)
 vrsel rsel15 0 pwl(0 0 1.45n 0 1.55n {vdd} 5.45n {vdd} 5.55n 0 11.45n 0 11.55n {vdd} 15.45n {vdd} 15.55n 0)
-vcsel csel3 0 pwl(0 0 1.45n 0 1.55n {vdd} 5.45n {vdd} 5.55n 0 11.45n 0 11.55n {vdd} 15.45n {vdd} 15.55n 0)
+vcsel csel3 0 pwl(0 0 1.45n 0 1.55n {vdd} 5.45n {vdd} 5.55n 0 11.45n 0 11.55n {vdd} 15.95n {vdd} 16.05n 0)
 vsen sen 0 pwl(0 0 4.45n 0 4.55n {vdd} 5.95n {vdd} 6.05n 0)
 vwe we 0 pwl(0 0 10.95n 0 11.05n {vdd} 15.95n {vdd} 16.05n 0)
 vboost boost_en 0 pwl(0 0 13.45n 0 13.55n {vdd} 15.95n {vdd} 16.05n 0)

@@ -131,15 +131,17 @@ def test_failed_extraction_fails_with_its_output(tmp_path: Path) -> None:
 
 
 def test_cboost_halved_design_gives_halved_cmim(tmp_path: Path) -> None:
-    """The design with Cboost's plate halved in length, built and reduced in a copy of the project:
-    its reduced block carries four cap_cmim of 1.6 x 1.65 um on the NBL lines (3.2 x 1.65 in this
-    design), so the reduced netlist follows the layout that it is made from (DR-26)."""
+    """The design with the planted fault tests/faults/cboost_halved.patch applied, built and reduced in
+    a copy of the project: its reduced block carries four cap_cmim of 1.6 x 1.65 um on the NBL lines
+    (3.2 x 1.65 in this design), so the reduced netlist follows the layout that it is made from (DR-26)."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
-    design = (ROOT / "design" / "sram16x16.toml").read_text()
-    assert re.search(r"^cboost_l = 3\.2$", design, re.M), "the test halves cboost_l = 3.2"
     (tmp_path / "design").mkdir()
-    (tmp_path / "design" / "sram16x16.toml").write_text(re.sub(r"^cboost_l = 3\.2$", "cboost_l = 1.6", design, flags=re.M))
+    shutil.copy(ROOT / "design" / "sram16x16.toml", tmp_path / "design" / "sram16x16.toml")
+    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "cboost_halved.patch")],
+                             cwd=tmp_path, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    assert re.search(r"^cboost_l = 1\.6$", (tmp_path / "design" / "sram16x16.toml").read_text(), re.M)
     shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
     built = subprocess.run([sys.executable, "-m", "libas", "build", "--design", str(tmp_path / "design" / "sram16x16.toml"),
                             "--out", str(tmp_path / "build")], cwd=ROOT, capture_output=True, text=True)

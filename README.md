@@ -52,14 +52,17 @@ folder. The tests that simulate need `PDK_ROOT` set to the folder that holds the
 
 ## Operation
 
-Every phase states REN. REN changes only while every word line is down: an access with REN = 0
-runs its word line at full VDDP, and a REN edge while a word line is up moves it.
+Every phase states REN. Reads run at the lowered level (REN = 1), and writes bypass it (REN = 0, the
+reference's PMOS bypass on write): at the lowered level the bit cell's trip point follows the word
+line down, and the extracted block did not write at sf_cold. REN changes only while every word
+line is down: a read with REN = 0 runs its word line at full VDDP, a write with REN = 1 at the
+lowered level, and a REN edge while a word line is up moves it.
 
 | phase | controls |
 |---|---|
 | precharge | PRE_N = 0, every RSEL = 0, SEN = 0, BOOST_EN = 0, REN = 0 (P1 recharges the VWL rail to VDDP) |
 | read | PRE_N = 1, REN = 1, then RSEL[r] = 1 and CSEL[c] = 1; SEN = 1 once the differential is developed; DOUT valid after SEN; RSEL falls, then REN |
-| write | PRE_N = 1, WE = 1, DIN, REN = 1, then RSEL[r] = 1 and CSEL[c] = 1; the write driver pulls the data line low; BOOST_EN = 1 drives it below ground while the word line is up; RSEL falls, then BOOST_EN and REN |
+| write | PRE_N = 1, WE = 1, DIN, REN = 0 (bypass: P1 holds the rail, so the word line rises to VDDP), then RSEL[r] = 1 and CSEL[c] = 1; the write driver pulls the data line low; BOOST_EN = 1 drives it below ground while the word line is up; RSEL falls, then CSEL and BOOST_EN once the word line is down |
 | sleep | SLEEP = 1, every other input at 0 (REN = 0) |
 | wake | SLEEP = 0 with REN = 0 and every RSEL = 0, so P1 charges the rail as VDDP rises; precharge; then a read |
 

@@ -8,7 +8,7 @@ which every word-line driver lifts its word line.
 |---|---|
 | VDDP | periphery supply (after the header) |
 | VSS | ground |
-| REN | 0: P1 recharges VWL to VDDP; 1: P1 off, the N path on |
+| REN | 0: P1 recharges VWL to VDDP, and holds it there through a write (bypass); 1: P1 off, the N path on |
 | VWL | the lowered word-line rail |
 
 ## Operation
@@ -36,6 +36,11 @@ at the chain's DC level, set by the bleeder's off current (its gate is on VSS) a
 followers' subthreshold current, 742 to 1042 mV over the corners. That is the level a word line held
 up for microseconds would reach. A bleeder gated by REN was rejected in the first cut because its
 microamperes put both drops in strong inversion (doc/studies/lwl_sizing).
+
+A write keeps REN at 0, so P1 holds the rail at VDDP and the selected word line rises to full
+VDDP. This is the reference's PMOS bypass on write. At the lowered level the bit cell's trip point
+follows the word line down, and the extracted block did not write the corner word at sf_cold
+(doc/design_review.rst, P-5).
 
 REN must change only while every word line is down. At every corner REN may rise up to 100 ps after
 RSEL and fall as soon as RSEL falls without moving the word line by 10 mV (doc/studies/ren_timing).
