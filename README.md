@@ -122,8 +122,8 @@ and is caught by wl_first_fs (the faults check of `signoff run` in the clean-clo
 The static bench runs on the block's reduced netlist (below) and one extracted libas_bitcell. Row
 15 is read once for each of its data patterns (all 0, all 1, alternating), with every other row
 holding 1, and the read level is the highest peak at WLMON. Then the corner word (row 15, CSEL3) is
-written with the inverse of all 1 and the boost fires 2 ns before the word line falls. The write
-level is the lowest WLMON while the word line is up, and V_NBL is the lower of BLMON and BLBMON when
+written with the inverse of all 1 through the bypass (REN = 0), and the boost fires 2 ns before the
+word line falls. The write level is the lowest WLMON while the word line is up, and V_NBL is the lower of BLMON and BLBMON when
 WLMON falls through half its level. The three transients let ngspice's truncation-error control set
 the step (at most 50 ps, trtol 1). The post script then runs the butterflies and the bitline sweep
 at those levels on a deck that holds the extracted libas_bitcell alone (`libas/measure/cell_dc.py`
@@ -132,17 +132,25 @@ composes it from the run's own header and cells, with `benches/static_cell.sp`; 
 signoff/sram16x16.toml static --corner X` on this design, with the CPU time of each run, are in
 `doc/studies/ci_budget/results.txt` (section "static: figures per corner").
 
-The read-SNM row (at least 120 mV) is met at all five corners (300.7 to 423.1 mV in that file). The
-write-margin row (at least 150 mV) is missed at all five (-209.1 to 130.2 mV). Where the cell writes, it flips before the boost and then drains the boost
-through its pass gate and pull-down, so the bitline is back at about -12 mV when the word line
-falls, and the margin is about V_flip plus 12 mV. At sf_cold V_flip is below ground at the write
-level, the cell does not flip, and it pulls BLMON up to +162 mV. The block's word line lands 40 to 75
-mV below the lwl bench's level, which takes the same off V_flip (`doc/design_review.rst`, P-3 and
-P-5; pending `sram16x16:spec:write_margin`). At the crossings of the specification's ranges
-(ss_cold, ff_hot and the cap_wcs copies of the fs and sf corners, run once outside CI, output in
-`doc/studies/ci_budget/crossings.txt`) the block runs at all six; read SNM is 282.7 to 428.8 mV, and
-the write margin is missed at four (-185.5 mV at ss_cold, where the cell does not flip, to 91.4 mV)
-and reaches 156.2 and 160.0 mV at ff_hot and fs_hot_cw.
+The read-SNM row (at least 120 mV) is met at all five corners (300.7 to 423.1 mV). The write-margin
+row (at least 150 mV) is met at all five (375.1 to 460.6 mV). The bypassed write flips the cell
+within about 0.3 ns of the word line's rise, so the boost finds it flipped and its pull-down drains
+the boost, and the margin is almost all V_flip at the write level of 1067 to 1147 mV. At the
+crossings of the specification's ranges (ss_cold, ff_hot and the cap_wcs copies of the fs and sf
+corners, run once outside CI) read SNM is 282.7 to 428.8 mV and the write margin 299.7 to 540.6 mV.
+These figures are from `signoff sim` on this design, in `doc/studies/rw` (`static.txt`,
+`crossings.txt`). At the lowered level the same design missed the write margin at every corner and
+did not write at sf_cold, which is why writes now bypass it (`doc/design_review.rst`, P-5).
+
+The rw bench (`benches/rw.sp`) reads the corner word, which holds 1 while the twelve half-selected
+cells of its row hold 0, and then writes 0 into it through the bypass with the boost, at a 10 ns
+cycle. It prints nbl_mv (the lowest BLMON in the write), bl_diff_mv (BL - BLB 3 ns after WLMON
+crosses half its peak), half_select_flips (after the read and at the end), write_fails,
+read_fails (DOUT strobed at 5.9 ns), access_ns and DOUT's delay after SEN. At its ten corners and
+in the 40 mismatch samples at fs_hot every row is met: nbl_mv -99.7 to -122.5 mV (at most -80),
+bl_diff_mv 644.5 to 1119.1 mV nominal and at least 488.8 mV over the samples, no flip, no failed
+write or read (`doc/studies/rw`, this design; `make test` prints them). DOUT rises before SEN at
+eight of the ten corners, by up to 1.25 ns (pending `brief:sense_amp:dout_gating`).
 
 ### The reduced netlist and the CI budget
 
@@ -204,7 +212,7 @@ Everything else of the specification is open, above all the benches that run on 
 | `libas/reduce.py` | the blocks' reduced netlists: `signoff extract`'s, with the wire resistors under 5 ohm merged (`python -m libas reduce`, run by `make build`) |
 | `libas/sim.py` | ngspice runs of the characterisation benches at a corner of the specification, on netlists from `signoff extract` |
 | `design/sram16x16.toml` | the sizes in use (a hand first cut) |
-| `benches/` | ngspice decks run by signoff on the extracted netlists: `static.sp` (SNM), `static_cell.sp` (its DC analyses on the bit cell alone, run by its post script), `lwl.sp` (the word line under access, wake and DC level); `periphery/`: Jinja2 decks of the periphery's characterisation, run by pytest |
+| `benches/` | ngspice decks run by signoff on the extracted netlists: `static.sp` (SNM), `static_cell.sp` (its DC analyses on the bit cell alone, run by its post script), `lwl.sp` (the word line under access, wake and DC level), `rw.sp` (a read and a bypassed, boosted write of the corner word); `periphery/`: Jinja2 decks of the periphery's characterisation, run by pytest |
 | `signoff/` | the sign-off configuration, the locked limits, and `pending` |
 | `tests/` | pytest; inputs written here in `tests/cases/`, planted faults in `tests/faults/`; `tests/listed_misses.md` lists what the tests know they miss |
 | `doc/design_review.rst` | the project's review table: each finding, its severity, its fix and what covers it |
@@ -217,5 +225,6 @@ Everything else of the specification is open, above all the benches that run on 
 | `doc/studies/write_path/` | one boosted write on the extracted block: where the level goes, CBL of the written path, Cboost |
 | `doc/studies/block_rate/` | the extracted block's simulation rate, lever by lever |
 | `doc/studies/ci_budget/` | step control and the reduced netlist checked against their references; CPU per bench and corner; the lwl, trim and block rates; the static bench at the crossings |
+| `doc/studies/rw/` | the bypassed write on the static bench, the rw bench at its corners and 40 samples, its hand checks |
 
 Nothing under `build/` is committed: GDS, extracted netlists and waveforms are rebuilt.
