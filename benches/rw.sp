@@ -133,13 +133,13 @@ meas tran dout0_s find v(dout0) at=5.9n
 let read_fails = (dout3_s lt half) + (dout2_s lt half) + (dout1_s lt half) + (dout0_s lt half)
 
 * Access time and DOUT against SEN, on DOUT[3]
-* DOUT can rise before SEN (the isolation devices pass the data line to the latch while SEN is low),
-* so the delay from SEN is signed, and both may be missing when the read fails.
+* The delay from SEN is signed, so that a DOUT that moves before SEN shows as negative. Both are
+* missing when DOUT[3] never rises.
+* A failed measure leaves t_dout at 0, so the two figures are left out without an error.
 meas tran t_rsel when v(rsel15)=$&half rise=1
 meas tran t_sen when v(sen)=$&half rise=1
+let t_dout = 0
 meas tran t_dout when v(dout3)=$&half rise=1
-let access_ns = (t_dout - t_rsel) * 1e9
-let dout_after_sen_ns = (t_dout - t_sen) * 1e9
 
 * Write
 meas tran bl_low min v(blmon) from=11n to=18n
@@ -170,7 +170,13 @@ print half_select_flips
 print write_fails
 print read_fails
 print wl_read_mv
-print access_ns
-print dout_after_sen_ns
+if t_dout > 0
+  let access_ns = (t_dout - t_rsel) * 1e9
+  let dout_after_sen_ns = (t_dout - t_sen) * 1e9
+  print access_ns
+  print dout_after_sen_ns
+else
+  echo DOUT[3] does not rise in the read
+end
 .endc
 .end

@@ -4,8 +4,8 @@ Design review table
 Each row is a finding against the design set out in Libas architecture, or against the built cells: the case that fails, how much it
 matters, the fix (or why there is none) and the test or run that covers it now. DR-1 to DR-12 come
 from the first review of Libas architecture, DR-13 to DR-20 from the second (the word line under access);
-DR-19 and DR-20 are the two cases of a second reading of it; DR-23 to DR-26 are from the
-third review (the CI budget). P-1 onwards are findings of the
+DR-19 and DR-20 are the two cases of a second reading of it; DR-21 to DR-27 are from the
+third review (the write and the CI budget on the extracted block). P-1 onwards are findings of the
 work on the drawn cells. A row that is not yet covered names its line in ``signoff/pending``.
 
 Severity: *high* loses data or voids a sign-off figure, *medium* gives a figure that is wrong but
@@ -32,9 +32,11 @@ generator.
        pin is printed for information only.
      - The static bench reads V_NBL at BLMON on the extracted block when WLMON falls through half
        its level, and prints NBL[3] apart (``signoff run``). It shows the pin and the bitline far
-       apart: NBL[3] reaches -155 to -191 mV while BLMON is back at about -12 mV when the word line
-       falls, because the written cell drains the boost (P-5). The write-margin row is missed at
-       every corner. Pending ``sram16x16:spec:write_margin``.
+       apart: NBL[3] reaches -190 to -215 mV while BLMON is back at about -7 mV when the word line
+       falls (the static bench at the five corners and the crossings), because the written cell
+       drains the boost (P-5). With writes through the bypass
+       (DR-21) the write-margin row is met at the five corners, 375.1 to 460.6 mV
+       (``doc/studies/rw/static.txt``, this design).
    * - DR-2
      - The first read after wake ran with the word line at full VDDP, because P1 charged VWL in
        sleep and only the bleeder pulled it down.
@@ -86,8 +88,12 @@ generator.
        after 0.9 s, the lwl netlist 0.09 after 0.5 s. At those rates the benches still to come
        (rw at 10 corners and 40 samples, wake at 2, march at 5 on the trim, and the faults at
        their judging corners) add about 4,000 to 4,600 CPU-s, about 34 to 39 min on 2 cores, for a
-       projected CI of 43 to 49 min. The projection is not a measurement: each new bench is timed
-       in a whole 2-core CI before the next (``brief:budget:block_rate``).
+       projected CI of 43 to 49 min. With the rw bench (10 corners and 40 samples) and the four new
+       fault entries, a clean clone's ``.ci/run`` took 2839 s (47.3 min) under ``taskset -c 0,1``
+       while the machine's other six cores ran other simulations (``signoff run`` 2659 s, of which
+       the rw runs took 57 to 99 s each, about 3,730 s in all). Wake, march, leak and drv are still
+       to come, at about 10 min more, so the margin under 60 min is small
+       (``brief:budget:block_rate``).
    * - DR-6
      - The diode stack is too deep for SG13G2, and the word-line level moves against the cell.
      - medium
@@ -187,13 +193,21 @@ generator.
      - medium
      - Taken on the first read, of a word the bench set, before any write, signed by the expected
        data and timed from half of that access's own peak.
-     - Not yet: no rw bench (``brief:bench:rw``).
+     - The rw bench (``signoff run``): bl_diff_mv on the first read of the corner word, which the
+       bench set to 1, signed BL - BLB, 3 ns after WLMON crosses half of that read's peak; 644.5 to
+       1119.1 mV at its corners and at least 488.8 mV over the 40 fs_hot samples
+       (``doc/studies/rw``, this design).
    * - DR-18
      - Halving Cboost can leave the undershoot inside -80 to -250 mV, so the fault is not caught.
      - medium
      - Its entries run where the undershoot is shallowest (cap_bcs). The sizer prints each entry's
        catch condition, and a miss is listed.
-     - Not yet: no rw bench and no fault (``brief:fault:cboost_halved``).
+     - The fault ``cboost_halved`` (tests/faults/cboost_halved.patch) has two entries: on
+       ``nbl_undershoot_fs_hot``, the row at fs_hot, where the clean undershoot is shallowest
+       (-99.7 mV, cap_bcs), and on ``write_ss_cold``. In the clean-clone CI the first is caught
+       (-61.4 mV against at most -80) and the second misses as expected before the run (0 failed
+       writes at ss_cold, DR-22, ``sram16x16:faults:cboost_halved_write``). The sizer is not built,
+       so it prints no catch condition.
    * - DR-19
      - Read SNM taken at a sagged word-line level and write margin at a rested one: after a write
        the rail is still low when the read is measured, and back-to-back writes see a lower level
@@ -207,7 +221,9 @@ generator.
        corners; the patterns differ by 3.1 to 9.4 mV, all 0 the lowest. The write level is the
        lowest WLMON in the boosted write, 737.1 to 760.0 mV (``signoff sim`` of the static bench,
        this design, ``doc/studies/ci_budget/results.txt``). The lwl bench shows the first and the
-       16th access within 3.6 mV. The write-margin row is missed (``sram16x16:spec:write_margin``).
+       16th access within 3.6 mV. Writes now bypass the lowered level (DR-21), and the write level,
+       the lowest WLMON in the boosted write, is 1066.6 to 1146.6 mV over the acceptance corners and
+       the crossings (``doc/studies/rw``).
    * - DR-20
      - REN = 0 before or during a write lets P1 charge VWL to VDDP, so the next access runs near
        full VDD and can flip half-selected cells, and the Verilog model stays clean.
@@ -219,6 +235,27 @@ generator.
        (``doc/studies/ren_timing``): REN may rise up to 0.10 ns after RSEL and fall as soon as RSEL
        falls at all six corners; REN 1.0 ns late or early puts the word line at 1.19 to 1.22 V.
        The benches keep 0.5 ns on both sides. No Verilog model yet (``brief:view:verilog``).
+   * - DR-21
+     - The write at the lowered level does not write at sf_cold, and elsewhere the row reads V_flip
+       plus about 10 mV, because V_flip follows the word line down.
+     - high
+     - Writes bypass the lowered level: REN stays 0 through a write, so P1 holds the rail and the
+       word line rises to VDDP (the reference's PMOS bypass on write), and CSEL falls after RSEL,
+       once the word line is down. The README's operation table and the static and rw benches
+       follow it. The lowered-level write is kept as the rival in ``doc/studies/rw``, with its
+       figures from ``doc/studies/ci_budget/results.txt``.
+     - The static bench (``signoff run``): write margin 375.1 to 460.6 mV at the five corners, 299.7
+       to 540.6 mV at the crossings. The rw bench at ten corners and 40 fs_hot samples: no failed
+       write, no half-selected cell changed (``doc/studies/rw``, this design).
+   * - DR-22
+     - The boost node floats after BOOST_EN, so a cell that does not flip drives NBL positive.
+     - medium
+     - No circuit change. The bypassed write flips the cell within about 0.3 ns of the word line's
+       rise, before the boost fires. A holding boost stays a rival for a denser cell that needs the
+       lowered write level.
+     - The rw bench: no failed write at any corner or sample, and at ss_cold (``write_ss_cold``).
+       The Cboost-halved fault's ``write_ss_cold`` entry is the expected miss that shows the boost
+       is not needed for the write here (``sram16x16:faults:cboost_halved_write``).
    * - DR-23
      - CI ran 81 minutes on 8 cores and a fault entry (the pass gate on read SNM) stopped at
        signoff's 60-minute time-out.
@@ -260,6 +297,18 @@ generator.
        design, built and reduced in a copy, carries four cap_cmim of 1.6 x 1.65 um on NBL against
        3.2 x 1.65 um in this design. The diode fault's entry rebuilds and is caught by
        ``wl_first_fs`` (``signoff run``, faults).
+   * - DR-27
+     - Under bypassed writes the diode short cannot flip a half-selected cell in a design that
+       passes half_select_flips.
+     - low
+     - The half-select entry stays as a miss by construction, one run at fs_hot; an entry on read
+       SNM at fs_hot is added, expected to catch by about 1 mV; ``wl_first_fs`` stays the firm
+       catch.
+     - ``signoff run``, faults, in the clean-clone CI: ``diode_stack_shorted`` caught by wl_first_fs
+       (1207.5 mV against at most 1025), ``diode_stack_shorted_snm`` caught by ``read_snm_fs_hot``
+       (119.06 mV against at least 120), ``diode_stack_shorted_flips`` a miss as expected (0 flips
+       at fs_hot with the read's word line at 1200.8 mV; listed as
+       ``sram16x16:faults:diode_stack_shorted_flips``).
    * - P-1
      - In libas_write_drv the idle pull-down has its source on NBL and its gate at VSS, and
        libas_nbl_drv's switch is gated by K at VSS, so both conduct while NBL is boosted and bleed
@@ -284,8 +333,8 @@ generator.
      - A boosted write puts VDDP minus NBL across thin-oxide sg13_lv devices: the active pull-down
        and the idle pull inverter in libas_write_drv, the column mux's NMOS and the written cell's
        pass gate. That is about 1.56 V in the NBL driver's characterisation (NBL -359.1 mV at tt,
-       ``make pytest``) and 1.36 to 1.39 V on the block (NBL[3] -159.6 to -189.8 mV, the static
-       bench, ``doc/studies/ci_budget/results.txt``).
+       ``make pytest``) and 1.39 to 1.42 V on the block (NBL[3] -190.0 to -215.3 mV, the static
+       bench with writes through the bypass, ``doc/studies/rw``, this design).
      - medium
      - None yet. The negative bitline brings this by its nature (the reference's section 3.3). The
        kit's limit on the voltage across an sg13_lv device was not read here (the SG13G2 Process
@@ -332,17 +381,45 @@ generator.
        every corner, which the cell reaches only with a longer pull-up than the 3.36 um column pitch
        holds (doc/studies/write_trip), or a write level at the lwl bench's, which waits for P-3. No
        limit was changed.
-     - The static bench on the block (``signoff run``): the write-margin row is printed as missed.
-       Pending ``sram16x16:spec:write_margin``.
+     - Mended by DR-21: writes bypass the lowered level. The static bench on the block
+       (``signoff run``) meets the write-margin row at the five corners, 375.1 to 460.6 mV
+       (``doc/studies/rw/static.txt``, this design). The three attempts above are kept as the record
+       of the lowered-level write, now the rival.
    * - P-6
      - Two timing faults of the column periphery, seen in the block's write and read studies.
-       DOUT[3] rises 0.87 ns before SEN, because the isolation PMOS pass DLB to the latch while
-       SEN is low (``doc/studies/block_rate``). CSEL[3] falls about 0.15 ns before WLMON reaches
-       half its level, so the bitlines are cut from the data lines while the far cell is still
-       open and BLBMON drops to 0.95 V at tt and 0.86 V at fs_hot (``doc/studies/write_path``).
+       DOUT[3] rises before SEN, because the isolation PMOS pass DLB to the latch while SEN is low:
+       0.87 ns at tt in ``doc/studies/block_rate``, and up to 1.25 ns at eight of the rw bench's ten
+       corners (``doc/studies/rw``). CSEL[3] fell about 0.15 ns before WLMON reached half its level
+       in the write, so the bitlines were cut from the data lines while the far cell was still open
+       (``doc/studies/write_path``).
      - medium
-     - None yet. The static bench reads neither DOUT nor the unwritten bitline; the rw bench will.
-     - Not covered. Pending ``brief:sense_amp:dout_gating``, ``brief:colmux:csel_timing``.
+     - CSEL now falls 0.5 ns after RSEL in every write, once the word line is down (the README's
+       operation table, the static and rw benches). libas_sense_amp drives DOUT through NOR(SB,
+       sen_n) with a local SEN inverter, so DOUT is held at 0 while SEN = 0; the same gate is
+       repeated on S so that both latch nodes carry the same load (``doc/cells/libas_sense_amp.md``).
+     - The rw bench prints dout_after_sen_ns at every corner (``doc/studies/rw/corners.txt``, this
+       design); ``tests/test_sense_amp.py`` checks the gate's logic and
+       ``tests/test_periphery_char.py`` checks DOUT near 0 before SEN on the extracted cell.
+   * - P-7
+     - The data lines are not precharged. Libas architecture, section 1, has PRE_N = 0 precharge
+       the bitlines and the data lines, but no device of the column periphery drives DL and DLB
+       while every CSEL and WE is low, so they float at a level set by leakage (0.23 V on DL of bit
+       0 at fs_hot, sample 22). When CSEL rises, the low data line shares its charge with the bitline
+       that should stay high. In the clean-clone CI the rw bench misread bit 0 of the corner word at
+       fs_hot sample 22 (DOUT[0] 0.3 mV at the strobe, read_fails = 1), and in 5 of the 40 samples
+       (13 in an earlier build) DOUT[3] was high before any read, so a stored 1 read correctly could
+       not be told from a stuck DOUT. DOUT is now gated by SEN (P-6), which removes the stuck level
+       from DOUT but not the low data line.
+     - high
+     - None yet. The same sample run again with CSEL[3] raised during the precharge, so that the
+       precharge charges the data lines through the selected column, read every bit right (DL of bit
+       0 at 1.01 V when PRE_N rose, DOUT[0] 1.196 V at the strobe). Two fixes are open: data-line
+       precharge devices on PRE_N in the column group, which section 1 already asks for, or CSEL
+       raised during the precharge, which changes the operation table and needs a review of the
+       architecture first. No row of the specification reads read_fails, so CI does not fail on it.
+     - Seen in the clean-clone CI's rw runs at fs_hot (``build/signoff/sram16x16/spec/rw``,
+       sample 22) and in a rerun of that sample with the data lines saved, outside CI. Pending
+       ``brief:colmux:data_line_precharge``.
 
 Left open by the first review and not yet covered: the sense amplifier's offset under mismatch
 against the 100 mV differential (``brief:sense_amp:offset``) and the header's in-rush on wake

@@ -319,7 +319,7 @@ class _Array:
 
         # VSS: across on Metal3 to a stack down to the generator's Metal5 plate, which ends at its top
         # edge. The stack stands above that edge, so V4 keeps its spacing to the MIM below.
-        lwl_top = self.lwl.y + self.lwl_gen.bbox()[3]
+        lwl_top = tech.snap(self.lwl.y + self.lwl_gen.bbox()[3])
         plate = _widest([self.lwl.rect(r) for r in _shapes(self.lwl_gen, tech.METAL5, "VSS")])
         if plate.y1 < lwl_top or plate.x1 - plate.x0 < STACK_PAD:
             raise FieldError(f"{self.lwl_gen.name}: its VSS Metal5 plate does not reach its top edge")

@@ -158,7 +158,15 @@ class _Builder:
         row_top = row_y + max(heights["sense_amp"], heights["nbl_drv"])
         row_m3_top = max(r.y1 for p in (sa, nbl) for r in p.rects() if r.layer == tech.METAL3) - self.y0
         csel_y = [tech.snap(row_m3_top + space + LINE / 2 + k * TRACK) for k in range(COLUMNS)]
-        mux_y = tech.snap(csel_y[-1] + LINE / 2)
+        # The mux over the CSEL tracks, its tie NW.f clear of the row's wells, and its Metal1 (with
+        # the VSS strap's Via1 landing that hangs below its rail) M1.b clear of the VDDP line.
+        mux_drawing = self.drawings["colmux"]
+        mux_tie = min(r.y0 for r in mux_drawing.rects if r.layer == tech.ACTIV)
+        mux_vss = next(pin.rect for pin in mux_drawing.pins if pin.net == "VSS")
+        mux_m1 = min(min(r.y0 for r in mux_drawing.rects if r.layer == tech.METAL1),
+                     mux_vss.y1 - (tech.VIA_SIZE + 2 * tech.VIA_ENDCAP))
+        mux_y = tech.snap(max(csel_y[-1] + LINE / 2, row_top + tech.NW_SPACE_PTAP - mux_tie,
+                              self._vddp_line(sa, nbl)[1] + tech.M1_SPACE - mux_m1))
         csel = [bus("CSEL", k) for k in range(COLUMNS)]
         mux_nets = {f"{line}{k}": bus(line, c) for k, c in enumerate(g.columns()) for line in ("BL", "BLB")}
         mux_nets.update({f"CSEL{k}": csel[k] for k in range(COLUMNS)})
@@ -169,8 +177,6 @@ class _Builder:
                            {"BL": bus("BL", c), "BLB": bus("BLB", c), "PRE_N": "PRE_N", "VDDP": "VDDP"})
                 for k, c in enumerate(g.columns())]
         top = tech.snap(pre_y + heights["precharge"] + self._top_margin())
-        mux_tie = min(r.y0 for r in self.drawings["colmux"].rects if r.layer == tech.ACTIV)
-        assert row_top + tech.NW_SPACE_PTAP <= mux_y + mux_tie + 1e-9, "the mux's tie is too close to the wells below"
 
         self._supplies(wd, sa, nbl, mux, pres)
         self._controls(wd, sa, nbl, mux, we_y, boost_y, sen_y, dout_y, csel_y)
@@ -178,6 +184,11 @@ class _Builder:
         self._bitlines(pres, top)
         self._pins(pres, wd, we_y, boost_y, sen_y, csel_y, top)
         return self.part
+
+    def _vddp_line(self, sa: Placement, nbl: Placement) -> tuple[float, float]:
+        """The VDDP line over the sense amplifier and the NBL driver: M1.b above the higher rail."""
+        y0 = tech.snap(max(self.pin_of(nbl, "VDDP").y1, self.pin_of(sa, "VDDP").y1) + tech.M1_SPACE)
+        return y0, y0 + RAIL
 
     def _top_margin(self) -> float:
         """Room above the precharge row for the array's bottom row, whose substrate tie and its pSD
@@ -202,8 +213,7 @@ class _Builder:
 
         # VDDP line over the sense amplifier and the NBL driver, with straps down to their rails.
         sa_vddp, nbl_vddp = self.pin_of(sa, "VDDP"), self.pin_of(nbl, "VDDP")
-        line_y0 = tech.snap(max(nbl_vddp.y1, sa_vddp.y1) + tech.M1_SPACE)
-        vddp_line = (line_y0, line_y0 + RAIL)
+        vddp_line = self._vddp_line(sa, nbl)
         self.rect(tech.METAL1, 0.0, vddp_line[0], WIDTH, vddp_line[1], "VDDP")
         # The NBL driver's rail ends in the column that feeds it: the strap covers both.
         on_rail = [r for r in self.shapes(nbl, tech.METAL1, "VDDP") if r.y1 > nbl_vddp.y0 + 1e-9]

@@ -97,12 +97,16 @@ def test_sense_amp_resolves_50_mv(netlists, corner_name: str, dl_high: bool) -> 
     t, (dout, sen) = wave.read_wrdata(folder / "sense_amp.txt", 2)
     start = wave.crossing(t, sen, corner.vdd / 2, "rise")
     level = wave.level_at(t, dout, start + SENSE_S)
+    before = float(dout[t <= start].max())
     rail = corner.vdd if dl_high else 0.0
     record(folder.name, f"DOUT {level * 1e3:.1f} mV 1.5 ns after SEN's 50 % point at {start * 1e9:.3f} ns (DL "
                         f"{'higher' if dl_high else 'lower'} by 50 mV; limit within {SENSE_FRACTION * corner.vdd * 1e3:.0f} "
-                        f"mV of {rail * 1e3:.0f} mV); ngspice's own reading {measured * 1e3:.1f} mV")
+                        f"mV of {rail * 1e3:.0f} mV); ngspice's own reading {measured * 1e3:.1f} mV; "
+                        f"at most {before * 1e3:.1f} mV before that point")
     assert abs(level - measured) < 0.001
     assert wave.near_rail(level, rail, corner.vdd, SENSE_FRACTION)
+    # DOUT is gated by SEN, so it holds 0 until SEN rises.
+    assert wave.near_rail(before, 0.0, corner.vdd, SENSE_FRACTION)
 
 
 @pytest.mark.parametrize("corner_name", ["tt", "sf_cold"])

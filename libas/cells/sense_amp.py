@@ -12,6 +12,11 @@ from ..layout import Drawing, Rect
 
 CELL = "libas_sense_amp"
 PORTS = ("DL", "DLB", "SEN", "DOUT", "VDDP", "VSS")
+# Left-half nets and their names on the mirror side
+MIRRORED = {"DL": "DLB", "S": "SB", "SB": "S", "dout_dummy": "DOUT", "dout_mid_dummy": "dout_mid",
+            "sen_n_dummy": "sen_n"}
+WIDTHS = ("latch_n_w", "latch_p_w", "tail_w", "iso_w", "buf_p_w", "buf_n_w", "en_p_w", "en_n_w", "sen_inv_p_w",
+          "sen_inv_n_w")
 
 # Four bit-cell column pitches (libas_bitcell is 3.36 um wide): one sense amplifier per data bit.
 PITCH_WIDTH = 4 * 3.36
@@ -24,10 +29,15 @@ TRACK_PITCH = LINE + tech.MX_SPACE
 # Half a Via1 cut plus its Metal1 enclosure across the line (V1.c): how far a cut's centre stays
 # inside the end of a Metal1 strap along its length.
 VIA_INSET = tech.VIA_SIZE / 2 + tech.VIA_ENCL
-# Gap from the DL landing out to the dummy inverter (and from DLB to the buffer): M1.b and a margin.
+# Gap from the DL landing out to the dummy gate (and from DLB to the output gate): M1.b and a margin.
 BUFFER_GAP = 0.40
-# Metal2 over the dummy inverter's output via: the least length of a line that meets M2.d.
+# Metal2 over the dummy gate's output via: the least length of a line that meets M2.d.
 DUMMY_LINE = tech.snap(math.ceil(tech.MX_AREA / LINE / tech.GRID) * tech.GRID)
+# The sen_n lines on Metal2 are the cut plus V1.c wide, narrower than LINE, so that they keep M2.b from
+# DL or DLB on one side and from a CSEL line of the column group that can pass on the other.
+SEN_N_LINE = tech.VIA_SIZE + 2 * tech.VIA_ENCL
+# Height of the Metal1 under the Via1 on a SEN inverter's drain: the strip alone is short of M1.d.
+INV_LANDING = tech.snap(math.ceil(tech.M1_AREA / LINE / (2 * tech.GRID)) * 2 * tech.GRID)
 # Length of the port shapes along the edge they sit on.
 PIN_LENGTH = 0.5
 
@@ -40,12 +50,16 @@ class SenseAmp:
     iso_w: float = 0.5
     buf_p_w: float = 0.6
     buf_n_w: float = 0.3
+    en_p_w: float = 0.6
+    en_n_w: float = 0.3
+    sen_inv_p_w: float = 0.3
+    sen_inv_n_w: float = 0.3
     l: float = 0.13
     latch_l: float = 0.13
     name: str = CELL
 
     def __post_init__(self) -> None:
-        for field in ("latch_n_w", "latch_p_w", "tail_w", "iso_w", "buf_p_w", "buf_n_w"):
+        for field in WIDTHS:
             check_width(self.name, field, getattr(self, field), tech.MOS_MIN_W)
         for field in ("l", "latch_l"):
             check_width(self.name, field, getattr(self, field), tech.MOS_MIN_L)
@@ -60,17 +74,26 @@ class SenseAmp:
             Mos("tail", "nmos", self.tail_w, self.l, "tail", "SEN", "VSS", "VSS"),
             Mos("iso_dl", "pmos", self.iso_w, self.l, "S", "SEN", "DL", "VDDP"),
             Mos("iso_dlb", "pmos", self.iso_w, self.l, "SB", "SEN", "DLB", "VDDP"),
-            Mos("buf_p", "pmos", self.buf_p_w, self.l, "DOUT", "SB", "VDDP", "VDDP"),
+            # DOUT = NOR(SB, sen_n): 0 while SEN = 0, SB inverted once SEN = 1.
+            Mos("buf_p", "pmos", self.buf_p_w, self.l, "DOUT", "SB", "dout_mid", "VDDP"),
+            Mos("en_p", "pmos", self.en_p_w, self.l, "dout_mid", "sen_n", "VDDP", "VDDP"),
             Mos("buf_n", "nmos", self.buf_n_w, self.l, "DOUT", "SB", "VSS", "VSS"),
-            # The same inverter on S, its output left open: it loads S as the buffer loads SB.
-            # Dummy load on S, equal to the DOUT buffer on SB, so the latch sees no offset from it.
-            Mos("dummy_p", "pmos", self.buf_p_w, self.l, "dout_dummy", "S", "VDDP", "VDDP"),
+            Mos("en_n", "nmos", self.en_n_w, self.l, "DOUT", "sen_n", "VSS", "VSS"),
+            Mos("sen_inv_p", "pmos", self.sen_inv_p_w, self.l, "sen_n", "SEN", "VDDP", "VDDP"),
+            Mos("sen_inv_n", "nmos", self.sen_inv_n_w, self.l, "sen_n", "SEN", "VSS", "VSS"),
+            # The same gate again on S, with its own SEN inverter and its output left open, so that S
+            # carries the load that the output gate puts on SB, Miller charge included.
+            Mos("dummy_p", "pmos", self.buf_p_w, self.l, "dout_dummy", "S", "dout_mid_dummy", "VDDP"),
+            Mos("dummy_en_p", "pmos", self.en_p_w, self.l, "dout_mid_dummy", "sen_n_dummy", "VDDP", "VDDP"),
             Mos("dummy_n", "nmos", self.buf_n_w, self.l, "dout_dummy", "S", "VSS", "VSS"),
+            Mos("dummy_en_n", "nmos", self.en_n_w, self.l, "dout_dummy", "sen_n_dummy", "VSS", "VSS"),
+            Mos("dummy_sen_inv_p", "pmos", self.sen_inv_p_w, self.l, "sen_n_dummy", "SEN", "VDDP", "VDDP"),
+            Mos("dummy_sen_inv_n", "nmos", self.sen_inv_n_w, self.l, "sen_n_dummy", "SEN", "VSS", "VSS"),
         ]
 
     def spice(self) -> str:
         title = (f"{self.name}: latch sense amplifier with PMOS input isolation, fired by SEN = 1; "
-                 "DOUT = 1 when DL > DLB; written by libas from its design fields")
+                 "DOUT = 0 while SEN = 0, then 1 when DL > DLB; written by libas from its design fields")
         return subckt(title, self.name, PORTS, [device.spice() for device in self.devices()])
 
     # Layout -----------------------------------------------------------------------------------
@@ -91,9 +114,14 @@ class SenseAmp:
         lp = self._mos("latch_p_s", "S", "VDDP")
         ln = self._mos("latch_n_s", "S", "tail")
         tail = self._mos("tail", "VSS", "tail")
-        # The dummy inverter is drawn on the left half; its mirror image is the DOUT buffer.
-        dp = self._mos("dummy_p", "dout_dummy", "VDDP")
+        # The dummy output gate is drawn on the left half; its mirror image drives DOUT.
+        dp = self._mos("dummy_p", "dout_dummy", "dout_mid_dummy")
         dn = self._mos("dummy_n", "dout_dummy", "VSS")
+        ep = self._mos("dummy_en_p", "VDDP", "dout_mid_dummy")
+        en = self._mos("dummy_en_n", "dout_dummy", "VSS")
+        ip = self._mos("dummy_sen_inv_p", "sen_n_dummy", "VDDP")
+        # Turned a quarter, VSS below its gate
+        inv_n = next(m for m in self.devices() if m.name == "dummy_sen_inv_n")
 
         # The gap between the rows: each row's gate pads face it, and two Via1 a track pitch apart
         # land on the two gate straps that join the pads.
@@ -138,8 +166,8 @@ class SenseAmp:
         d.via(1, dl_x, dl_y, "DL", lower=landing)
         d.rect(tech.METAL1, dl_x - LINE / 2, dl_y - landing[1] / 2, t_iso.source.x1, dl_y + landing[1] / 2, "DL")
 
-        # The dummy inverter on S, outside the DL landing: dummy_p in the PMOS row, dummy_n under it
-        # on one gate line, S to its gate on Metal1 at the NMOS pads' height.
+        # The gate's S input, outside the DL landing: dummy_p in the PMOS row, dummy_n under it on
+        # one gate line, S to its gate on Metal1 at the NMOS pads' height.
         core_x0 = min(r.x0 for r in d.rects if r.layer in (tech.METAL1, tech.METAL2, tech.ACTIV))
         x_dp = tech.snap(core_x0 - BUFFER_GAP - dp.footprint()[0])
         t_dp = dp.draw(d, x_dp, 0.0, gate_pad="bottom", well=False)
@@ -163,9 +191,55 @@ class SenseAmp:
         d.rect(tech.METAL2, out_x - LINE / 2, out_y + LINE / 2 - DUMMY_LINE, out_x + LINE / 2, out_y + LINE / 2,
                "dout_dummy")
 
+        # dummy_en_p over dummy_p, pad on top
+        # Its VDDP strip turns out to the output column's line and rises to the rail there, because
+        # a strip carried up past its own gate pad would break M1.b.
+        probe_ep = _probe(ep, "top")
+        x_ep = tech.snap(x_dp + _gate_offset(dp) - _gate_offset(ep))
+        y_ep = tech.snap(max(dp.footprint()[1] + tech.ACT_SPACE,
+                             t_dp.active.y1 + 2 * tech.POLY_ENDCAP + tech.POLY_SPACE - probe_ep.active.y0,
+                             t_dp.source.y1 + m1s - probe_ep.source.y0))
+        t_ep = ep.draw(d, x_ep, y_ep, gate_pad="top", well=False)
+        d.rect(tech.METAL1, min(t_dp.drain.x0, t_ep.drain.x0), t_dp.drain.y0, max(t_dp.drain.x1, t_ep.drain.x1),
+               t_ep.drain.y1, "dout_mid_dummy")
+        d.rect(tech.METAL1, out_x0, t_ep.source.y0, t_ep.source.x1, t_ep.source.y1, "VDDP")
+        assert out_x1 + m1s <= t_ep.gate.x0 + 1e-9, "the VDDP column is too close to dummy_en_p's gate pad"
+
+        # dummy_sen_inv_p over iso_dl, sharing its SEN pad
+        probe_ip = _probe(ip, "bottom")
+        x_ip = tech.snap(x_iso + _gate_offset(iso) - _gate_offset(ip))
+        t_ip = ip.draw(d, x_ip, tech.snap(t_iso.gate.y0 - probe_ip.gate.y0), gate_pad="bottom", well=False)
+        assert x_ep + ep.footprint()[0] + tech.ACT_SPACE <= x_ip + 1e-9, "the SEN inverter's PMOS meets dummy_en_p"
+
+        # sen_n_dummy across to dummy_en_p's pad, down on Metal2 beside DL
+        route = d.rect(tech.METAL1, t_ep.gate.x0, t_ep.gate.y0, t_ip.source.x1, t_ep.gate.y1, "sen_n_dummy")
+        d.rect(tech.METAL1, t_ip.source.x0, t_ip.source.y0, t_ip.source.x1, route.y1, "sen_n_dummy")
+        assert route.y0 >= max(t_ep.drain.y1, t_ip.active.y1) + m1s - 1e-9, "the sen_n route is too low"
+        sen_n_x = tech.snap(dl_x - TRACK_PITCH)
+        sen_n_top = tech.snap((route.y0 + route.y1) / 2)
+        assert sen_n_x - LINE / 2 >= out_x + LINE / 2 + tech.MX_SPACE - 1e-9
+        d.via(1, sen_n_x, sen_n_top, "sen_n_dummy", lower=landing, upper=(SEN_N_LINE, LINE))
+
+        # dummy_en_n under dummy_n, pad below
+        # VSS leaves its strip sideways to a drop clear of the pad, for the same reason as VDDP above.
+        probe_en = _probe(en, "bottom")
+        x_en = tech.snap(x_dn + _gate_offset(dn) - _gate_offset(en))
+        y_en = tech.snap(min(t_dn.active.y0 - 2 * tech.POLY_ENDCAP - tech.POLY_SPACE - probe_en.active.y1,
+                             y_n - dn.footprint()[1] - tech.ACT_SPACE - en.footprint()[1]))
+        t_en = en.draw(d, x_en, y_en, gate_pad="bottom")
+        for lower, upper, net in ((t_en.source, t_dn.source, "dout_dummy"), (t_en.drain, t_dn.drain, "VSS")):
+            d.rect(tech.METAL1, min(lower.x0, upper.x0), lower.y0, max(lower.x1, upper.x1), upper.y1, net)
+        vss_x0 = tech.snap(t_en.gate.x1 + m1s)
+        vss_x1 = vss_x0 + tech.M1_WIDTH
+        vss_jog = d.rect(tech.METAL1, t_en.drain.x0, t_en.drain.y0, vss_x1, t_en.drain.y0 + tech.M1_WIDTH, "VSS")
+        en_x = tech.snap((t_en.gate.x0 + t_en.gate.x1) / 2)
+        en_y = tech.snap((t_en.gate.y0 + t_en.gate.y1) / 2)
+        d.via(1, en_x, en_y, "sen_n_dummy")
+        d.rect(tech.METAL2, en_x - LINE / 2, en_y - LINE / 2, sen_n_x + SEN_N_LINE / 2, en_y + LINE / 2, "sen_n_dummy")
+
         # The right half is the mirror image: DL becomes DLB, S and SB change places, and the
-        # dummy becomes the DOUT buffer on SB.
-        d.mirrored_x(centre, {"DL": "DLB", "S": "SB", "SB": "S", "dout_dummy": "DOUT"})
+        # dummy becomes the output gate on SB.
+        d.mirrored_x(centre, MIRRORED)
 
         def mx(x: float) -> float:
             return tech.snap(2 * centre - x)
@@ -231,12 +305,28 @@ class SenseAmp:
                (t_tail.pads[1].x0 + t_tail.pads[1].x1) / 2 + LINE / 2, tail_gy + LINE / 2, "SEN")
         d.via(2, tail_gx, tail_gy, "SEN")
 
+        # SEN inverters' NMOS on the tail's gate line
+        # They have no gate pads: the tail's GatPoly carries on past its pads into their gates.
+        half = Drawing("half")
+        inv_x = tech.snap(vss_x1 + m1s + LINE / 2)
+        t_inv = _draw_across(half, inv_n, inv_x, tail_y, pads=())
+        half.rect(tech.GATPOLY, t_inv.active.x1, t_inv.gate_y0, (t_tail.pads[0].x0 + t_tail.pads[0].x1) / 2,
+                  t_inv.gate_y0 + inv_n.l, "SEN")
+        inv_y = tech.snap((t_inv.drain.y0 + t_inv.drain.y1) / 2)
+        half.via(1, inv_x, inv_y, "sen_n_dummy", lower=(LINE, INV_LANDING))
+        half.rect(tech.METAL2, sen_n_x - SEN_N_LINE / 2, inv_y - LINE / 2, inv_x + LINE / 2, inv_y + LINE / 2,
+                  "sen_n_dummy")
+        half.rect(tech.METAL2, sen_n_x - SEN_N_LINE / 2, min(inv_y, en_y) - LINE / 2, sen_n_x + SEN_N_LINE / 2,
+                  sen_n_top + LINE / 2, "sen_n_dummy")
+        half.mirrored_x(centre, MIRRORED)
+        d.rects.extend(half.rects)
+
         # pSD over the whole PMOS row: the devices' own pSD pieces would leave gaps under pSD.b.
         psd = [r for r in d.rects if r.layer == tech.PSD]
         d.rect(tech.PSD, min(r.x0 for r in psd), min(r.y0 for r in psd), max(r.x1 for r in psd),
                max(r.y1 for r in psd))
         psd_y1 = max(r.y1 for r in psd)
-        p_top = max(t.active.y1 for t in (t_iso, t_lp, t_dp))
+        p_top = max(t.active.y1 for t in (t_iso, t_lp, t_dp, t_ep, t_ip))
         p_m1_top = max(r.y1 for r in d.rects if r.layer == tech.METAL1 and r.y0 >= -1e-9)
         p_poly_top = max(r.y1 for r in d.rects if r.layer == tech.GATPOLY)
 
@@ -259,10 +349,13 @@ class SenseAmp:
         sen_line_y = max(sen_y, vddp_shield_y + TRACK_PITCH)
         top = max(tech.snap(ntap_y0 + region + tech.NW_ENCL_NTAP), tech.snap(sen_line_y + LINE / 2))
         d.rect(tech.NWELL, x0, -tech.NW_ENCL_PACTIV, x1, top, "VDDP")
-        # VDDP down from the rail into latch_p_s's and latch_p_sb's strips, and into the inverters'.
+        # VDDP down from the rail into latch_p_s's and latch_p_sb's strips, the enable PMOS and the
+        # SEN inverters' PMOS.
         d.rect(tech.METAL1, t_lp.drain.x0, vddp_y0, mx(t_lp.drain.x0), ntap_rail.y1, "VDDP")
-        for xa, xb in ((t_dp.drain.x0, t_dp.drain.x1), (mx(t_dp.drain.x1), mx(t_dp.drain.x0))):
-            d.rect(tech.METAL1, xa, t_dp.drain.y0, xb, ntap_rail.y1, "VDDP")
+        for x in (out_x0, mx(out_x1)):
+            d.rect(tech.METAL1, x, t_ep.source.y0, x + LINE, ntap_rail.y1, "VDDP")
+        for xa, xb in ((t_ip.drain.x0, t_ip.drain.x1), (mx(t_ip.drain.x1), mx(t_ip.drain.x0))):
+            d.rect(tech.METAL1, xa, t_ip.drain.y0, xb, ntap_rail.y1, "VDDP")
 
         # SEN on Metal2 between the two isolation gates, and on Metal3 down the centre line to the
         # tail gate. Where the isolation devices are short, the line rises from their gate pads' Via1.
@@ -281,7 +374,7 @@ class SenseAmp:
         # and pSD.d from every N+ Activ.
         low_m1 = min(r.y0 for r in d.rects if r.layer == tech.METAL1 and r.net != "VSS")
         low_poly = min(r.y0 for r in d.rects if r.layer == tech.GATPOLY)
-        n_act = min(t.active.y0 for t in (t_tail, t_ln, t_dn))
+        n_act = min(t.active.y0 for t in (t_tail, t_ln, t_dn, t_en, t_inv))
         ptap_top = min(low_m1 - m1s + ce, n_act - tech.ACT_SPACE, low_poly - tech.POLY_SPACE_ACTIV,
                        t_tail.gate_y0 - tech.PSD_SPACE_NGATE - tech.PSD_ENCL_PTAP,
                        n_act - tech.PSD_SPACE_NACTIV - tech.PSD_ENCL_PTAP)
@@ -290,10 +383,12 @@ class SenseAmp:
         Tap("ptap", x1 - x0 - 2 * e, "VSS").draw(d, x0 + e, ptap_y0)
         ptap_rail = d.rect(tech.METAL1, x0 + e, ptap_y0 + ce, x1 - e, ptap_y0 + region - ce, "VSS")
         bottom = tech.snap(ptap_y0 - e)
-        # The tail's and the inverters' sources down to the rail.
+        # The tail's and the output gates' sources down to the rail.
         d.rect(tech.METAL1, t_tail.source.x0, ptap_rail.y0, t_tail.source.x1, t_tail.source.y1, "VSS")
-        for xa, xb in ((t_dn.drain.x0, t_dn.drain.x1), (mx(t_dn.drain.x1), mx(t_dn.drain.x0))):
-            d.rect(tech.METAL1, xa, ptap_rail.y0, xb, t_dn.drain.y1, "VSS")
+        for xa, xb in ((vss_x0, vss_x1), (mx(vss_x1), mx(vss_x0))):
+            d.rect(tech.METAL1, xa, ptap_rail.y0, xb, vss_jog.y1, "VSS")
+        for xa, xb in ((t_inv.source.x0, t_inv.source.x1), (mx(t_inv.source.x1), mx(t_inv.source.x0))):
+            d.rect(tech.METAL1, xa, ptap_rail.y0, xb, t_inv.source.y1, "VSS")
         # The VSS shield, and its drops to the substrate tie's rail at both sides, M2.b beyond the
         # ends of the SEN line across the tail.
         rail_y = (ptap_rail.y0 + ptap_rail.y1) / 2
@@ -332,17 +427,19 @@ class _Across:
 
     source: Rect                # strip over the contacts below the gate
     drain: Rect                 # strip over the contacts above the gate
-    pads: tuple[Rect, Rect]     # gate pads beyond the left and the right end of the Activ
+    pads: tuple[Rect, ...]      # gate pads beyond the left and the right end of the Activ, as drawn
     active: Rect
     gate_y0: float
     gate_y: float               # the gate's centre line
     height: float               # of the Activ
 
 
-def _draw_across(d: Drawing, device: Mos, cx: float, y0: float) -> _Across:
+def _draw_across(d: Drawing, device: Mos, cx: float, y0: float,
+                 pads: tuple[Literal["left", "right"], ...] = ("left", "right")) -> _Across:
     """One transistor turned a quarter: the channel w wide along x, centred on x = cx, its Activ from
     y = y0 up; source contacts below the gate, drain contacts above, and a gate contact pad beyond
-    each end of the Activ. The rules are those of Mos.draw (libas.devices lacks this orientation)."""
+    each end of the Activ named in pads (an end without one gets the end cap alone). The rules are
+    those of Mos.draw (libas.devices lacks this orientation)."""
     c, ce = tech.CONT_SIZE, tech.CONT_ENCL_ACTIV
     region = c + 2 * ce
     narrow = device.w < region - 1e-9
@@ -374,13 +471,17 @@ def _draw_across(d: Drawing, device: Mos, cx: float, y0: float) -> _Across:
     gate_y = tech.snap((gy0 + gy1) / 2)
     right = tech.snap(max(wx1 + tech.CONT_POLY_SPACE_ACTIV + c / 2, strips[0].x1 + tech.M1_SPACE + pad / 2))
     left = tech.snap(2 * cx - right)
-    d.rect(tech.GATPOLY, left - pad / 2, gy0, right + pad / 2, gy1, device.g)
-    pads = []
-    for px in (left, right):
+    gx0 = left - pad / 2 if "left" in pads else ax0 - tech.POLY_ENDCAP
+    gx1 = right + pad / 2 if "right" in pads else ax0 + device.w + tech.POLY_ENDCAP
+    d.rect(tech.GATPOLY, gx0, gy0, gx1, gy1, device.g)
+    drawn = []
+    for side, px in (("left", left), ("right", right)):
+        if side not in pads:
+            continue
         d.rect(tech.GATPOLY, px - pad / 2, gate_y - pad / 2, px + pad / 2, gate_y + pad / 2, device.g)
         d.contact(px, gate_y, device.g)
-        pads.append(d.rect(tech.METAL1, px - pad / 2, gate_y - pad / 2, px + pad / 2, gate_y + pad / 2, device.g))
-    return _Across(strips[0], strips[1], (pads[0], pads[1]), active, gy0, gate_y, height)
+        drawn.append(d.rect(tech.METAL1, px - pad / 2, gate_y - pad / 2, px + pad / 2, gate_y + pad / 2, device.g))
+    return _Across(strips[0], strips[1], tuple(drawn), active, gy0, gate_y, height)
 
 
 def _join_gates(d: Drawing, upper: Terminals, lower: Terminals, device: Mos, net: str) -> None:

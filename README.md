@@ -15,7 +15,7 @@ Veerabadra Chary).
 A few terms used below. P1 is the PMOS of libas_lwl_gen that recharges the word-line rail VWL to
 VDDP while REN = 0. A stretch row is a row of the specification that signoff prints but that gates
 nothing (the bit cell's area, for one). Each line of `signoff/pending` is an open item: its key
-names the configuration and the check or row (`sram16x16:spec:write_margin`), or is one of the
+names the configuration and the check or row (`sram16x16:spec:march`), or is one of the
 project's own (`brief:...`), and the rest of the line is its reason.
 
 ## The two commands
@@ -82,7 +82,7 @@ circuits and floorplans are described in `doc/cells/`.
 | libas_precharge | two PMOS and an equaliser, PRE_N | 3.36 x 2.60 | one column pitch, 3.36 |
 | libas_colmux4 | NMOS write path, PMOS read path, local CSEL inverters | 13.44 x 3.63 | four column pitches, 13.44 |
 | libas_write_drv | pulls DL or DLB to NBL per DIN when WE = 1, holds the other high; pull signals swing VDDP to NBL | 10.76 x 5.87 | four column pitches, 13.44 |
-| libas_sense_amp | latch, PMOS input isolation, SEN, buffered DOUT | 7.39 x 4.84 | four column pitches, 13.44 |
+| libas_sense_amp | latch, PMOS input isolation, SEN, DOUT = SEN AND S through a NOR2 with a local SEN inverter | 7.39 x 6.08 | four column pitches, 13.44 |
 | libas_nbl_drv | reference Fig. 3: Cboost (cap_cmim, 1.65 x 3.2 um) from K to NBL | 2.85 x 6.385 | its slot in the column group, 2.89 |
 | libas_wl_drv | select inverter on VDDP, driver on VWL, sleep clamp | 6.535 x 3.40 | one row pitch, 3.40 |
 | libas_header | PMOS VDD to VDDP, gate SLEEP, 4 fingers of 2 um | 4.49 x 3.33 | |
@@ -92,7 +92,7 @@ data bit) from these cells: the bit-cell array with a row driver per row on its 
 per data bit below it, the generator and the header in the left column, and the supply trunks
 (`doc/cells/libas_sram16x16.md`). The block is 63.06 x 75.96 um (4790.0 um2, of which the 256 bit
 cells take 61.1 %) and the trim 22.74 x 75.96 um. Both are clean in drc, lvs, pex and lef of
-`signoff run`. The static bench runs on the block (below).
+`signoff run`. The static and rw benches run on the block (below).
 
 The lowered word line is measured by the lwl bench: libas_header, libas_lwl_gen, 16 libas_wl_drv and
 one row of 16 cells, on the extracted netlists, first woken from a rail at 0 V and then accessed 16
@@ -128,9 +128,7 @@ WLMON falls through half its level. The three transients let ngspice's truncatio
 the step (at most 50 ps, trtol 1). The post script then runs the butterflies and the bitline sweep
 at those levels on a deck that holds the extracted libas_bitcell alone (`libas/measure/cell_dc.py`
 composes it from the run's own header and cells, with `benches/static_cell.sp`; 0.5 s a corner).
-`make test` prints every figure at the five corners. The same figures, from `signoff sim
-signoff/sram16x16.toml static --corner X` on this design, with the CPU time of each run, are in
-`doc/studies/ci_budget/results.txt` (section "static: figures per corner").
+`make test` prints every figure at the five corners.
 
 The read-SNM row (at least 120 mV) is met at all five corners (300.7 to 423.1 mV). The write-margin
 row (at least 150 mV) is met at all five (375.1 to 460.6 mV). The bypassed write flips the cell
@@ -138,8 +136,8 @@ within about 0.3 ns of the word line's rise, so the boost finds it flipped and i
 the boost, and the margin is almost all V_flip at the write level of 1067 to 1147 mV. At the
 crossings of the specification's ranges (ss_cold, ff_hot and the cap_wcs copies of the fs and sf
 corners, run once outside CI) read SNM is 282.7 to 428.8 mV and the write margin 299.7 to 540.6 mV.
-These figures are from `signoff sim` on this design, in `doc/studies/rw` (`static.txt`,
-`crossings.txt`). At the lowered level the same design missed the write margin at every corner and
+These figures are from `signoff sim` in `doc/studies/rw` (`static.txt`, `crossings.txt`), run on
+commit 92affa1, before DOUT was gated by SEN; `make test` prints this design's at the five corners. At the lowered level the same design missed the write margin at every corner and
 did not write at sf_cold, which is why writes now bypass it (`doc/design_review.rst`, P-5).
 
 The rw bench (`benches/rw.sp`) reads the corner word, which holds 1 while the twelve half-selected
@@ -147,10 +145,14 @@ cells of its row hold 0, and then writes 0 into it through the bypass with the b
 cycle. It prints nbl_mv (the lowest BLMON in the write), bl_diff_mv (BL - BLB 3 ns after WLMON
 crosses half its peak), half_select_flips (after the read and at the end), write_fails,
 read_fails (DOUT strobed at 5.9 ns), access_ns and DOUT's delay after SEN. At its ten corners and
-in the 40 mismatch samples at fs_hot every row is met: nbl_mv -99.7 to -122.5 mV (at most -80),
-bl_diff_mv 644.5 to 1119.1 mV nominal and at least 488.8 mV over the samples, no flip, no failed
-write or read (`doc/studies/rw`, this design; `make test` prints them). DOUT rises before SEN at
-eight of the ten corners, by up to 1.25 ns (pending `brief:sense_amp:dout_gating`).
+in the 40 mismatch samples at fs_hot every row of the specification is met: nbl_mv -99.2 to -121.4
+mV (at most -80) and bl_diff_mv 599.5 to 1121.0 mV nominal (`doc/studies/rw/corners.txt`, this
+design), and no flip and no failed write in the samples (the clean-clone CI of commit 86685c3, where
+bl_diff_mv was at least 437.3 mV; `make test` prints this design's). One sample of that CI misread
+a bit: the data lines are not precharged, and a data line left low
+pulls down the bitline that should stay high when CSEL connects them (`doc/design_review.rst`, P-7;
+pending `brief:colmux:data_line_precharge`). No row reads read_fails yet. DOUT is gated by SEN and
+rises 0.14 to 0.18 ns after it at every corner; before the gate it rose up to 1.25 ns before SEN.
 
 ### The reduced netlist and the CI budget
 
