@@ -325,8 +325,8 @@ generator.
        6.9 mV with the word lines at -0.6 V, 10.8 mV with those word lines and the switch's gate
        also driven to -0.4 V during the boost.
      - ``test_boost_holds_until_the_word_line_falls`` (tests/test_periphery_char.py, bleed at most
-       10 % of the trough): on this design, with the 8.31 fF Cboost, met at tt (6.7 mV of
-       -213.7 mV, 3.2 %) and a strict listed miss at fs_hot (46.6 mV of -185.1 mV, 25.2 %), as
+       10 % of the trough): on this design, with the 8.31 fF Cboost, met at tt (6.2 mV of
+       -210.0 mV, 3.0 %) and a strict listed miss at fs_hot (44.2 mV of -182.3 mV, 24.3 %), as
        ``make pytest`` prints them. With the earlier 4.1 fF Cboost the fs_hot case lost 15.0 mV of
        -125.6 mV. Pending ``brief:periphery:boost_hold``.
    * - P-2
@@ -401,25 +401,29 @@ generator.
        design); ``tests/test_sense_amp.py`` checks the gate's logic and
        ``tests/test_periphery_char.py`` checks DOUT near 0 before SEN on the extracted cell.
    * - P-7
-     - The data lines are not precharged. Libas architecture, section 1, has PRE_N = 0 precharge
-       the bitlines and the data lines, but no device of the column periphery drives DL and DLB
-       while every CSEL and WE is low, so they float at a level set by leakage (0.23 V on DL of bit
-       0 at fs_hot, sample 22). When CSEL rises, the low data line shares its charge with the bitline
-       that should stay high. In the clean-clone CI the rw bench misread bit 0 of the corner word at
-       fs_hot sample 22 (DOUT[0] 0.3 mV at the strobe, read_fails = 1), and in 5 of the 40 samples
-       (13 in an earlier build) DOUT[3] was high before any read, so a stored 1 read correctly could
-       not be told from a stuck DOUT. DOUT is now gated by SEN (P-6), which removes the stuck level
-       from DOUT but not the low data line.
+     - The data lines were not precharged. Libas architecture, section 1, has PRE_N = 0 precharge
+       the bitlines and the data lines, but no device of the column periphery drove DL and DLB
+       while every CSEL and WE was low, so they floated at a level set by leakage (0.23 V on DL of
+       bit 0 at fs_hot, sample 22). When CSEL rose, the low data line shared its charge with the
+       bitline that should stay high. In the clean-clone CI of commit 86685c3 the rw bench misread
+       bit 0 of the corner word at fs_hot sample 22 (DOUT[0] 0.3 mV at the strobe), and in that of
+       commit ccd295b two of the 40 samples misread a bit.
      - high
-     - None yet. The same sample run again with CSEL[3] raised during the precharge, so that the
-       precharge charges the data lines through the selected column, read every bit right (DL of bit
-       0 at 1.01 V when PRE_N rose, DOUT[0] 1.196 V at the strobe). Two fixes are open: data-line
-       precharge devices on PRE_N in the column group, which section 1 already asks for, or CSEL
-       raised during the precharge, which changes the operation table and needs a review of the
-       architecture first. No row of the specification reads read_fails, so CI does not fail on it.
-     - Seen in the clean-clone CI's rw runs at fs_hot (``build/signoff/sram16x16/spec/rw``,
-       sample 22) and in a rerun of that sample with the data lines saved, outside CI. Pending
-       ``brief:colmux:data_line_precharge``.
+     - Data-line precharge in libas_colmux4: pre_dl and pre_dlb (0.4 um) from VDDP to DL and DLB and
+       the equaliser eq_dl (0.3 um), all gated by PRE_N (``doc/cells/libas_colmux4.md``). The block
+       grows by 0.80 um in height. Two fixes were weighed: these devices, or CSEL raised during the
+       precharge, which changes the operation table. A reviewer given only the specification and
+       Libas architecture read the second and found three high-severity gaps in it: the data line
+       that a write leaves near 0 V (or that wake leaves at 0 V) needs a precharge time that the
+       table does not bound, no gated bench would exercise it, and a read's CSEL left high into a
+       following write writes the cell of that column. The reviewer chose the devices, which make
+       the precharge row true as written. The rw bench starts from a read, so a read that follows
+       a write is left to the march bench (``brief:bench:march``).
+     - Project rows ``read_fails`` (acceptance corners) and ``mc_read_fails`` (the 40 fs_hot
+       samples) of the rw bench (``signoff run``). On this design's sources in a build of their own,
+       outside CI, the 40 samples read every bit right, sample 22 included, and the least bl_diff_mv was 1057.4 mV
+       (``signoff sim`` of the rw bench at fs_hot). A scratch deck (not kept) on the extracted mux at
+       ss_cold took both data lines from 0 V to within 10 mV of VDDP in 0.65 ns with 15 fF each.
 
 Left open by the first review and not yet covered: the sense amplifier's offset under mismatch
 against the 100 mV differential (``brief:sense_amp:offset``) and the header's in-rush on wake

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import dataclasses
+import math
 
 from . import tech
 from .cells import colmux4, nbl_drv, precharge, sense_amp, write_drv
@@ -132,6 +133,9 @@ class _Builder:
     def shapes(self, placement: Placement, layer, net: str) -> list[Rect]:
         return [self.local(r) for r in placement.rects() if r.layer == layer and r.net == net]
 
+    def shapes_above(self, placement: Placement, layer, y: float) -> list[Rect]:
+        return [r for r in map(self.local, placement.rects()) if r.layer == layer and r.y1 > y]
+
     # The group ---------------------------------------------------------------------------------
     def build(self) -> Assembly:
         g = self.group
@@ -170,7 +174,7 @@ class _Builder:
         csel = [bus("CSEL", k) for k in range(COLUMNS)]
         mux_nets = {f"{line}{k}": bus(line, c) for k, c in enumerate(g.columns()) for line in ("BL", "BLB")}
         mux_nets.update({f"CSEL{k}": csel[k] for k in range(COLUMNS)})
-        mux_nets.update({"DL": net["DL"], "DLB": net["DLB"], "VDDP": "VDDP", "VSS": "VSS"})
+        mux_nets.update({"PRE_N": "PRE_N", "DL": net["DL"], "DLB": net["DLB"], "VDDP": "VDDP", "VSS": "VSS"})
         mux = self.place("colmux", colmux4.PORTS, f"colmux_{g.bit}", 0.0, mux_y, mux_nets)
         pre_y = tech.snap(mux_y + heights["colmux"])
         pres = [self.place("precharge", precharge.PORTS, f"precharge_{c}", k * PITCH, pre_y,
@@ -181,6 +185,7 @@ class _Builder:
         self._supplies(wd, sa, nbl, mux, pres)
         self._controls(wd, sa, nbl, mux, we_y, boost_y, sen_y, dout_y, csel_y)
         self._data_lines(wd, sa, mux)
+        self._pre_n(mux, pres)
         self._bitlines(pres, top)
         self._pins(pres, wd, we_y, boost_y, sen_y, csel_y, top)
         return self.part
@@ -223,12 +228,17 @@ class _Builder:
             self.rect(tech.METAL1, x, sa_vddp.y0, x + strap, vddp_line[0], "VDDP")
 
         # Precharge rail to the mux's VDDP rail, one strap a column at the VDDP strap's place in
-        # its column, so that one of them covers that strap's landing.
+        # its column, so that one of them covers that strap's landing. A strap that would crowd
+        # the mux's data-line precharge row is left out; the rails join in the other columns.
         mux_vddp, mux_vss = self.pin_of(mux, "VDDP"), self.pin_of(mux, "VSS")
         pre_vddp = self.pin_of(pres[0], "VDDP")
+        row = [r for r in self.shapes_above(mux, tech.METAL1, mux_vddp.y1) if r.net != "VDDP"]
         for k in range(COLUMNS):
             cx = VDDP_STRAP_X % PITCH + k * PITCH
-            self.rect(tech.METAL1, cx - 0.15, mux_vddp.y0, cx + 0.15, pre_vddp.y1, "VDDP")
+            strap = Rect(tech.METAL1, cx - 0.15, mux_vddp.y0, cx + 0.15, pre_vddp.y1, "VDDP")
+            if any(_gap(strap, r) < tech.M1_SPACE - 1e-9 for r in row):
+                continue
+            self.rect(tech.METAL1, strap.x0, strap.y0, strap.x1, strap.y1, "VDDP")
 
         # VDDP strap: mux rail, the line over the row, the write driver's rail.
         landing = tech.VIA_SIZE + 2 * tech.VIA_ENDCAP
@@ -341,6 +351,16 @@ class _Builder:
                 self.cut(tech.VIA3, cx, y, net[port])
             self.vline(tech.METAL4, cx, wd_cy - LINE_END, mux_cy + LINE_END, net[port])
 
+    def _pre_n(self, mux, pres) -> None:
+        """The mux's PRE_N line on Metal2 up across the precharge rail to a Via1 on the precharge
+        row's PRE_N line."""
+        pin = self.pin_of(mux, "PRE_N")
+        line = self.pin_of(pres[0], "PRE_N")
+        cx, cy = (pin.x0 + pin.x1) / 2, (line.y0 + line.y1) / 2
+        self.rect(tech.METAL2, pin.x0, pin.y1, pin.x1, cy + LINE_END, "PRE_N")
+        self.cut(tech.VIA1, cx, cy, "PRE_N")
+        self.rect(tech.METAL1, cx - LINE_END, cy - LINE / 2, cx + LINE_END, cy + LINE / 2, "PRE_N")
+
     def _bitlines(self, pres, top: float) -> None:
         """Bitlines carried up over the margin to the array's edge."""
         for placement, c in zip(pres, self.group.columns()):
@@ -368,3 +388,10 @@ class _Builder:
         self.pin("Metal1", 0.0, self.vddp_line[0], PIN_LENGTH, self.vddp_line[1], "VDDP", use="POWER")
         vss = self.pin_of(wd, "VSS")
         self.pin("Metal1", 0.0, vss.y0, PIN_LENGTH, vss.y1, "VSS", use="GROUND")
+
+
+def _gap(a: Rect, b: Rect) -> float:
+    """Edge-to-edge distance of two rectangles, 0 where they touch or overlap."""
+    dx = max(a.x0 - b.x1, b.x0 - a.x1, 0.0)
+    dy = max(a.y0 - b.y1, b.y0 - a.y1, 0.0)
+    return math.hypot(dx, dy)

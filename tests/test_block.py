@@ -354,6 +354,14 @@ def test_the_column_periphery_takes_the_blocks_net_names(finished) -> None:
     assert [f"CSEL[{k}]" for k in range(4)] == [net for net in mux[1:-1] if net.startswith("CSEL")]
 
 
+def test_every_mux_is_on_the_blocks_pre_n(finished) -> None:
+    lines = instances(finished.assembly.spice("t"))
+    muxes = [line for line in lines if line[-1] == "libas_colmux4"]
+    assert len(muxes) == finished.block.bits
+    for line in muxes:
+        assert line[13] == "PRE_N"
+
+
 def test_lef_has_every_port_and_no_other(finished) -> None:
     lef = finished.assembly.lef()
     assert "  CLASS BLOCK ;" in lef
@@ -427,7 +435,7 @@ def taller_generator(top: float):
     return dataclasses.replace(DESIGN, lwl_gen=Stub(DESIGN.lwl_gen, drawing=drawing))
 
 
-@pytest.mark.parametrize("top, fails", [(20.34, False), (20.345, True)])
+@pytest.mark.parametrize("top, fails", [(21.14, False), (21.145, True)])
 def test_a_generator_taller_than_the_column_periphery_is_refused(top, fails) -> None:
     trial = taller_generator(top)
     if fails:

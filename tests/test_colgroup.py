@@ -76,6 +76,22 @@ def test_nets_are_named_for_the_bit() -> None:
     assert ports(1)[-5:] == ("DIN_1", "DOUT_1", "NBL_1", "VDDP", "VSS")
 
 
+def test_the_mux_takes_pre_n_from_the_precharge_row() -> None:
+    """A Metal2 line from the mux's PRE_N pin up to a Via1 on the precharge row's PRE_N line."""
+    part = group(bit=1, x0=WIDTH, y0=2.0)
+    placed = {p.instance: p for p in part.placements}
+    mux, pre = placed["colmux_1"], placed["precharge_4"]
+    assert mux.nets["PRE_N"] == "PRE_N"
+    pin, line = mux.pin("PRE_N")[0], pre.pin("PRE_N")[0]
+    own = [r for r in part.own.rects if r.net == "PRE_N"]
+    metal2 = [r for r in own if r.layer == tech.METAL2]
+    assert any(r.x0 == pin.x0 and r.x1 == pin.x1 and r.y0 <= pin.y1 and r.y1 >= line.y1 for r in metal2)
+    (cut,) = [r for r in own if r.layer == tech.VIA1]
+    assert pin.x0 < cut.x0 < cut.x1 < pin.x1 and line.y0 <= (cut.y0 + cut.y1) / 2 <= line.y1
+    assert any(r.layer == tech.METAL1 and r.x0 < cut.x0 and r.x1 > cut.x1 and r.y0 < cut.y0 and r.y1 > cut.y1
+               for r in own)
+
+
 def test_two_groups_merge_into_one_block() -> None:
     block = Assembly("block", tuple(dict.fromkeys(ports(0) + ports(1))))
     block.merge(group(0))

@@ -23,7 +23,8 @@ vcsel3 csel3 0 0
 * Column periphery of one data bit
 xwd din we dl dlb nbl vddp 0 libas_write_drv
 xnbl boost_en nbl k vddp 0 libas_nbl_drv
-xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 csel0 csel1 csel2 csel3 dl dlb vddp 0 libas_colmux4
+* PRE_N at VDDP: the data-line precharge is off, as in a write.
+xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 csel0 csel1 csel2 csel3 vddp dl dlb vddp 0 libas_colmux4
 {% for c in range(4) %}{% for i in range(16) %}xc{{ c }}r{{ i }} bl{{ c }} blb{{ c }} 0 vdd 0 q{{ c }}_{{ i }} qb{{ c }}_{{ i }} libas_bitcell
 {% endfor %}{% endfor %}
 .ic v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(bl2)={vdd} v(blb2)={vdd} v(bl3)={vdd} v(blb3)={vdd}

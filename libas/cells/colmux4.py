@@ -12,7 +12,7 @@ from ..layout import Drawing, Rect
 CELL = "libas_colmux4"
 COLUMNS = 4
 PORTS = tuple(f"{line}{i}" for i in range(COLUMNS) for line in ("BL", "BLB")) + \
-    tuple(f"CSEL{i}" for i in range(COLUMNS)) + ("DL", "DLB", "VDDP", "VSS")
+    tuple(f"CSEL{i}" for i in range(COLUMNS)) + ("PRE_N", "DL", "DLB", "VDDP", "VSS")
 
 # One column of libas_bitcell: its width at the design's sizes (3.36 um), the mux's pitch.
 COLUMN_PITCH = 3.36
@@ -34,6 +34,9 @@ PIN_LENGTH = 0.4
 # DL and DLB stop half of M3.b short of each side, so that the data lines of two muxes placed side
 # by side at the 13.44 um pitch keep M3.b and stay apart.
 DATA_LINE_INSET = tech.MX_SPACE / 2
+# Metal1 landing of a Via1 on a data-line precharge strip: V1.c across, long enough for M1.d.
+STRIP_LANDING = (tech.VIA_SIZE + 2 * tech.VIA_ENCL,
+                 tech.snap(-(-tech.M1_AREA // ((tech.VIA_SIZE + 2 * tech.VIA_ENCL) * tech.GRID)) * tech.GRID))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -42,11 +45,13 @@ class Colmux4:
     mux_p_w: float = 0.5
     inv_p_w: float = 0.3
     inv_n_w: float = 0.3
+    dl_pre_w: float = 0.4
+    dl_eq_w: float = 0.3
     l: float = 0.13
     name: str = CELL
 
     def __post_init__(self) -> None:
-        for field in ("mux_n_w", "mux_p_w", "inv_p_w", "inv_n_w"):
+        for field in ("mux_n_w", "mux_p_w", "inv_p_w", "inv_n_w", "dl_pre_w", "dl_eq_w"):
             check_width(self.name, field, getattr(self, field), tech.MOS_MIN_W)
         check_width(self.name, "l", self.l, tech.MOS_MIN_L)
         self._offsets()
@@ -54,7 +59,7 @@ class Colmux4:
     # Schematic --------------------------------------------------------------------------------
     def devices(self) -> list[Mos]:
         """Per column: the NMOS pair, the PMOS pair and the inverter. The mux devices' drain is the
-        data line, their source the bitline."""
+        data line, their source the bitline. Then the data lines' precharge and equaliser on PRE_N."""
         devices = []
         for i in range(COLUMNS):
             bl, blb, csel, csel_n = f"BL{i}", f"BLB{i}", f"CSEL{i}", f"CSEL_N{i}"
@@ -66,11 +71,17 @@ class Colmux4:
                 Mos(f"inv_n{i}", "nmos", self.inv_n_w, self.l, csel_n, csel, "VSS", "VSS"),
                 Mos(f"inv_p{i}", "pmos", self.inv_p_w, self.l, csel_n, csel, "VDDP", "VDDP"),
             ]
+        devices += [
+            Mos("pre_dl", "pmos", self.dl_pre_w, self.l, "DL", "PRE_N", "VDDP", "VDDP"),
+            Mos("pre_dlb", "pmos", self.dl_pre_w, self.l, "DLB", "PRE_N", "VDDP", "VDDP"),
+            Mos("eq_dl", "pmos", self.dl_eq_w, self.l, "DLB", "PRE_N", "DL", "VDDP"),
+        ]
         return devices
 
     def spice(self) -> str:
         title = (f"{self.name}: 4:1 column mux of one data bit (NMOS write pair on CSEL, PMOS read pair on "
-                 "CSEL_N, local inverter on VDDP), written by libas from its design fields")
+                 "CSEL_N, local inverter on VDDP) and the data lines' precharge and equaliser on PRE_N, written "
+                 "by libas from its design fields")
         return subckt(title, self.name, PORTS, [device.spice() for device in self.devices()])
 
     # Layout -----------------------------------------------------------------------------------
@@ -152,7 +163,8 @@ class Colmux4:
                                 m1_top + tech.M1_SPACE - ce))
         Tap("ntap", width - 2 * tech.NW_ENCL_NTAP, "VDDP").draw(d, tech.NW_ENCL_NTAP, ntap_y0, well=False)
         vddp_rail = d.rect(tech.METAL1, 0, ntap_y0 + ce, width, ntap_y0 + region - ce, "VDDP")
-        top = ntap_y0 + region + tech.NW_ENCL_NTAP
+        tie_top = ntap_y0 + region + tech.NW_ENCL_NTAP
+        top, pre_n = self._data_line_precharge(d, columns[0], ntap_y0 + region, vddp_rail.y1)
         d.rect(tech.NWELL, 0, y_p - tech.NW_ENCL_PACTIV, width, top, "VDDP")
 
         # Substrate tie and VSS rail: its rail M1.b under the NMOS gate pads, its Activ Gat.d under
@@ -183,9 +195,9 @@ class Colmux4:
         d.rect(tech.METAL3, inset, mux_n_cy - DATA_LINE / 2, width - inset, mux_n_cy + DATA_LINE / 2, "DL")
         d.rect(tech.METAL3, inset, mux_p_cy - DATA_LINE / 2, width - inset, mux_p_cy + DATA_LINE / 2, "DLB")
 
-        # Bitlines: from their via on the PMOS row up, jogging below the top edge onto the bit
-        # cell's lines; CSEL from the bottom edge up to its via.
-        jog = top - PIN_LENGTH - tech.MX_WIDTH
+        # Bitlines: from their via on the PMOS row up, jogging under the NWell tie's edge onto the
+        # bit cell's lines; CSEL from the bottom edge up to its via.
+        jog = tie_top - PIN_LENGTH - tech.MX_WIDTH
         for i, column in enumerate(columns):
             for net, via_x, via_y, line_x0 in (
                     (f"BL{i}", column["bl_x"], column["via_y"]["BL"], i * COLUMN_PITCH + BL_X0),
@@ -208,6 +220,7 @@ class Colmux4:
             gx = column["csel_x"]
             raised.pin("Metal2", gx - tech.MX_WIDTH / 2, 0, gx + tech.MX_WIDTH / 2, PIN_LENGTH, f"CSEL{i}",
                        direction="INPUT")
+        raised.pin("Metal2", pre_n.x0, h - PIN_LENGTH, pre_n.x1, h, "PRE_N", direction="INPUT")
         for net, cy in (("DL", mux_n_cy), ("DLB", mux_p_cy)):
             raised.pin("Metal3", inset, cy - DATA_LINE / 2 + dy, inset + PIN_LENGTH, cy + DATA_LINE / 2 + dy, net)
         raised.pin("Metal1", 0, vddp_rail.y0 + dy, width, vddp_rail.y1 + dy, "VDDP", use="POWER")
@@ -218,7 +231,8 @@ class Colmux4:
                 bar_p0: float, bar_p1: float, cn_cy: float) -> dict:
         """One slice: six devices, the straps between the rows, both gate bars, and the vias of the
         bitlines, data lines and CSEL. Returns what the cell routes on to: the inverter's source
-        strips, the places of the bitline vias and of the CSEL via, and the y of the data lines' vias."""
+        strips, the places of the bitline vias and of the CSEL via, and the places of the data lines'
+        stacks."""
         devices = {device.name[:-1]: device for device in self.devices()[6 * i:6 * i + 6]}
         c = tech.CONT_SIZE
         pad = c + 2 * tech.CONT_ENCL_POLY
@@ -268,10 +282,11 @@ class Colmux4:
         # DL's Via1-Via2 stack on the NMOS row, reaching up along the strap for M2.d; DLB's on the
         # PMOS row, reaching down.
         via_y: dict[str, float] = {}
+        stack_x: dict[str, float] = {}
         for term, row, sign, net in ((n_bl.drain, n_bl.active, 1, "DL"), (p_blb.source, p_blb.active, -1, "DLB")):
             x = tech.snap((term.x0 + term.x1) / 2)
             cy = _on_strip(term, tech.snap((row.y0 + row.y1) / 2))
-            via_y[net] = cy
+            via_y[net], stack_x[net] = cy, x
             d.via(1, x, cy, net, lower=VIA_LANDING)
             d.via(2, x, cy, net)
             far = cy - sign * VIA_PAD / 2 + sign * STACK_LENGTH
@@ -291,7 +306,124 @@ class Colmux4:
         gy = tech.snap((n_bl.gate.y0 + n_bl.gate.y1) / 2)
         d.via(1, gx, gy, csel, lower=(pad, pad))
         return {"vss": inv_n.source, "vddp": inv_p.source, "bl_x": bl_x, "blb_x": blb_x, "csel_x": gx, "csel_y": gy,
-                "via_y": via_y}
+                "via_y": via_y, "stack_x": stack_x}
+
+    # Data-line precharge ----------------------------------------------------------------------
+    def _precharge_devices(self) -> tuple[Mos, Mos]:
+        """pre_dl (pre_dlb is the same size) and eq_dl, as drawn in the row over the NWell tie."""
+        devices = {device.name: device for device in self.devices()[6 * COLUMNS:]}
+        return devices["pre_dl"], devices["eq_dl"]
+
+    def _precharge_strips(self, dl_stack: float, dlb_stack: float) -> tuple[list[float], bool]:
+        """x of the row's four contact columns (VDDP, DL, DLB, VDDP) over slice 0, and whether DLB's
+        drop joins the DLB stack. DLB drops onto its stack where the stack stands short of BLB0's
+        line by M2.b, and otherwise M2.b left of it to a Via2 of its own. DL is one equaliser to its
+        left, where its drop passes between the two stacks."""
+        c = tech.CONT_SIZE
+        pre, eq = self._precharge_devices()
+        pitch_pre = c + 2 * pre.gate_to_contact() + self.l
+        pitch_eq = c + 2 * eq.gate_to_contact() + self.l
+        half = tech.MX_WIDTH / 2
+        dlb = tech.snap(min(dlb_stack, BLB_X0 - tech.MX_SPACE - half))
+        joins = dlb + half > dlb_stack - VIA_PAD / 2 + 1e-9
+        if not joins:
+            dlb = tech.snap(min(dlb, dlb_stack - VIA_PAD / 2 - tech.MX_SPACE - half))
+        dl = tech.snap(dlb - pitch_eq)
+        assert dl - half - tech.MX_SPACE >= dl_stack + VIA_PAD / 2 - 1e-9, "DL's drop meets the DL stack"
+        return [tech.snap(dl - pitch_pre), dl, dlb, tech.snap(dlb + pitch_pre)], joins
+
+    def _data_line_precharge(self, d: Drawing, column: dict, tie_top: float, rail_top: float) -> tuple[float, Rect]:
+        """pre_dl, eq_dl and pre_dlb on one Activ over the NWell tie of slice 0, gates joined by a
+        PRE_N poly bar with its contact past the right end. Returns the cell's new top edge and the
+        PRE_N Metal2 line, which runs up to it."""
+        c, ce = tech.CONT_SIZE, tech.CONT_ENCL_ACTIV
+        region = c + 2 * ce
+        pad = c + 2 * tech.CONT_ENCL_POLY
+        pre, eq = self._precharge_devices()
+        xs, joins = self._precharge_strips(column["stack_x"]["DL"], column["stack_x"]["DLB"])
+        parts = [(xs[0], xs[1], pre), (xs[1], xs[2], eq), (xs[2], xs[3], pre)]
+        shared = [(pre.w,), (pre.w, eq.w), (eq.w, pre.w), (pre.w,)]
+
+        # Row height: Act.b and pSD.d1 over the tie, Cnt.g from its contacts, Gat.d from its Activ
+        # for the gates' end caps, and M1.b over the rail for the strips' landings.
+        w_most = max(pre.w, eq.w)
+        h_most = max(w_most, region)
+        psd_half = max(h_most / 2 + tech.PSD_ENCL_PACTIV_NW, w_most / 2 + tech.PSD_ENCL_PGATE)
+        end_cap = w_most / 2 + tech.POLY_ENDCAP
+        pitch = c + tech.CONT_SPACE
+        spans = [(Mos("probe", "pmos", min(w), self.l, "d", "g", "s", "b").contact_rows() - 1) * pitch for w in shared]
+        landing = max(STRIP_LANDING[1], max(spans) + c + 2 * tech.M1_ENDCAP_CONT)
+        yc = tech.snap(max(tie_top + tech.ACT_SPACE + h_most / 2, tie_top + tech.PSD_SPACE_NACTIV_NW + psd_half,
+                           rail_top + tech.CONT_PSD_SPACE + psd_half, tie_top + tech.POLY_SPACE_ACTIV + end_cap,
+                           rail_top + tech.M1_SPACE + landing / 2))
+
+        # Activ: each device's channel between its two contact columns, widened to the contact
+        # region where the channel is narrower. Where two widths meet, the wider channel stops at
+        # the contacts' edge, so that it keeps Gat.d from the narrower device's gate.
+        actives = []
+        for k, (xa, xb, device) in enumerate(parts):
+            y0 = tech.snap(yc - device.w / 2)
+            left = ce if k == 0 or parts[k - 1][2].w >= device.w else 0.0
+            right = ce if k == len(parts) - 1 or parts[k + 1][2].w >= device.w else 0.0
+            actives.append(d.rect(tech.ACTIV, xa - c / 2 - left, y0, xb + c / 2 + right, y0 + device.w))
+            if device.w < region - 1e-9:
+                for x in (xa, xb):
+                    y0 = tech.snap(yc - region / 2)
+                    actives.append(d.rect(tech.ACTIV, x - c / 2 - ce, y0, x + c / 2 + ce, y0 + region))
+        act_x0, act_x1 = min(r.x0 for r in actives), max(r.x1 for r in actives)
+        act_top = max(r.y1 for r in actives)
+
+        # Contacts and strips
+        strips = []
+        for x, span, net in zip(xs, spans, ("VDDP", "DL", "DLB", "VDDP")):
+            first = tech.snap(yc - span / 2)
+            rows = int(round(span / pitch)) + 1
+            for k in range(rows):
+                d.contact(x, first + k * pitch, net)
+            strips.append(d.rect(tech.METAL1, x - c / 2, first - c / 2 - tech.M1_ENDCAP_CONT, x + c / 2,
+                                 first + span + c / 2 + tech.M1_ENDCAP_CONT, net))
+
+        # Gates and the PRE_N bar, Gat.d over the Activ, contacted past the right end.
+        bar_y0 = tech.snap(act_top + tech.POLY_SPACE_ACTIV)
+        bar_y1 = bar_y0 + tech.POLY_WIDTH
+        gate_y0 = tech.snap(yc - end_cap)
+        gates = [tech.snap(xa + c / 2 + device.gate_to_contact()) for xa, _, device in parts]
+        for gx0 in gates:
+            d.rect(tech.GATPOLY, gx0, gate_y0, gx0 + self.l, bar_y1, "PRE_N")
+        px = tech.snap(max(strips[3].x1 + tech.M1_SPACE + pad / 2, act_x1 + tech.CONT_POLY_SPACE_ACTIV + c / 2,
+                           act_x1 + tech.POLY_SPACE_ACTIV + pad / 2,
+                           BLB_X0 + tech.MX_WIDTH + tech.MX_SPACE + tech.MX_WIDTH / 2))
+        py = tech.snap((bar_y0 + bar_y1) / 2)
+        d.rect(tech.GATPOLY, gates[0], bar_y0, px, bar_y1, "PRE_N")
+        d.rect(tech.GATPOLY, px - pad / 2, py - pad / 2, px + pad / 2, py + pad / 2, "PRE_N")
+        d.contact(px, py, "PRE_N")
+
+        # pSD over the row (pSD.c, pSD.i), NWell edge NW.c over its Activ.
+        psd = d.rect(tech.PSD, act_x0 - tech.PSD_ENCL_PACTIV_NW, yc - psd_half, act_x1 + tech.PSD_ENCL_PACTIV_NW,
+                     yc + psd_half)
+        top = tech.snap(max(act_top + tech.NW_ENCL_PACTIV, psd.y1, py + pad / 2))
+
+        # VDDP strips down onto the rail; DL and DLB through Via1 onto Metal2 drops to their Metal3
+        # lines, DLB's by way of its stack where the two meet.
+        for strip in (strips[0], strips[3]):
+            d.rect(tech.METAL1, strip.x0, rail_top - tech.M1_WIDTH, strip.x1, strip.y1, "VDDP")
+        half = tech.MX_WIDTH / 2
+        for x, net in ((xs[1], "DL"), (xs[2], "DLB")):
+            d.rect(tech.METAL1, x - STRIP_LANDING[0] / 2, yc - landing / 2, x + STRIP_LANDING[0] / 2, yc + landing / 2, net)
+            d.square(tech.VIA1, x, yc, tech.VIA_SIZE, net)
+            low = column["via_y"][net]
+            d.rect(tech.METAL2, x - half, low - VIA_PAD / 2, x + half, yc + VIA_PAD / 2, net)
+        d.square(tech.VIA2, xs[1], column["via_y"]["DL"], tech.VIA_SIZE, "DL")
+        if not joins:
+            d.square(tech.VIA2, xs[2], column["via_y"]["DLB"], tech.VIA_SIZE, "DLB")
+
+        # PRE_N: Via1 on the contact pad, Metal2 up to the top edge, long enough for M2.d.
+        d.rect(tech.METAL1, px - pad / 2, py - pad / 2, px + pad / 2, py + pad / 2, "PRE_N")
+        d.square(tech.VIA1, px, py, tech.VIA_SIZE, "PRE_N")
+        least = tech.snap(-(-tech.MX_AREA // (tech.MX_WIDTH * tech.GRID)) * tech.GRID)
+        line = d.rect(tech.METAL2, px - half, min(py - VIA_PAD / 2, top - least), px + half, top, "PRE_N")
+        assert line.x1 + tech.MX_SPACE <= COLUMN_PITCH + BL_X0 + 1e-9, "the PRE_N line meets BL1"
+        return top, line
 
 
 def _on_strip(strip: Rect, cy: float) -> float:

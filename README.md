@@ -80,7 +80,7 @@ circuits and floorplans are described in `doc/cells/`.
 | libas_bitcell | 6T, ties on its edge; pd 0.4/0.13, pg 0.4/0.13, pu 0.15/0.19 um | 3.36 x 3.40 | stretch row at most 8 um2: 11.424 um2, missed |
 | libas_lwl_gen | reference Fig. 2, k = 1, bleeder gated off, reservoir MIM 5.4 x 5.4 um | 7.78 x 7.205 | |
 | libas_precharge | two PMOS and an equaliser, PRE_N | 3.36 x 2.60 | one column pitch, 3.36 |
-| libas_colmux4 | NMOS write path, PMOS read path, local CSEL inverters | 13.44 x 3.63 | four column pitches, 13.44 |
+| libas_colmux4 | NMOS write path, PMOS read path, local CSEL inverters; data-line precharge and equaliser on PRE_N | 13.44 x 4.43 | four column pitches, 13.44 |
 | libas_write_drv | pulls DL or DLB to NBL per DIN when WE = 1, holds the other high; pull signals swing VDDP to NBL | 10.76 x 5.87 | four column pitches, 13.44 |
 | libas_sense_amp | latch, PMOS input isolation, SEN, DOUT = SEN AND S through a NOR2 with a local SEN inverter | 7.39 x 6.08 | four column pitches, 13.44 |
 | libas_nbl_drv | reference Fig. 3: Cboost (cap_cmim, 1.65 x 3.2 um) from K to NBL | 2.85 x 6.385 | its slot in the column group, 2.89 |
@@ -90,8 +90,8 @@ circuits and floorplans are described in `doc/cells/`.
 The block generator (`libas/block.py`) builds libas_sram16x16 and its trim libas_sram16x4 (one
 data bit) from these cells: the bit-cell array with a row driver per row on its left, a column group
 per data bit below it, the generator and the header in the left column, and the supply trunks
-(`doc/cells/libas_sram16x16.md`). The block is 63.06 x 75.96 um (4790.0 um2, of which the 256 bit
-cells take 61.1 %) and the trim 22.74 x 75.96 um. Both are clean in drc, lvs, pex and lef of
+(`doc/cells/libas_sram16x16.md`). The block is 63.06 x 76.76 um (4840.5 um2, of which the 256 bit
+cells take 60.4 %) and the trim 22.74 x 76.76 um. Both are clean in drc, lvs, pex and lef of
 `signoff run`. The static and rw benches run on the block (below).
 
 The lowered word line is measured by the lwl bench: libas_header, libas_lwl_gen, 16 libas_wl_drv and
@@ -137,22 +137,23 @@ the boost, and the margin is almost all V_flip at the write level of 1067 to 114
 crossings of the specification's ranges (ss_cold, ff_hot and the cap_wcs copies of the fs and sf
 corners, run once outside CI) read SNM is 282.7 to 428.8 mV and the write margin 299.7 to 540.6 mV.
 These figures are from `signoff sim` in `doc/studies/rw` (`static.txt`, `crossings.txt`), run on
-commit 92affa1, before DOUT was gated by SEN; `make test` prints this design's at the five corners. At the lowered level the same design missed the write margin at every corner and
+commit 92affa1, before DOUT was gated by SEN and the data lines were precharged; `make test` prints
+this design's at the five corners. At the lowered level the same design missed the write margin at every corner and
 did not write at sf_cold, which is why writes now bypass it (`doc/design_review.rst`, P-5).
 
 The rw bench (`benches/rw.sp`) reads the corner word, which holds 1 while the twelve half-selected
 cells of its row hold 0, and then writes 0 into it through the bypass with the boost, at a 10 ns
 cycle. It prints nbl_mv (the lowest BLMON in the write), bl_diff_mv (BL - BLB 3 ns after WLMON
 crosses half its peak), half_select_flips (after the read and at the end), write_fails,
-read_fails (DOUT strobed at 5.9 ns), access_ns and DOUT's delay after SEN. At its ten corners and
-in the 40 mismatch samples at fs_hot every row of the specification is met: nbl_mv -99.2 to -121.4
-mV (at most -80) and bl_diff_mv 599.5 to 1121.0 mV nominal (`doc/studies/rw/corners.txt`, this
-design), and no flip and no failed write in the samples (the clean-clone CI of commit 86685c3, where
-bl_diff_mv was at least 437.3 mV; `make test` prints this design's). One sample of that CI misread
-a bit: the data lines are not precharged, and a data line left low
-pulls down the bitline that should stay high when CSEL connects them (`doc/design_review.rst`, P-7;
-pending `brief:colmux:data_line_precharge`). No row reads read_fails yet. DOUT is gated by SEN and
-rises 0.14 to 0.18 ns after it at every corner; before the gate it rose up to 1.25 ns before SEN.
+read_fails (DOUT strobed at 5.9 ns), access_ns and DOUT's delay after SEN. At its ten corners every
+row is met: nbl_mv -97.6 to -119.6 mV (at most -80), bl_diff_mv 671.0 to 1123.5 mV (at least 100),
+no flip, no failed write and no misread bit (`doc/studies/rw/corners.txt`, this design). DOUT is
+gated by SEN and rises 0.13 to 0.18 ns after it. The 40 mismatch samples at fs_hot, run outside CI
+on this design's sources, gave no flip, no failed write and no misread bit, with bl_diff_mv at
+least 1057.4 mV (`doc/studies/rw`); `make test` runs them again and prints the rows. Two project
+rows, read_fails and mc_read_fails, hold DOUT to the stored data. They came with the data-line
+precharge on PRE_N: before it, a data line left low between accesses pulled down the bitline that
+should stay high, and up to two of the 40 samples misread a bit (`doc/design_review.rst`, P-7).
 
 ### The reduced netlist and the CI budget
 
@@ -182,11 +183,11 @@ table gives them for this design. Delays count from the 50 % point of the contro
 | case | limit | tt | other corner |
 |---|---|---|---|
 | precharge: BL and BLB of 16 cells from 0 V to within 10 mV of VDDP | 1 ns | 0.334 ns | 0.339 ns at fs_cold |
-| mux: -250 mV from DL to BL0 of 16 cells within 10 mV, NMOS path | 0.5 ns | 0.140 ns | 0.137 ns at sf_cold |
+| mux: -250 mV from DL to BL0 of 16 cells within 10 mV, NMOS path | 0.5 ns | 0.141 ns | 0.137 ns at sf_cold |
 | sense amplifier: 50 mV, DL higher and DL lower, DOUT 1.5 ns after SEN | within 60 mV of the rail | 1200.0 and 0.0 mV | the same at sf_cold |
 | negative bitline into 16 cells: simulated against -VDD x Cboost / (Cboost + CBL) | 25 % | -359.1 against -443.4 mV (0.810) | -360.4 against -415.7 mV (0.867) at sf_cold |
 | CBL of 16 cells: reader (wiring and junctions) against a ramp's charge | 0.7 to 1.1 of the ramp's | 11.87 against 15.01 fF (0.791) | not run |
-| boost hold: a write through the write driver, NBL driver and mux into 4 x 16 cells; BL0's trough and its loss 2 ns after BOOST_EN | trough under -80 mV, loss at most 10 % | -213.7 mV, 6.7 mV lost (3.2 %) | -185.1 mV, 46.6 mV lost (25.2 %) at fs_hot: a strict listed miss |
+| boost hold: a write through the write driver, NBL driver and mux into 4 x 16 cells; BL0's trough and its loss 2 ns after BOOST_EN | trough under -80 mV, loss at most 10 % | -210.0 mV, 6.2 mV lost (3.0 %) | -182.3 mV, 44.2 mV lost (24.3 %) at fs_hot: a strict listed miss |
 
 Everything else of the specification is open, above all the benches that run on the block:
 `signoff/pending` lists each row with its reason, and the last line is SIGNOFF OPEN, which is not a sign-off.

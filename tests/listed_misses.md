@@ -76,7 +76,7 @@ CI, and each has its row in `signoff/pending`.
 
 | Test | What misses | Figure (this design; `make pytest` prints it on its `boost_hold_fs_hot` line) | Pending row |
 | --- | --- | --- | --- |
-| `test_boost_holds_until_the_word_line_falls[fs_hot]` (tests/test_periphery_char.py) | BL0 keeps at least 90 % of its trough until the word line would fall | 46.6 mV lost of a -185.1 mV trough, 25.2 % | `brief:periphery:boost_hold` |
+| `test_boost_holds_until_the_word_line_falls[fs_hot]` (tests/test_periphery_char.py) | BL0 keeps at least 90 % of its trough until the word line would fall | 44.2 mV lost of a -182.3 mV trough, 24.3 % | `brief:periphery:boost_hold` |
 
 ## Planted faults
 

@@ -14,22 +14,24 @@ All figures are in um from the block's lower-left corner, for libas_sram16x16.
 | part | x | y |
 |---|---|---|
 | libas_header | 0 to 4.49 | 0 to 3.33 |
-| libas_lwl_gen | 0 to 7.78 | 13.135 to 20.34 |
-| row drivers | 1.865 to 8.40 | from 21.66 up, one per row |
-| column group of bit b | 8.40 + 13.44 b, 13.44 wide | 0 to 21.66 |
-| bit-cell array | 8.40 to 62.16 | 21.66 to 75.96 |
-| VDD strap | 62.16 to 62.56 | 1.2 to 75.96 |
+| libas_lwl_gen | 0 to 7.78 | 13.935 to 21.14 |
+| row drivers | 1.865 to 8.40 | from 22.46 up, one per row |
+| column group of bit b | 8.40 + 13.44 b, 13.44 wide | 0 to 22.46 |
+| bit-cell array | 8.40 to 62.16 | 22.46 to 76.76 |
+| VDD strap | 62.16 to 62.56 | 1.2 to 76.76 |
 
-Row 0's substrate-tie edge sits on the column groups' top edge (y = 21.66). The groups keep the
+Row 0's substrate-tie edge sits on the column groups' top edge (y = 22.46). The groups keep the
 room that the bottom row's tie and pSD need above their precharge row, so the bitlines continue on
 Metal2 from the bit cells straight into the precharge cells. Column c is wired to data bit c div 4,
-and CSEL k selects column 4b + k.
+and CSEL k selects column 4b + k. In every group a Metal2 line joins the precharge row's PRE_N line
+to the data lines' precharge at the top of libas_colmux4, so the block's one PRE_N pin precharges
+the bitlines and the data lines.
 
 The generator keeps the channel that it had in the array cut (the VSS stack, the VDDP and VWL
 crossings, row 0 at 1.32 um over its top), so the whole left column was raised with the array. We
 leave 0.62 um between the generator and the column groups, which is room for the SLEEP line on
 Metal2 and keeps NWell and Activ apart. The header's NWell fills the cell's width, so the header
-is placed well clear of both neighbours: 3.67 um from the nearest group and 10.705 um below the
+is placed well clear of both neighbours: 3.67 um from the nearest group and 10.605 um below the
 generator.
 
 ## Array
@@ -64,7 +66,7 @@ through Via1 to Via3 stacks onto the header's three VDD columns.
 The header makes VDDP. A Metal3 plate over its VDDP line (three rows of Via2, since a larger array
 asks for V2.b1) feeds a 1 um wide riser at x 2.48, which climbs over the generator to the channel's
 VDDP crossing. There it meets the drivers' VDDP line and the generator's tie. The crossing
-continues to the right as the VDDP trunk on Metal3 over the precharge rows (y 16.435 to 20.145),
+continues to the right as the VDDP trunk on Metal3 over the precharge rows (y 17.74 to 22.25),
 with a Via1 and Via2 stack onto the precharge strap of every column. Inside each group the strap
 joins the mux, sense amplifier, NBL driver and write driver rails.
 
@@ -104,8 +106,8 @@ their own to these ports.
 
 | cell | width x height, um | area, um2 | bit-cell array efficiency |
 |---|---|---|---|
-| libas_sram16x16 | 63.06 x 75.96 | 4790.0 | 61.1 % |
-| libas_sram16x4 | 22.74 x 75.96 | 1727.3 | 42.3 % |
+| libas_sram16x16 | 63.06 x 76.76 | 4840.5 | 60.4 % |
+| libas_sram16x4 | 22.74 x 76.76 | 1745.5 | 41.9 % |
 
 The efficiency is the bit cells' area (11.424 um2 each, 256 of them in the block and 64 in the trim)
 over the block's area.
@@ -118,21 +120,18 @@ cells in the same run:
 | check | libas_sram16x16 | libas_sram16x4 |
 |---|---|---|
 | drc | no violation | no violation |
-| lvs | 1902 devices and 44 ports match | 543 devices and 35 ports match |
-| pex | 1171.8 fF of wiring | 371.8 fF of wiring |
-| lef | 44 pins, 63.06 by 75.96 um | 35 pins, 22.74 by 75.96 um |
+| lvs | 1946 devices and 44 ports match | 554 devices and 35 ports match |
+| pex | 1202.8 fF of wiring | 379.8 fF of wiring |
+| lef | 44 pins, 63.06 by 76.76 um | 35 pins, 22.74 by 76.76 um |
 
-In the `signoff run` of the clean-clone CI on 8 cores (this design) the four checks took 16.4 s
-(drc), 7.0 s (lvs), 7.1 s (pex) and 1.9 s (lef) for all eleven cells; on two cores lvs and pex took
-16 s each. pex now reads the block's reduced netlist (its `extracted` entry), which holds the same
-1171.8 fF.
+That run, on six cores, took 15 s (drc), 8 s (lvs), 8 s (pex) and 2 s (lef) for all eleven cells.
+pex reads the block's reduced netlist (its `extracted` entry), which keeps every capacitor of the
+extraction.
 
 `signoff extract signoff/sram16x16.toml libas_sram16x16 libas_sram16x4` (with `-D block_netlist=
--D trim_netlist=`, as `python -m libas reduce` runs it in `make build`) takes about 7 s for both and
-writes flat netlists of about 35,400 lines for the block (1902 devices, 21,367 to 21,381 capacitors
-and 12,084 to 12,225 resistors) and 10,460 lines for the trim (543 devices, 6152 capacitors and
-3762 resistors). Magic's resistor count of the block changes from build to build of the same
-layout (DR-24); these ranges are from this design's builds in the study "CI budget"
-(`doc/studies/ci_budget`) and its two clean-clone CI runs. The reduced netlists that the benches
-simulate keep every device and capacitor and 10,680 to 10,742 of the block's resistors (3371 of the
-trim's).
+-D trim_netlist=`, as `python -m libas reduce` runs it in `make build`) writes flat netlists of
+about 36,700 lines for the block (1946 devices, 22,116 to 22,140 capacitors and 12,619 to 12,799
+resistors) and 10,800 lines for the trim (554 devices, 6330 capacitors and 3913 resistors). Magic's
+resistor count of the block changes from build to build of the same layout (DR-24); these ranges
+are from five `make build` runs of this design. The reduced netlists that the benches simulate keep
+every device and capacitor and 11,132 to 11,266 of the block's resistors (3550 of the trim's).

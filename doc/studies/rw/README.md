@@ -5,7 +5,7 @@ VDDP (the reference's PMOS bypass on write). CSEL falls after RSEL, once the wor
 the written cell stays on the boosted bitline until it closes. Reads still run at the lowered level.
 This folder holds the runs that show what that change does on the reduced block, outside CI. Only
 `corners.txt` is of this design. The other files were run on the design of commit 812b4aa, before
-DOUT was gated by SEN, which the static bench does not read. CI runs the same benches on every
+DOUT was gated by SEN and before the data lines were precharged. CI runs the same benches on every
 commit (`make test`).
 
 | file | run |
@@ -13,7 +13,7 @@ commit (`make test`).
 | `static.txt` | the static bench at the five acceptance corners |
 | `crossings.txt` | the static bench at the crossings ss_cold, ff_hot and the cap_wcs copies of the fs and sf corners |
 | `corners.txt` | the rw bench at its ten corners, nominal devices |
-| `corners_ungated.txt` | the same on the design before DOUT was gated by SEN |
+| `corners_ungated.txt` | the same on the design before DOUT was gated by SEN and the data lines were precharged |
 | `mismatch_first.txt` | the rw bench at fs_hot with the 40 mismatch samples, run before `t_dout` was in the bench's may_fail |
 | `hand.txt`, `hand.py` | the hand checks of nbl_mv and bl_diff_mv at tt |
 
@@ -50,27 +50,29 @@ the bypass and the boost, at a 10 ns cycle.
 
 | corner | nbl_mv | bl_diff_mv | half_select_flips | write_fails | read_fails | read level (mV) | access_ns | DOUT after SEN (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -111.2 | 1068.0 | 0 | 0 | 0 | 786.5 | 3.14 | 0.14 |
-| fs_cold | -105.1 | 958.9 | 0 | 0 | 0 | 759.2 | 3.15 | 0.15 |
-| fs_hot | -99.2 | 599.5 | 0 | 0 | 0 | 752.1 | 3.16 | 0.16 |
-| sf_cold | -108.3 | 836.0 | 0 | 0 | 0 | 788.7 | 3.14 | 0.14 |
-| sf_hot | -102.3 | 1055.0 | 0 | 0 | 0 | 781.3 | 3.14 | 0.14 |
-| fs_cold_cw | -117.8 | 987.3 | 0 | 0 | 0 | 786.6 | 3.15 | 0.15 |
-| fs_hot_cw | -112.2 | 630.2 | 0 | 0 | 0 | 783.5 | 3.16 | 0.16 |
-| sf_cold_cw | -121.4 | 988.6 | 0 | 0 | 0 | 815.4 | 3.14 | 0.14 |
-| sf_hot_cw | -116.2 | 1121.0 | 0 | 0 | 0 | 808.4 | 3.14 | 0.14 |
-| ss_cold | -109.3 | 635.9 | 0 | 0 | 0 | 783.3 | 3.18 | 0.18 |
+| tt | -108.9 | 1056.1 | 0 | 0 | 0 | 787.6 | 3.14 | 0.14 |
+| fs_cold | -102.8 | 989.5 | 0 | 0 | 0 | 762.2 | 3.15 | 0.15 |
+| fs_hot | -97.6 | 1105.8 | 0 | 0 | 0 | 756.9 | 3.14 | 0.14 |
+| sf_cold | -106.4 | 804.2 | 0 | 0 | 0 | 790.1 | 3.14 | 0.14 |
+| sf_hot | -101.0 | 1029.1 | 0 | 0 | 0 | 782.6 | 3.14 | 0.14 |
+| fs_cold_cw | -114.8 | 1040.2 | 0 | 0 | 0 | 789.5 | 3.15 | 0.15 |
+| fs_hot_cw | -110.0 | 1123.5 | 0 | 0 | 0 | 785.9 | 3.14 | 0.14 |
+| sf_cold_cw | -119.6 | 956.6 | 0 | 0 | 0 | 816.6 | 3.14 | 0.14 |
+| sf_hot_cw | -114.2 | 1104.0 | 0 | 0 | 0 | 809.6 | 3.13 | 0.13 |
+| ss_cold | -106.1 | 671.0 | 0 | 0 | 0 | 786.4 | 3.18 | 0.18 |
 
-Every rw row is met at its corners (`corners.txt`). The undershoot is shallowest at fs_hot
-(-99.2 mV), so the Cboost-halved fault is judged there.
+Every rw row is met at its corners (`corners.txt`, this design, whose data lines are precharged on
+PRE_N and whose DOUT is gated by SEN). The undershoot is shallowest at fs_hot (-97.6 mV), so the
+Cboost-halved fault is judged there. Each run took 61 to 76 s of one core.
 
-DOUT is gated by SEN (`doc/cells/libas_sense_amp.md`) and rises 0.14 to 0.18 ns after it at every
-corner. Before the gate (`corners_ungated.txt`, the design of commit 812b4aa) DOUT[3] rose before SEN
-at eight of the ten corners, by up to 1.25 ns, and the access time was 1.75 to 3.10 ns; it is now
-the 3 ns from RSEL to SEN plus the gate. Against that run, nbl_mv moved by at most 1.1 mV, the read
-level by at most 2.4 mV and bl_diff_mv by at most 11.1 mV, except bl_diff_mv at fs_hot, fs_hot_cw
-and ss_cold (1082.0, 1097.1 and 644.5 mV there). Those three depend on the level at which the data line of bit 3 floats before CSEL rises (P-7 in
-`doc/design_review.rst`), which leakage sets and which moved between the two builds.
+DOUT rises 0.13 to 0.18 ns after SEN at every corner. Before the gate (`corners_ungated.txt`, the
+design of commit 812b4aa) DOUT[3] rose before SEN at eight of the ten corners, by up to 1.25 ns,
+and the access time was 1.75 to 3.10 ns; it is now the 3 ns from RSEL to SEN plus the gate. Against
+that run, nbl_mv is up to 2.9 mV shallower (the precharge devices' junctions add to CBL), and
+bl_diff_mv differs most at fs_hot, fs_hot_cw and ss_cold (1082.0, 1097.1 and 644.5 mV there).
+Those three depended on the level at which the data line of bit 3 floated before CSEL rose, which
+leakage set and which moved between builds (599.5 mV at fs_hot in one build of the gated design
+without the data-line precharge, commit ccd295b). With the data lines precharged they no longer do.
 
 ### 40 mismatch samples at fs_hot
 
@@ -85,8 +87,14 @@ counts, and the figure that needs the rise is left out.
 
 Because DOUT can sit high before the read, a read of a stored 1 that never resolved would still be
 strobed as correct. DOUT is now gated by SEN, so it starts at 0 in every sample and a stored 1 must
-be resolved by the latch to read right. The mismatch run of the gated design is the one that CI
-makes (`make test`).
+be resolved by the latch to read right. In the clean-clone CI of commit ccd295b (gated, data lines
+still floating) two of the 40 samples misread a bit.
+
+With the data lines precharged on PRE_N (this design's sources, in a build of their own, `signoff
+sim signoff/sram16x16.toml rw --corner fs_hot` outside CI) every one of the 40 samples read every
+bit right, sample 22 included, with no flip and no failed write. The least bl_diff_mv was 1057.4 mV
+and nbl_mv lay between -100.1 and -93.5 mV. CI runs the same samples on every commit, and the
+project rows read_fails and mc_read_fails now gate DOUT.
 
 The same 40 samples in the clean-clone CI of the commit that adds this folder gave different draws.
 Magic's extraction is not repeatable to the device (DR-24), so a seed lands on other devices in
