@@ -36,7 +36,7 @@ generator.
        falls (the static bench at the five corners and the crossings), because the written cell
        drains the boost (P-5). With writes through the bypass
        (DR-21) the write-margin row is met at the five corners, 375.1 to 460.6 mV
-       (``doc/studies/rw/static.txt``, this design).
+       (``doc/studies/rw/static.txt``, commit 92affa1; 380.2 to 495.8 mV in the CI of commit d1f6275).
    * - DR-2
      - The first read after wake ran with the word line at full VDDP, because P1 charged VWL in
        sleep and only the bleeder pulled it down.
@@ -89,11 +89,11 @@ generator.
        (rw at 10 corners and 40 samples, wake at 2, march at 5 on the trim, and the faults at
        their judging corners) add about 4,000 to 4,600 CPU-s, about 34 to 39 min on 2 cores, for a
        projected CI of 43 to 49 min. With the rw bench (10 corners and 40 samples) and the four new
-       fault entries, a clean clone's ``.ci/run`` took 2839 s (47.3 min) under ``taskset -c 0,1``
-       while the machine's other six cores ran other simulations (``signoff run`` 2659 s, of which
-       the rw runs took 57 to 99 s each, about 3,730 s in all). Wake, march, leak and drv are still
-       to come, at about 10 min more, so the margin under 60 min is small
-       (``brief:budget:block_rate``).
+       fault entries, a clean clone's ``.ci/run`` of commit d1f6275 took 2712 s (45.2 min) under
+       ``taskset -c 0,1`` with the rest of the machine idle (``signoff run`` 2575 s: spec 2315 s,
+       faults 259 s; pytest 104 s). The rw runs took 58 to 71 s each at the ten corners and 63 to
+       106 s over the 40 samples, about 3,740 s in all. Wake, march, leak and drv are still to come,
+       at about 10 min more, so the margin under 60 min is small (``brief:budget:block_rate``).
    * - DR-6
      - The diode stack is too deep for SG13G2, and the word-line level moves against the cell.
      - medium
@@ -180,8 +180,8 @@ generator.
      - Partly: the diode short is planted (``tests/faults/diode_stack_shorted.patch``, an rsil of
        half a square from VDDP to VWL in both views, because extraction refuses two merged ports) and
        caught by ``wl_first_fs``: 1205.8 to 1207.5 mV against at most 1025 mV at fs_cold and fs_hot
-       (``signoff run``, faults, of the clean-clone ``.ci/run`` on this design). Its entry on half_select_flips waits for the rw bench
-       (``brief:fault:diode_stack_flips``), where the expected miss is to be listed. The pass-gate
+       (``signoff run``, faults, of the clean-clone ``.ci/run`` of commit d1f6275). Its entries on
+       read_snm_fs_hot and half_select_flips_fs_hot are under DR-27. The pass-gate
        fault is planted (``tests/faults/pass_gate_doubled.patch``): caught by lvs, and a listed miss
        on read_snm at fs_hot (the project row ``read_snm_fs_hot``), 306.6 mV against 300.7 mV clean
        (``signoff sim`` of the static bench at fs_hot on a patched copy with Magic's netlist,
@@ -194,9 +194,9 @@ generator.
      - Taken on the first read, of a word the bench set, before any write, signed by the expected
        data and timed from half of that access's own peak.
      - The rw bench (``signoff run``): bl_diff_mv on the first read of the corner word, which the
-       bench set to 1, signed BL - BLB, 3 ns after WLMON crosses half of that read's peak; 644.5 to
-       1119.1 mV at its corners and at least 488.8 mV over the 40 fs_hot samples
-       (``doc/studies/rw``, this design).
+       bench set to 1, signed BL - BLB, 3 ns after WLMON crosses half of that read's peak; 671.0 to
+       1123.5 mV at its corners (``doc/studies/rw/corners.txt``, this design) and at least
+       1057.5 mV over the 40 fs_hot samples (the clean-clone CI of commit d1f6275).
    * - DR-18
      - Halving Cboost can leave the undershoot inside -80 to -250 mV, so the fault is not caught.
      - medium
@@ -205,7 +205,7 @@ generator.
      - The fault ``cboost_halved`` (tests/faults/cboost_halved.patch) has two entries: on
        ``nbl_undershoot_fs_hot``, the row at fs_hot, where the clean undershoot is shallowest
        (-99.7 mV, cap_bcs), and on ``write_ss_cold``. In the clean-clone CI the first is caught
-       (-61.4 mV against at most -80) and the second misses as expected before the run (0 failed
+       (-61.3 mV against at most -80, CI of commit d1f6275) and the second misses as expected before the run (0 failed
        writes at ss_cold, DR-22, ``sram16x16:faults:cboost_halved_write``). The sizer is not built,
        so it prints no catch condition.
    * - DR-19
@@ -244,9 +244,11 @@ generator.
        once the word line is down. The README's operation table and the static and rw benches
        follow it. The lowered-level write is kept as the rival in ``doc/studies/rw``, with its
        figures from ``doc/studies/ci_budget/results.txt``.
-     - The static bench (``signoff run``): write margin 375.1 to 460.6 mV at the five corners, 299.7
-       to 540.6 mV at the crossings. The rw bench at ten corners and 40 fs_hot samples: no failed
-       write, no half-selected cell changed (``doc/studies/rw``, this design).
+     - The static bench (``signoff run``): write margin 380.2 to 495.8 mV at the five corners (CI of
+       commit d1f6275), 299.7 to 540.6 mV at the crossings (``doc/studies/rw/crossings.txt``, commit
+       92affa1). The rw bench at ten corners and 40 fs_hot samples: no failed write, no
+       half-selected cell changed (``doc/studies/rw/corners.txt``, this design, and the CI of commit
+       d1f6275).
    * - DR-22
      - The boost node floats after BOOST_EN, so a cell that does not flip drives NBL positive.
      - medium
@@ -306,8 +308,8 @@ generator.
        catch.
      - ``signoff run``, faults, in the clean-clone CI: ``diode_stack_shorted`` caught by wl_first_fs
        (1207.5 mV against at most 1025), ``diode_stack_shorted_snm`` caught by ``read_snm_fs_hot``
-       (119.06 mV against at least 120), ``diode_stack_shorted_flips`` a miss as expected (0 flips
-       at fs_hot with the read's word line at 1200.8 mV; listed as
+       (117.06 mV against at least 120, CI of commit d1f6275), ``diode_stack_shorted_flips`` a miss as expected (0 flips
+       at fs_hot with the read's word line at 1204.2 mV; listed as
        ``sram16x16:faults:diode_stack_shorted_flips``).
    * - P-1
      - In libas_write_drv the idle pull-down has its source on NBL and its gate at VSS, and
@@ -334,7 +336,7 @@ generator.
        and the idle pull inverter in libas_write_drv, the column mux's NMOS and the written cell's
        pass gate. That is about 1.56 V in the NBL driver's characterisation (NBL -359.1 mV at tt,
        ``make pytest``) and 1.39 to 1.42 V on the block (NBL[3] -190.0 to -215.3 mV, the static
-       bench with writes through the bypass, ``doc/studies/rw``, this design).
+       bench with writes through the bypass, ``doc/studies/rw``, commit 92affa1).
      - medium
      - None yet. The negative bitline brings this by its nature (the reference's section 3.3). The
        kit's limit on the voltage across an sg13_lv device was not read here (the SG13G2 Process
@@ -382,8 +384,9 @@ generator.
        holds (doc/studies/write_trip), or a write level at the lwl bench's, which waits for P-3. No
        limit was changed.
      - Mended by DR-21: writes bypass the lowered level. The static bench on the block
-       (``signoff run``) meets the write-margin row at the five corners, 375.1 to 460.6 mV
-       (``doc/studies/rw/static.txt``, this design). The three attempts above are kept as the record
+       (``signoff run``) meets the write-margin row at the five corners, 380.2 to 495.8 mV in the
+       clean-clone CI of commit d1f6275 (375.1 to 460.6 mV in ``doc/studies/rw/static.txt``, commit
+       92affa1). The three attempts above are kept as the record
        of the lowered-level write, now the rival.
    * - P-6
      - Two timing faults of the column periphery, seen in the block's write and read studies.

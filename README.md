@@ -24,9 +24,11 @@ project's own (`brief:...`), and the rest of the line is its reason.
     make test     # builds from source (views, then the blocks' reduced netlists), runs pytest and `signoff run signoff/sram16x16.toml`, prints signoff/pending
 
 Both set up the Python environment (`.venv`, Python 3.11, from `pyproject.toml`) first. The quick
-check is `make pytest`, the build and the tests without the sign-off, whose tests took 81 s under
+check is `make pytest`, the build and the tests without the sign-off, whose tests took 104 s under
 `taskset -c 0,1` in the clean-clone CI. The whole `.ci/run` of a clean clone, which sets up and runs
-`make test`, took 282 s on this 8-core machine and 561 s on two cores (this design).
+`make test`, took 2712 s (45.2 min) on two cores (`taskset -c 0,1`, the rest of the machine idle;
+commit d1f6275, the design of this README). Of that, `signoff run` took 2575 s, and the rw bench's
+50 runs (ten corners and 40 samples) took about 3,740 s of one core.
 
 `make size` builds every view (SPICE, GDS, LEF) of the committed design, `design/sram16x16.toml`, and
 prints its sizes and the size and area of each cell, the block and its trim, with the bit cell's area against its stretch row (at most 8 um2)
@@ -137,8 +139,9 @@ the boost, and the margin is almost all V_flip at the write level of 1067 to 114
 crossings of the specification's ranges (ss_cold, ff_hot and the cap_wcs copies of the fs and sf
 corners, run once outside CI) read SNM is 282.7 to 428.8 mV and the write margin 299.7 to 540.6 mV.
 These figures are from `signoff sim` in `doc/studies/rw` (`static.txt`, `crossings.txt`), run on
-commit 92affa1, before DOUT was gated by SEN and the data lines were precharged; `make test` prints
-this design's at the five corners. At the lowered level the same design missed the write margin at every corner and
+commit 92affa1, before DOUT was gated by SEN and the data lines were precharged. In the clean-clone
+CI of commit d1f6275 (this design) read SNM was 300.7 to 422.5 mV and the write margin 380.2 to
+495.8 mV at the five corners; `make test` prints them. At the lowered level the same design missed the write margin at every corner and
 did not write at sf_cold, which is why writes now bypass it (`doc/design_review.rst`, P-5).
 
 The rw bench (`benches/rw.sp`) reads the corner word, which holds 1 while the twelve half-selected
@@ -174,7 +177,7 @@ tt, sf_cold and fs_hot, on every figure in mV or ns. It also measures the rates:
 access at 1.55 CPU-s per ns after a 17.8 CPU-s operating point, the 16x4 trim's at 0.34 after 0.9 s,
 the lwl bench's netlist at 0.09 after 0.5 s. A clean clone's `.ci/run` with an empty HOME took
 282 s on 8 cores (shared with other runs) and 561 s under `taskset -c 0,1`, of which `signoff run` was 448 s
-(this design, at the commit that adds the study; DR-5).
+(at the commit that adds the study, before the rw bench; DR-5).
 
 The periphery's characterisation on the extracted netlists (tests/test_periphery_char.py). `make
 pytest` prints a line for each case from build/char, and those lines are the figures of record. The

@@ -83,17 +83,17 @@ CI, and each has its row in `signoff/pending`.
 | fault | row it should fail | what the clean design gives | under the fault | run |
 |---|---|---|---|---|
 | pass_gate_doubled_snm (`tests/faults/pass_gate_doubled.patch`) | read_snm_fs_hot (the read_snm row at fs_hot), at least 120 mV | 300.7 mV at fs_hot (reduced block, the study "CI budget") | 306.6 mV at fs_hot | `signoff sim signoff/sram16x16.toml static --corner fs_hot -D block_netlist= -D trim_netlist=` on a patched copy of this design (Magic's netlist of the faulted block), outside CI |
-| diode_stack_shorted_flips (`tests/faults/diode_stack_shorted.patch`) | half_select_flips_fs_hot (the half_select_flips row at fs_hot), no flip | 0 flips at fs_hot | 0 flips, the read's word line at 1200.8 mV (full VDDP) | the faults check of `signoff run` in the clean-clone CI, this design |
-| cboost_halved_write (`tests/faults/cboost_halved.patch`) | write_ss_cold, no failed write | 0 failed writes, nbl_mv -108.8 mV | 0 failed writes, nbl_mv -68.8 mV | the faults check of `signoff run` in the clean-clone CI, this design |
+| diode_stack_shorted_flips (`tests/faults/diode_stack_shorted.patch`) | half_select_flips_fs_hot (the half_select_flips row at fs_hot), no flip | 0 flips at fs_hot | 0 flips, the read's word line at 1204.2 mV (full VDDP) | the faults check of `signoff run` in the clean-clone CI of commit d1f6275 |
+| cboost_halved_write (`tests/faults/cboost_halved.patch`) | write_ss_cold, no failed write | 0 failed writes, nbl_mv -106.1 mV | 0 failed writes, nbl_mv -67.8 mV | the faults check of `signoff run` in the clean-clone CI of commit d1f6275 |
 
 The diode and Cboost misses were both expected before their runs. Writes bypass the lowered level, so the clean write already
 gives the half-selected cells of the row the full word line that the diode short gives them in the
 read (DR-27): a design that passes half_select_flips cannot flip them under the short. The
 bypassed write flips the cell within about 0.3 ns of the word line's rise, before the boost fires,
 so half of Cboost still writes at ss_cold (DR-22). The same patches are caught elsewhere: the diode
-short by wl_first_fs (1207.5 mV against at most 1025) and by read_snm_fs_hot (119.06 mV against at
-least 120, a catch by 0.94 mV), and the halved Cboost by nbl_undershoot_fs_hot (-61.4 mV against
-at most -80). Neither design is weakened to catch them.
+short by wl_first_fs (1207.5 mV against at most 1025) and by read_snm_fs_hot (117.06 mV against at
+least 120, a catch by 2.94 mV), and the halved Cboost by nbl_undershoot_fs_hot (-61.3 mV against
+at most -80), in the clean-clone CI of commit d1f6275. Neither design is weakened to catch them.
 
 For the pass-gate fault, the static bench reads the faulted block's WLMON. The doubled pass gates (0.8 um) load the word line
 so much that it lands at 649 mV against 762 mV clean, and the lower read level more than makes up

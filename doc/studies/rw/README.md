@@ -94,7 +94,9 @@ With the data lines precharged on PRE_N (this design's sources, in a build of th
 sim signoff/sram16x16.toml rw --corner fs_hot` outside CI) every one of the 40 samples read every
 bit right, sample 22 included, with no flip and no failed write. The least bl_diff_mv was 1057.4 mV
 and nbl_mv lay between -100.1 and -93.5 mV. CI runs the same samples on every commit, and the
-project rows read_fails and mc_read_fails now gate DOUT.
+project rows read_fails and mc_read_fails now gate DOUT. In the clean-clone CI of commit d1f6275
+(another build, so other draws) the 40 samples again gave no flip, no failed write and no misread
+bit; the worst sample had bl_diff_mv 1057.5 mV, and nbl_mv lay between -99.4 and -92.3 mV.
 
 The same 40 samples in the clean-clone CI of the commit that adds this folder gave different draws.
 Magic's extraction is not repeatable to the device (DR-24), so a seed lands on other devices in
