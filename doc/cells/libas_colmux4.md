@@ -31,14 +31,16 @@ ground and their drain junctions stay reverse biased.
 | eq_dl | sg13_lv_pmos | dl_eq_w | 0.3 |
 
 All three take the cell's length l. Their junctions add to the capacitance of the written path
-(CBL), which sets the boost depth, so they are kept small. In an ngspice run of the extracted cell
-at ss_cold, with every bitline at VDDP, every CSEL low, DL and DLB started at 0 V and 15 fF on each
+(CBL), which sets the boost depth, so they are kept small. In a scratch ngspice deck (not kept) on
+the extracted cell at ss_cold, with every bitline at VDDP, every CSEL low, DL and DLB started at 0 V and 15 fF on each
 besides the cell's own, both lines came within 10 mV of VDDP 0.65 ns after PRE_N's 50 % point
 (0.48 ns with 10 fF, 0.67 ns at fs_hot with 15 fF), inside the 1 ns that
 tests/test_periphery_char.py allows the bitlines' precharge. In the rw bench on the extracted block
-(`signoff sim signoff/sram16x16.toml rw --samples 0`) the shallowest undershoot, at fs_hot, is
--97.3 mV, against -99.2 mV in `doc/studies/rw` before the row was added. The bench's 40 mismatch
-samples at fs_hot (`signoff sim signoff/sram16x16.toml rw --corner fs_hot`) gave no failed read, no
+(`signoff sim signoff/sram16x16.toml rw --samples 0`, outside CI, in a build of this design's
+sources) the shallowest undershoot, at fs_hot, is -97.3 mV, against -99.2 mV before the row was
+added (commit ccd295b); `doc/studies/rw/corners.txt` gives -97.6 mV in another build. The bench's 40
+mismatch samples at fs_hot (`signoff sim signoff/sram16x16.toml rw --corner fs_hot`, the same
+build) gave no failed read, no
 failed write and no flipped half-selected cell, bl_diff_mv of at least 1057.4 mV and nbl_mv from
 -100.1 to -93.5 mV.
 

@@ -30,7 +30,9 @@ the output gate puts on SB, including the gate's Miller charge. Without it, SB w
 output gate's input and wiring alone, and a dynamic latch turns that difference into offset.
 
 On the extracted block, the rw bench (`signoff sim signoff/sram16x16.toml rw --corner
-tt,fs_hot,sf_hot --samples 0`) gives the figures below. Each time is taken at the first rise
+tt,fs_hot,sf_hot --samples 0`, outside CI, on the design of commit ccd295b, before the data lines
+were precharged) gave the figures below; `doc/studies/rw/corners.txt` has this design's at ten
+corners, 0.13 to 0.18 ns after SEN. Each time is taken at the first rise
 through half of VDDP.
 
 | corner | DOUT[3] after SEN, ns | DOUT[3] after RSEL (access), ns | read fails |
