@@ -143,16 +143,19 @@ class _Builder:
         space = tech.MX_SPACE
         heights = {key: tech.snap(drawing.bbox()[3] - drawing.bbox()[1]) for key, drawing in self.drawings.items()}
 
-        # Rows from the bottom: WE line, write driver, three tracks (BOOST_EN, SEN, DOUT), sense
-        # amplifier and NBL driver, four CSEL tracks, mux, precharge.
+        # Rows from the bottom: WE line, write driver, four tracks (a VSS shield, BOOST_EN, SEN,
+        # DOUT), sense amplifier and NBL driver, four CSEL tracks, mux, precharge. The write
+        # driver's top Metal3 line is DLB, which the boost drives in a write of 1: the shield keeps
+        # BOOST_EN's rise off it.
         we_y = space + LINE / 2
         wd_y = tech.snap(we_y + LINE / 2 + space)
         wd = self.place("write_drv", write_drv.PORTS, f"write_drv_{g.bit}", 0.0, wd_y,
                         {"DIN": net["DIN"], "WE": "WE", "DL": net["DL"], "DLB": net["DLB"], "NBL": net["NBL"],
                          "VDDP": "VDDP", "VSS": "VSS"})
         wd_m3_top = max(r.y1 for r in self.shapes(wd, tech.METAL3, net["DLB"]))
-        track_y = [tech.snap(wd_m3_top + space + LINE / 2 + k * TRACK) for k in range(3)]
-        boost_y, sen_y, dout_y = track_y
+        track_y = [tech.snap(wd_m3_top + space + LINE / 2 + k * TRACK) for k in range(4)]
+        shield_y, boost_y, sen_y, dout_y = track_y
+        self.shield_y = shield_y
         row_y = tech.snap(dout_y + LINE / 2 + space)
         sa = self.place("sense_amp", sense_amp.PORTS, f"sense_amp_{g.bit}", 0.0, row_y,
                         {"DL": net["DL"], "DLB": net["DLB"], "SEN": "SEN", "DOUT": net["DOUT"], "VDDP": "VDDP",
@@ -285,7 +288,10 @@ class _Builder:
         self.cut(tech.VIA2, cx, cy, net["DIN"])
         self.vline(tech.METAL2, cx, 0.0, cy + LINE_END, net["DIN"])
 
-        # BOOST_EN, SEN and DOUT tracks over the write driver.
+        # VSS shield over the write driver's DLB line, down to the VSS return line; then the
+        # BOOST_EN, SEN and DOUT tracks.
+        self.hline(tech.METAL3, self.shield_y, 0.0, WIDTH, "VSS")
+        self.cut(tech.VIA2, VSS_RETURN_X, self.shield_y, "VSS")
         self.hline(tech.METAL3, boost_y, 0.0, WIDTH, "BOOST_EN")
         self.hline(tech.METAL3, sen_y, 0.0, WIDTH, "SEN")
         sen = self.pin_of(sa, "SEN")

@@ -435,7 +435,7 @@ def taller_generator(top: float):
     return dataclasses.replace(DESIGN, lwl_gen=Stub(DESIGN.lwl_gen, drawing=drawing))
 
 
-@pytest.mark.parametrize("top, fails", [(21.14, False), (21.145, True)])
+@pytest.mark.parametrize("top, fails", [(21.56, False), (21.565, True)])
 def test_a_generator_taller_than_the_column_periphery_is_refused(top, fails) -> None:
     trial = taller_generator(top)
     if fails:

@@ -64,8 +64,8 @@ def test_size_prints_the_stretch_row(tmp_path: Path, capsys) -> None:
     out = capsys.readouterr().out
     assert "libas_bitcell area 11.424 um2 against the stretch row bitcell_area (at most 8 um2): missed" in out
     # The block and its trim beside the cells, the area lvs reports for each
-    assert "| libas_sram16x16 | 63.060 | 76.760 | 4840.486 |" in out
-    assert "| libas_sram16x4 | 22.740 | 76.760 | 1745.522 |" in out
+    assert "| libas_sram16x16 | 63.060 | 77.180 | 4866.971 |" in out
+    assert "| libas_sram16x4 | 22.740 | 77.180 | 1755.073 |" in out
 
 
 def test_design_found_from_another_folder(tmp_path: Path, monkeypatch, capsys) -> None:

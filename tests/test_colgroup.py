@@ -141,6 +141,20 @@ def test_bit_pins_sit_on_the_bottom_edge() -> None:
     assert set(pins) == set(ports(3))
 
 
+def test_a_vss_shield_runs_between_the_write_drivers_dlb_line_and_boost_en() -> None:
+    """BOOST_EN rises as the boost starts; the Metal3 over the write driver's DLB line, along its
+    whole length and up to the BOOST_EN track, is VSS alone."""
+    part = group(bit=1, x0=WIDTH, y0=2.0)
+    wd = next(p for p in part.placements if p.instance == "write_drv_1")
+    dlb = max((r for r in wd.rects() if r.layer == tech.METAL3 and r.net == "DLB_1"), key=lambda r: r.width)
+    boost = [r for r in part.own.rects if r.layer == tech.METAL3 and r.net == "BOOST_EN" and r.width >= WIDTH - 1e-9]
+    assert len(boost) == 1
+    between = [r for r in part.flat().rects if r.layer == tech.METAL3 and r.y0 >= dlb.y1 - 1e-9
+               and r.y1 <= boost[0].y0 + 1e-9 and r.x1 > dlb.x0 and r.x0 < dlb.x1]
+    assert {r.net for r in between} == {"VSS"}
+    assert any(r.x0 <= dlb.x0 and r.x1 >= dlb.x1 for r in between)
+
+
 def test_routing_keeps_its_space_from_every_other_net() -> None:
     part = group()
     assert crowding(part.own.rects, part.flat().rects) == []
