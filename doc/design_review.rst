@@ -427,6 +427,12 @@ generator.
        outside CI, the 40 samples read every bit right, sample 22 included, and the least bl_diff_mv was 1057.4 mV
        (``signoff sim`` of the rw bench at fs_hot). A scratch deck (not kept) on the extracted mux at
        ss_cold took both data lines from 0 V to within 10 mV of VDDP in 0.65 ns with 15 fF each.
+   * - P-8
+     - BOOST_EN's Metal3 track ran beside the write driver's DLB line, so a write of 1 missed
+       nbl_undershoot.
+     - high
+     - A VSS Metal3 shield between them in every column group.
+     - ``nbl_undershoot_w1`` (write1 bench); ``tests/test_colgroup.py``.
 
 Left open by the first review and not yet covered: the sense amplifier's offset under mismatch
 against the 100 mV differential (``brief:sense_amp:offset``) and the header's in-rush on wake

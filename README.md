@@ -92,8 +92,8 @@ circuits and floorplans are described in `doc/cells/`.
 The block generator (`libas/block.py`) builds libas_sram16x16 and its trim libas_sram16x4 (one
 data bit) from these cells: the bit-cell array with a row driver per row on its left, a column group
 per data bit below it, the generator and the header in the left column, and the supply trunks
-(`doc/cells/libas_sram16x16.md`). The block is 63.06 x 76.76 um (4840.5 um2, of which the 256 bit
-cells take 60.4 %) and the trim 22.74 x 76.76 um. Both are clean in drc, lvs, pex and lef of
+(`doc/cells/libas_sram16x16.md`). The block is 63.06 x 77.18 um (4867.0 um2, of which the 256 bit
+cells take 60.1 %) and the trim 22.74 x 77.18 um. Both are clean in drc, lvs, pex and lef of
 `signoff run`. The static and rw benches run on the block (below).
 
 The lowered word line is measured by the lwl bench: libas_header, libas_lwl_gen, 16 libas_wl_drv and
@@ -146,17 +146,23 @@ did not write at sf_cold, which is why writes now bypass it (`doc/design_review.
 
 The rw bench (`benches/rw.sp`) reads the corner word, which holds 1 while the twelve half-selected
 cells of its row hold 0, and then writes 0 into it through the bypass with the boost, at a 10 ns
-cycle. It prints nbl_mv (the lowest BLMON in the write), bl_diff_mv (BL - BLB 3 ns after WLMON
+cycle. It prints nbl_mv (the lowest BLMON in the write of 0), bl_diff_mv (BL - BLB 3 ns after WLMON
 crosses half its peak), half_select_flips (after the read and at the end), write_fails,
-read_fails (DOUT strobed at 5.9 ns), access_ns and DOUT's delay after SEN. At its ten corners every
-row is met: nbl_mv -97.6 to -119.6 mV (at most -80), bl_diff_mv 671.0 to 1123.5 mV (at least 100),
-no flip, no failed write and no misread bit (`doc/studies/rw/corners.txt`, this design). DOUT is
-gated by SEN and rises 0.13 to 0.18 ns after it. The 40 mismatch samples at fs_hot, run outside CI
-on this design's sources, gave no flip, no failed write and no misread bit, with bl_diff_mv at
-least 1057.4 mV (`doc/studies/rw`); `make test` runs them again and prints the rows. Two project
-rows, read_fails and mc_read_fails, hold DOUT to the stored data. They came with the data-line
-precharge on PRE_N: before it, a data line left low between accesses pulled down the bitline that
-should stay high, and up to two of the 40 samples misread a bit (`doc/design_review.rst`, P-7).
+read_fails (DOUT strobed at 5.9 ns), access_ns and DOUT's delay after SEN. The write1 bench
+(`benches/write1.sp`) writes 1 into the corner word from the inverse data, with rows 0 to 14
+holding QB = 1, and prints the lowest BLBMON as its nbl_mv, with its flips and failed writes; the
+project row nbl_undershoot_w1 holds it to the nbl_undershoot row's limits and corners. In every
+column group a VSS track on Metal3 shields the write driver's DLB line from the BOOST_EN track
+(`doc/design_review.rst`, P-8). Every row of both benches is met. The undershoot is -97.4 to -118.3 mV in the write of 0 and -87.5 to -106.7 mV in the
+write of 1 (at most -80, shallowest at fs_hot), bl_diff_mv is 671.0 to 1123.2 mV (at least 100),
+and no cell flips, no write fails and no bit is misread (`doc/studies/rw`, `corners.txt` and
+`write1.txt`, commit 33d487a). DOUT is gated by SEN and rises 0.13 to 0.18 ns after it. The 40
+mismatch samples of the rw bench at fs_hot, run outside CI on the design before the shield, gave no
+flip, no failed write and no misread bit, with bl_diff_mv at least 1057.4 mV (`doc/studies/rw`);
+`make test` runs them again and prints the rows. Two project rows, read_fails and mc_read_fails,
+hold DOUT to the stored data. They came with the data-line precharge on PRE_N: before it, a data
+line left low between accesses pulled down the bitline that should stay high, and up to two of the
+40 samples misread a bit (`doc/design_review.rst`, P-7).
 
 ### The reduced netlist and the CI budget
 

@@ -84,7 +84,7 @@ CI, and each has its row in `signoff/pending`.
 |---|---|---|---|---|
 | pass_gate_doubled_snm (`tests/faults/pass_gate_doubled.patch`) | read_snm_fs_hot (the read_snm row at fs_hot), at least 120 mV | 300.7 mV at fs_hot (reduced block, the study "CI budget") | 306.6 mV at fs_hot | `signoff sim signoff/sram16x16.toml static --corner fs_hot -D block_netlist= -D trim_netlist=` on a patched copy of this design (Magic's netlist of the faulted block), outside CI |
 | diode_stack_shorted_flips (`tests/faults/diode_stack_shorted.patch`) | half_select_flips_fs_hot (the half_select_flips row at fs_hot), no flip | 0 flips at fs_hot | 0 flips, the read's word line at 1204.2 mV (full VDDP) | the faults check of `signoff run` in the clean-clone CI of commit d1f6275 |
-| cboost_halved_write (`tests/faults/cboost_halved.patch`) | write_ss_cold, no failed write | 0 failed writes, nbl_mv -106.1 mV | 0 failed writes, nbl_mv -67.8 mV | the faults check of `signoff run` in the clean-clone CI of commit d1f6275 |
+| cboost_halved_write (`tests/faults/cboost_halved.patch`) | write_ss_cold, no failed write | 0 failed writes, nbl_mv (write of 0) -106.1 mV | 0 failed writes, nbl_mv -67.8 mV | the faults check of `signoff run` in the clean-clone CI of commit d1f6275 |
 
 The diode and Cboost misses were both expected before their runs. Writes bypass the lowered level, so the clean write already
 gives the half-selected cells of the row the full word line that the diode short gives them in the

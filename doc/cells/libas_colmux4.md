@@ -36,13 +36,14 @@ the extracted cell at ss_cold, with every bitline at VDDP, every CSEL low, DL an
 besides the cell's own, both lines came within 10 mV of VDDP 0.65 ns after PRE_N's 50 % point
 (0.48 ns with 10 fF, 0.67 ns at fs_hot with 15 fF), inside the 1 ns that
 tests/test_periphery_char.py allows the bitlines' precharge. In the rw bench on the extracted block
-(`signoff sim signoff/sram16x16.toml rw --samples 0`, outside CI, in a build of this design's
-sources) the shallowest undershoot, at fs_hot, is -97.3 mV, against -99.2 mV before the row was
-added (commit ccd295b); `doc/studies/rw/corners.txt` gives -97.6 mV in another build. The bench's 40
-mismatch samples at fs_hot (`signoff sim signoff/sram16x16.toml rw --corner fs_hot`, the same
-build) gave no failed read, no
-failed write and no flipped half-selected cell, bl_diff_mv of at least 1057.4 mV and nbl_mv from
--100.1 to -93.5 mV.
+(`signoff sim signoff/sram16x16.toml rw --samples 0`, outside CI) the write of 0's shallowest
+undershoot, at fs_hot, was -97.3 mV with these devices against -99.2 mV without them (commit
+ccd295b), both before the column groups' shield (P-8). On this design it is -97.4 mV in the write of
+0 and -87.5 mV in the write of 1 (`doc/studies/rw`, `corners.txt` and `write1.txt`). The rw bench's
+40 mismatch samples at fs_hot, in the build with these devices and before the shield (`signoff sim
+signoff/sram16x16.toml rw --corner fs_hot`), gave no failed read, no failed write and no flipped
+half-selected cell, bl_diff_mv of at least 1057.4 mV and nbl_mv (write of 0) from -100.1 to
+-93.5 mV.
 
 ## Floorplan
 

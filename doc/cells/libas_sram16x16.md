@@ -14,13 +14,13 @@ All figures are in um from the block's lower-left corner, for libas_sram16x16.
 | part | x | y |
 |---|---|---|
 | libas_header | 0 to 4.49 | 0 to 3.33 |
-| libas_lwl_gen | 0 to 7.78 | 13.935 to 21.14 |
-| row drivers | 1.865 to 8.40 | from 22.46 up, one per row |
-| column group of bit b | 8.40 + 13.44 b, 13.44 wide | 0 to 22.46 |
-| bit-cell array | 8.40 to 62.16 | 22.46 to 76.76 |
-| VDD strap | 62.16 to 62.56 | 1.2 to 76.76 |
+| libas_lwl_gen | 0 to 7.78 | 14.355 to 21.56 |
+| row drivers | 1.865 to 8.40 | from 22.88 up, one per row |
+| column group of bit b | 8.40 + 13.44 b, 13.44 wide | 0 to 22.88 |
+| bit-cell array | 8.40 to 62.16 | 22.88 to 77.18 |
+| VDD strap | 62.16 to 62.56 | 1.2 to 77.18 |
 
-Row 0's substrate-tie edge sits on the column groups' top edge (y = 22.46). The groups keep the
+Row 0's substrate-tie edge sits on the column groups' top edge (y = 22.88). The groups keep the
 room that the bottom row's tie and pSD need above their precharge row, so the bitlines continue on
 Metal2 from the bit cells straight into the precharge cells. Column c is wired to data bit c div 4,
 and CSEL k selects column 4b + k. In every group a Metal2 line joins the precharge row's PRE_N line
@@ -31,7 +31,7 @@ The generator keeps the channel that it had in the array cut (the VSS stack, the
 crossings, row 0 at 1.32 um over its top), so the whole left column was raised with the array. We
 leave 0.62 um between the generator and the column groups, which is room for the SLEEP line on
 Metal2 and keeps NWell and Activ apart. The header's NWell fills the cell's width, so the header
-is placed well clear of both neighbours: 3.67 um from the nearest group and 10.605 um below the
+is placed well clear of both neighbours: 3.67 um from the nearest group and 11.025 um below the
 generator.
 
 ## Array
@@ -66,7 +66,7 @@ through Via1 to Via3 stacks onto the header's three VDD columns.
 The header makes VDDP. A Metal3 plate over its VDDP line (three rows of Via2, since a larger array
 asks for V2.b1) feeds a 1 um wide riser at x 2.48, which climbs over the generator to the channel's
 VDDP crossing. There it meets the drivers' VDDP line and the generator's tie. The crossing
-continues to the right as the VDDP trunk on Metal3 over the precharge rows (y 17.74 to 22.25),
+continues to the right as the VDDP trunk on Metal3 over the precharge rows (y 18.16 to 22.67),
 with a Via1 and Via2 stack onto the precharge strap of every column. Inside each group the strap
 joins the mux, sense amplifier, NBL driver and write driver rails.
 
@@ -106,8 +106,8 @@ their own to these ports.
 
 | cell | width x height, um | area, um2 | bit-cell array efficiency |
 |---|---|---|---|
-| libas_sram16x16 | 63.06 x 76.76 | 4840.5 | 60.4 % |
-| libas_sram16x4 | 22.74 x 76.76 | 1745.5 | 41.9 % |
+| libas_sram16x16 | 63.06 x 77.18 | 4867.0 | 60.1 % |
+| libas_sram16x4 | 22.74 x 77.18 | 1755.1 | 41.7 % |
 
 The efficiency is the bit cells' area (11.424 um2 each, 256 of them in the block and 64 in the trim)
 over the block's area.
@@ -121,17 +121,18 @@ cells in the same run:
 |---|---|---|
 | drc | no violation | no violation |
 | lvs | 1946 devices and 44 ports match | 554 devices and 35 ports match |
-| pex | 1202.8 fF of wiring | 379.8 fF of wiring |
-| lef | 44 pins, 63.06 by 76.76 um | 35 pins, 22.74 by 76.76 um |
+| pex | 1215.7 fF of wiring | 383.1 fF of wiring |
+| lef | 44 pins, 63.06 by 77.18 um | 35 pins, 22.74 by 77.18 um |
 
-That run, on six cores, took 15 s (drc), 8 s (lvs), 8 s (pex) and 2 s (lef) for all eleven cells.
+That run (commit 33d487a's sources, on three cores beside other runs) took 15 s (drc), 11 s (lvs),
+12 s (pex) and 2 s (lef) for all eleven cells.
 pex reads the block's reduced netlist (its `extracted` entry), which keeps every capacitor of the
 extraction.
 
 `signoff extract signoff/sram16x16.toml libas_sram16x16 libas_sram16x4` (with `-D block_netlist=
 -D trim_netlist=`, as `python -m libas reduce` runs it in `make build`) writes flat netlists of
-about 36,700 lines for the block (1946 devices, 22,116 to 22,140 capacitors and 12,619 to 12,799
-resistors) and 10,800 lines for the trim (554 devices, 6330 capacitors and 3913 resistors). Magic's
-resistor count of the block changes from build to build of the same layout (DR-24); these ranges
-are from five `make build` runs of this design. The reduced netlists that the benches simulate keep
-every device and capacitor and 11,132 to 11,266 of the block's resistors (3550 of the trim's).
+about 36,900 lines for the block (1946 devices, 22,122 capacitors and 12,793 to 12,947 resistors)
+and 10,800 lines for the trim (554 devices, 6322 capacitors and 3905 resistors). Magic's resistor
+count of the block changes from build to build of the same layout (DR-24); these ranges are from
+two `make build` runs of commit 33d487a's sources. The reduced netlists that the benches simulate
+keep every device and capacitor and 11,398 to 11,427 of the block's resistors (3502 of the trim's).

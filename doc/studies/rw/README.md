@@ -4,15 +4,16 @@ Writes now keep REN at 0, so P1 holds the rail at VDDP and the selected word lin
 VDDP (the reference's PMOS bypass on write). CSEL falls after RSEL, once the word line is down, so
 the written cell stays on the boosted bitline until it closes. Reads still run at the lowered level.
 This folder holds the runs that show what that change does on the reduced block, outside CI. Only
-`corners.txt` is of this design. The other files were run on the design of commit 812b4aa, before
-DOUT was gated by SEN and before the data lines were precharged. CI runs the same benches on every
-commit (`make test`).
+`corners.txt` and `write1.txt` are of this design. The other files were run on the design of commit
+812b4aa, before DOUT was gated by SEN, before the data lines were precharged and before the column
+groups shielded DLB from BOOST_EN. CI runs the same benches on every commit (`make test`).
 
 | file | run |
 |---|---|
 | `static.txt` | the static bench at the five acceptance corners |
 | `crossings.txt` | the static bench at the crossings ss_cold, ff_hot and the cap_wcs copies of the fs and sf corners |
 | `corners.txt` | the rw bench at its ten corners, nominal devices |
+| `write1.txt` | the write1 bench at its nine corners, nominal devices |
 | `corners_ungated.txt` | the same on the design before DOUT was gated by SEN and the data lines were precharged |
 | `mismatch_first.txt` | the rw bench at fs_hot with the 40 mismatch samples, run before `t_dout` was in the bench's may_fail |
 | `hand.txt`, `hand.py` | the hand checks of nbl_mv and bl_diff_mv at tt |
@@ -42,39 +43,50 @@ V_NBL is small because the cell flips within about 0.3 ns of the word line's ris
 fires. Its pull-down then drains the boost through the pass gate, so the bitline is back near
 ground when the word line falls. The margin is therefore almost all V_flip.
 
-## The rw bench
+## The rw and write1 benches
 
-`benches/rw.sp` starts from an .ic state in which the corner word (row 15, CSEL3) holds 1 and the
-twelve half-selected cells of row 15 hold 0. It reads the corner word, then writes 0 into it with
-the bypass and the boost, at a 10 ns cycle.
+`benches/rw.sp` starts from an .ic state in which the corner word (row 15, CSEL3) holds 1, the
+twelve half-selected cells of row 15 hold 0 and rows 0 to 14 hold 1. It reads the corner word, then
+writes 0 into it with the bypass and the boost, at a 10 ns cycle; its nbl_mv is BL's trough.
+`benches/write1.sp` starts from the inverse data (rows 0 to 14 hold QB = 1, the data that leaks
+most into a boosted BLB) and writes 1 into the corner word with the same timing; its nbl_mv is
+BLB's trough, which the project row nbl_undershoot_w1 holds to the nbl_undershoot row's limits.
 
-| corner | nbl_mv | bl_diff_mv | half_select_flips | write_fails | read_fails | read level (mV) | access_ns | DOUT after SEN (ns) |
-|---|---|---|---|---|---|---|---|---|
-| tt | -108.9 | 1056.1 | 0 | 0 | 0 | 787.6 | 3.14 | 0.14 |
-| fs_cold | -102.8 | 989.5 | 0 | 0 | 0 | 762.2 | 3.15 | 0.15 |
-| fs_hot | -97.6 | 1105.8 | 0 | 0 | 0 | 756.9 | 3.14 | 0.14 |
-| sf_cold | -106.4 | 804.2 | 0 | 0 | 0 | 790.1 | 3.14 | 0.14 |
-| sf_hot | -101.0 | 1029.1 | 0 | 0 | 0 | 782.6 | 3.14 | 0.14 |
-| fs_cold_cw | -114.8 | 1040.2 | 0 | 0 | 0 | 789.5 | 3.15 | 0.15 |
-| fs_hot_cw | -110.0 | 1123.5 | 0 | 0 | 0 | 785.9 | 3.14 | 0.14 |
-| sf_cold_cw | -119.6 | 956.6 | 0 | 0 | 0 | 816.6 | 3.14 | 0.14 |
-| sf_hot_cw | -114.2 | 1104.0 | 0 | 0 | 0 | 809.6 | 3.13 | 0.13 |
-| ss_cold | -106.1 | 671.0 | 0 | 0 | 0 | 786.4 | 3.18 | 0.18 |
+| corner | nbl_mv, write of 0 | nbl_mv, write of 1 | bl_diff_mv | half_select_flips | write_fails | read_fails | read level (mV) | access_ns | DOUT after SEN (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -108.2 | -98.2 | 1055.7 | 0 | 0 | 0 | 787.6 | 3.14 | 0.14 |
+| fs_cold | -102.3 | -91.9 | 989.0 | 0 | 0 | 0 | 762.2 | 3.15 | 0.15 |
+| fs_hot | -97.4 | -87.5 | 1105.4 | 0 | 0 | 0 | 756.9 | 3.15 | 0.15 |
+| sf_cold | -104.5 | -94.1 | 803.5 | 0 | 0 | 0 | 790.1 | 3.14 | 0.14 |
+| sf_hot | -99.5 | -90.1 | 1028.0 | 0 | 0 | 0 | 782.6 | 3.13 | 0.13 |
+| fs_cold_cw | -114.4 | -104.5 | 1040.0 | 0 | 0 | 0 | 789.5 | 3.15 | 0.15 |
+| fs_hot_cw | -109.0 | -99.6 | 1123.2 | 0 | 0 | 0 | 785.8 | 3.15 | 0.15 |
+| sf_cold_cw | -118.3 | -106.7 | 955.8 | 0 | 0 | 0 | 816.6 | 3.14 | 0.14 |
+| sf_hot_cw | -111.5 | -101.6 | 1103.6 | 0 | 0 | 0 | 809.6 | 3.13 | 0.13 |
+| ss_cold | -106.0 | | 671.0 | 0 | 0 | 0 | 786.4 | 3.18 | 0.18 |
 
-Every rw row is met at its corners (`corners.txt`, this design, whose data lines are precharged on
-PRE_N and whose DOUT is gated by SEN). The undershoot is shallowest at fs_hot (-97.6 mV), so the
-Cboost-halved fault is judged there. Each run took 61 to 76 s of one core.
+Every row of both benches is met at its corners (`corners.txt` and `write1.txt`, commit 33d487a);
+the flips and failed writes of the write of 1 are zero as well (write1 does not run at ss_cold). The
+write of 1 is 9.4 to 11.6 mV shallower than the write of 0 at every corner, and the shallowest of
+all is the write of 1 at fs_hot (-87.5 mV). In the write of 1 the data line DL, held at VDDP by the
+write driver, lies beside the driver's NBL line (3.2 fF in the extraction) and loads the boost; in
+the write of 0 that line is DL itself. The Cboost-halved fault is judged on the rw bench's write of
+0 at fs_hot. Each rw run took 68 to 95 s and each write1 run 43 to 58 s, wall time with seven runs
+at once on seven cores.
 
 DOUT rises 0.13 to 0.18 ns after SEN at every corner. Before the gate (`corners_ungated.txt`, the
 design of commit 812b4aa) DOUT[3] rose before SEN at eight of the ten corners, by up to 1.25 ns,
 and the access time was 1.75 to 3.10 ns; it is now the 3 ns from RSEL to SEN plus the gate. Against
-that run, nbl_mv is up to 2.9 mV shallower (the precharge devices' junctions add to CBL), and
+that run, nbl_mv of the write of 0 is 2.1 to 5.1 mV shallower (the data-line precharge devices'
+junctions add to CBL, and builds differ by about 1 mV, DR-24), and
 bl_diff_mv differs most at fs_hot, fs_hot_cw and ss_cold (1082.0, 1097.1 and 644.5 mV there).
 Those three depended on the level at which the data line of bit 3 floated before CSEL rose, which
 leakage set and which moved between builds (599.5 mV at fs_hot in one build of the gated design
 without the data-line precharge, commit ccd295b). With the data lines precharged they no longer do.
 
 ### 40 mismatch samples at fs_hot
+
+nbl_mv here is the rw bench's, BL's trough in the write of 0; the write1 bench runs no samples.
 
 These runs are of the design before DOUT was gated. Every sample shows zero half-selected flips, zero failed writes and zero failed reads. nbl_mv lies
 between -101.4 and -96.4 mV, and the smallest bl_diff_mv is 488.8 mV (read from each sample's
@@ -118,7 +130,7 @@ level (`hand.txt`).
 
 | figure | hand | rw bench | ratio |
 |---|---|---|---|
-| nbl_mv, -VDD Cboost / (Cboost + CBL) | -188.3 mV | -111.3 mV | 1.69 |
+| nbl_mv (write of 0), -VDD Cboost / (Cboost + CBL) | -188.3 mV | -111.3 mV | 1.69 |
 | bl_diff_mv, I_read x 3 ns / C_read | 2808.7 mV | 1060.9 mV | 2.65 |
 
 Neither lies within 25 %, and both for a known reason. The hand equation for the boost holds for the
