@@ -68,6 +68,12 @@ lowered level, and a REN edge while a word line is up moves it.
 | sleep | SLEEP = 1, every other input at 0 (REN = 0) |
 | wake | SLEEP = 0 with REN = 0 and every RSEL = 0, so P1 charges the rail as VDDP rises; precharge; then a read |
 
+The block's rows are signed off at the timing of the static, rw and write1 benches: a 10 ns cycle,
+100 ps edges and RSEL[r], and so the word line, up for 4 ns. In a write, PRE_N and WE rise 0.5 ns before RSEL, BOOST_EN rises
+2 ns after RSEL, and CSEL, BOOST_EN, WE and PRE_N fall 0.5 ns after RSEL falls. A boost fired
+earlier after RSEL, before the write driver has pulled the written bitline low, is not covered by
+any bench.
+
 The REN set-up before RSEL and its hold after RSEL falls, at which the word line's peak moves by
 less than 10 mV, are in doc/studies/ren_timing for each of the six corners of the lwl rows (run on the bit cell before the write trip study). The
 benches keep 0.5 ns on both sides.

@@ -3,7 +3,8 @@
 The write driver sits below libas_colmux4 and drives its data lines during a write. With WE = 1 it
 pulls DL to NBL for DIN = 0, or DLB for DIN = 1, and holds the other line at VDDP. With WE = 0 it
 leaves both lines alone. NBL is the boost node of libas_nbl_drv. It sits at VSS until the boost
-takes it about 0.28 V below ground while the word line is still up. On the block the bypassed write
+takes it below ground while the word line is still up (`libas_nbl_drv.md` gives the level of the
+NBL driver alone, on 13 fF of lumped bitline). On the block the bypassed write
 has flipped the cell before the boost fires, and the written bitline at the far cell reaches -97.4
 to -118.3 mV in a write of 0 (BL, the rw bench) and -87.5 to -106.7 mV in a write of 1 (BLB, the
 write1 bench), at each bench's corners (`doc/studies/rw`, commit 33d487a).
