@@ -202,7 +202,7 @@ table gives them for this design. Delays count from the 50 % point of the contro
 | sense amplifier: 50 mV, DL higher and DL lower, DOUT 1.5 ns after SEN | within 60 mV of the rail | 1200.0 and 0.0 mV | the same at sf_cold |
 | negative bitline into 16 cells: simulated against -VDD x Cboost / (Cboost + CBL) | 25 % | -359.1 against -443.4 mV (0.810) | -360.4 against -415.7 mV (0.867) at sf_cold |
 | CBL of 16 cells: reader (wiring and junctions) against a ramp's charge | 0.7 to 1.1 of the ramp's | 11.87 against 15.01 fF (0.791) | not run |
-| boost hold: a write through the write driver, NBL driver and mux into 4 x 16 cells; BL0's trough and its loss 2 ns after BOOST_EN | trough under -80 mV, loss at most 10 % | -210.0 mV, 6.2 mV lost (3.0 %) | -182.3 mV, 44.2 mV lost (24.3 %) at fs_hot: a strict listed miss |
+| boost hold: a write of 0 through the write driver, NBL driver and mux into 4 x 16 cells; BL0's trough and its loss 2 ns after BOOST_EN | trough under -80 mV, loss at most 10 % | -210.0 mV, 6.2 mV lost (3.0 %) | -182.3 mV, 44.2 mV lost (24.3 %) at fs_hot: a strict listed miss |
 
 Everything else of the specification is open, above all the benches that run on the block:
 `signoff/pending` lists each row with its reason, and the last line is SIGNOFF OPEN, which is not a sign-off.
@@ -230,7 +230,7 @@ Everything else of the specification is open, above all the benches that run on 
 | `libas/reduce.py` | the blocks' reduced netlists: `signoff extract`'s, with the wire resistors under 5 ohm merged (`python -m libas reduce`, run by `make build`) |
 | `libas/sim.py` | ngspice runs of the characterisation benches at a corner of the specification, on netlists from `signoff extract` |
 | `design/sram16x16.toml` | the sizes in use (a hand first cut) |
-| `benches/` | ngspice decks run by signoff on the extracted netlists: `static.sp` (SNM), `static_cell.sp` (its DC analyses on the bit cell alone, run by its post script), `lwl.sp` (the word line under access, wake and DC level), `rw.sp` (a read and a bypassed, boosted write of the corner word); `periphery/`: Jinja2 decks of the periphery's characterisation, run by pytest |
+| `benches/` | ngspice decks run by signoff on the extracted netlists: `static.sp` (SNM), `static_cell.sp` (its DC analyses on the bit cell alone, run by its post script), `lwl.sp` (the word line under access, wake and DC level), `rw.sp` (a read and a bypassed, boosted write of 0 into the corner word), `write1.sp` (a bypassed, boosted write of 1 into it); `periphery/`: Jinja2 decks of the periphery's characterisation, run by pytest |
 | `signoff/` | the sign-off configuration, the locked limits, and `pending` |
 | `tests/` | pytest; inputs written here in `tests/cases/`, planted faults in `tests/faults/`; `tests/listed_misses.md` lists what the tests know they miss |
 | `doc/design_review.rst` | the project's review table: each finding, its severity, its fix and what covers it |

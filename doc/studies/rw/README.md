@@ -4,7 +4,7 @@ Writes now keep REN at 0, so P1 holds the rail at VDDP and the selected word lin
 VDDP (the reference's PMOS bypass on write). CSEL falls after RSEL, once the word line is down, so
 the written cell stays on the boosted bitline until it closes. Reads still run at the lowered level.
 This folder holds the runs that show what that change does on the reduced block, outside CI. Only
-`corners.txt` and `write1.txt` are of this design. The other files were run on the design of commit
+`corners.txt`, `write1.txt` and `crossings_rw.txt` are of this design. The other files were run on the design of commit
 812b4aa, before DOUT was gated by SEN, before the data lines were precharged and before the column
 groups shielded DLB from BOOST_EN. CI runs the same benches on every commit (`make test`).
 
@@ -14,6 +14,7 @@ groups shielded DLB from BOOST_EN. CI runs the same benches on every commit (`ma
 | `crossings.txt` | the static bench at the crossings ss_cold, ff_hot and the cap_wcs copies of the fs and sf corners |
 | `corners.txt` | the rw bench at its ten corners, nominal devices |
 | `write1.txt` | the write1 bench at its nine corners, nominal devices |
+| `crossings_rw.txt` | the write1 bench at ss_cold and ff_hot, and the rw bench at ff_hot |
 | `corners_ungated.txt` | the same on the design before DOUT was gated by SEN and the data lines were precharged |
 | `mismatch_first.txt` | the rw bench at fs_hot with the 40 mismatch samples, run before `t_dout` was in the bench's may_fail |
 | `hand.txt`, `hand.py` | the hand checks of nbl_mv and bl_diff_mv at tt |
@@ -66,7 +67,10 @@ BLB's trough, which the project row nbl_undershoot_w1 holds to the nbl_undershoo
 | ss_cold | -106.0 | | 671.0 | 0 | 0 | 0 | 786.4 | 3.18 | 0.18 |
 
 Every row of both benches is met at its corners (`corners.txt` and `write1.txt`, commit 33d487a);
-the flips and failed writes of the write of 1 are zero as well (write1 does not run at ss_cold). The
+the flips and failed writes of the write of 1 are zero as well. At the crossings, run once outside
+CI (`crossings_rw.txt`), the write of 1 reaches -95.4 mV at ss_cold and -97.5 mV at ff_hot, and the
+rw bench at ff_hot gives -106.4 mV in the write of 0 and bl_diff_mv 1185.1 mV, with no flip, no
+failed write and no misread bit. The
 write of 1 is 9.4 to 11.6 mV shallower than the write of 0 at every corner, and the shallowest of
 all is the write of 1 at fs_hot (-87.5 mV). In the write of 1 the data line DL, held at VDDP by the
 write driver, lies beside the driver's NBL line (3.2 fF in the extraction) and loads the boost; in
