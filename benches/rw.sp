@@ -1,6 +1,8 @@
 * rw: a read of the corner word of libas_sram16x16, then a bypassed, boosted write of its inverse
 * A pseudo-transient op ignores .ic, and libas.measure.oplog refuses such a log.
-* Step control as in the static bench (up to 50 ps, trtol 1).
+* Step control: ngspice's truncation-error control sets the step, with trtol 1, up to 200 ps (the
+* static and write1 benches take up to 50 ps). Against a forced 10 ps step at tt and fs_hot every
+* figure stays within 2 mV and 2 ps (doc/studies/rw, step.txt).
 .options klu noopiter trtol=1
 .param vdd=1.2
 
@@ -110,7 +112,7 @@ xdut vdd 0 0
 .save v(xdut.q_15_12) v(xdut.qb_15_12) v(xdut.q_15_13) v(xdut.qb_15_13) v(xdut.q_15_14) v(xdut.qb_15_14) v(xdut.q_15_15) v(xdut.qb_15_15)
 
 .control
-tran 10p 18n 0 50p
+tran 10p 18n 0 200p
 let half = v(vdd)[0] / 2
 
 * Read

@@ -154,7 +154,9 @@ The rw bench (`benches/rw.sp`) reads the corner word, which holds 1 while the tw
 cells of its row hold 0, and then writes 0 into it through the bypass with the boost, at a 10 ns
 cycle. It prints nbl_mv (the lowest BLMON in the write of 0), bl_diff_mv (BL - BLB 3 ns after WLMON
 crosses half its peak), half_select_flips (after the read and at the end), write_fails,
-read_fails (DOUT strobed at 5.9 ns), access_ns and DOUT's delay after SEN. The write1 bench
+read_fails (DOUT strobed at 5.9 ns), access_ns and DOUT's delay after SEN; ngspice sets its step
+up to 200 ps, which stays within 2 mV and 2 ps of a forced 10 ps step at tt and fs_hot
+(`doc/studies/rw`, `step.txt`). The write1 bench
 (`benches/write1.sp`) writes 1 into the corner word from the inverse data, with rows 0 to 14
 holding QB = 1, and prints the lowest BLBMON as its nbl_mv, with its flips and failed writes; the
 project row nbl_undershoot_w1 holds it to the nbl_undershoot row's limits and corners. In every

@@ -4,7 +4,8 @@ Writes now keep REN at 0, so P1 holds the rail at VDDP and the selected word lin
 VDDP (the reference's PMOS bypass on write). CSEL falls after RSEL, once the word line is down, so
 the written cell stays on the boosted bitline until it closes. Reads still run at the lowered level.
 This folder holds the runs that show what that change does on the reduced block, outside CI. Only
-`corners.txt`, `write1.txt` and `crossings_rw.txt` are of this design. The other files were run on the design of commit
+`corners.txt`, `write1.txt`, `crossings_rw.txt`, `step.txt` and `step_static.txt` are of this
+design. The other files were run on the design of commit
 812b4aa, before DOUT was gated by SEN, before the data lines were precharged and before the column
 groups shielded DLB from BOOST_EN. CI runs the same benches on every commit (`make test`).
 
@@ -15,6 +16,8 @@ groups shielded DLB from BOOST_EN. CI runs the same benches on every commit (`ma
 | `corners.txt` | the rw bench at its ten corners, nominal devices |
 | `write1.txt` | the write1 bench at its nine corners, nominal devices |
 | `crossings_rw.txt` | the write1 bench at ss_cold and ff_hot, and the rw bench at ff_hot |
+| `step.txt`, `step.py` | the rw and write1 benches at three step controls |
+| `step_static.txt` | the static bench at 50 and 200 ps on one build |
 | `corners_ungated.txt` | the same on the design before DOUT was gated by SEN and the data lines were precharged |
 | `mismatch_first.txt` | the rw bench at fs_hot with the 40 mismatch samples, run before `t_dout` was in the bench's may_fail |
 | `hand.txt`, `hand.py` | the hand checks of nbl_mv and bl_diff_mv at tt |
@@ -87,6 +90,23 @@ bl_diff_mv differs most at fs_hot, fs_hot_cw and ss_cold (1082.0, 1097.1 and 644
 Those three depended on the level at which the data line of bit 3 floated before CSEL rose, which
 leakage set and which moved between builds (599.5 mV at fs_hot in one build of the gated design
 without the data-line precharge, commit ccd295b). With the data lines precharged they no longer do.
+
+### Step control
+
+The rw bench lets ngspice's truncation-error control set the step up to 200 ps (trtol 1); the
+static and write1 benches, and the rw runs in `corners.txt`, take up to 50 ps. In `step.txt` the
+same run folders of commit 33d487a (`corners.txt` and `write1.txt`) were run again by hand at 200
+ps, and at tt and fs_hot with a forced 10 ps step and the default trtol. Against the forced step
+every rw figure at 200 ps stays within 1.91 mV and 2 ps (wl_read_mv +1.90 mV at tt, nbl_mv -0.54 mV);
+against 50 ps, nbl_mv moves by -1.90 to +0.84 mV, bl_diff_mv by at most 0.68 mV and wl_read_mv by
+-0.17 to +2.26 mV over the ten corners, and no count changes. The study "CI budget" holds a step
+control that stays within 2 mV and 10 ps of the forced step. At 200 ps an rw run took 58 to 81 s of
+wall time, six at once beside a 2-core CI, against 68 to 95 s at 50 ps seven at once. The write1
+bench gains nothing from it (its 8 ns are mostly the write, and its operating point is most of its
+time), and its nbl_mv at 200 ps lay 1.62 mV from the forced step at fs_hot, so it keeps 50 ps. The static
+bench keeps 50 ps too: at 200 ps on the same build (`step_static.txt`) its write level, the lowest
+WLMON in a window, rose by 15.8 to 27.6 mV and the write margin by 20.0 to 30.0 mV at the five
+corners, while the read levels moved by at most 2.26 mV and read SNM by at most 0.91 mV.
 
 ### 40 mismatch samples at fs_hot
 
