@@ -4,20 +4,15 @@ hand-made waveforms."""
 
 from __future__ import annotations
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from tests import block_stand_in
+from tests.block_stand_in import PORTS
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = (ROOT / "benches" / "rw.sp").read_text()
-
-PORTS = ("VDD VSS SLEEP " + " ".join(f"RSEL{r}" for r in range(15, -1, -1)) + " "
-         + " ".join(f"CSEL{k}" for k in range(3, -1, -1)) + " PRE_N REN WE BOOST_EN SEN "
-         + " ".join(f"DIN{b}" for b in range(3, -1, -1)) + " " + " ".join(f"DOUT{b}" for b in range(3, -1, -1))
-         + " VWL " + " ".join(f"NBL{b}" for b in range(3, -1, -1)) + " WLMON BLMON BLBMON")
 
 # The word line: 0.8 V in the read (half at 1.55 ns, so the differential is taken at 4.55 ns),
 # VDDP in the write.
@@ -27,14 +22,9 @@ BLBMON = "pwl(0 1.2 1.55n 1.2 4.55n 0.3 6n 1.2)"
 CORNER_WORD = (3, 7, 11, 15)
 
 
-def blmon(dips: tuple[float, ...]) -> str:
+def blmon(levels: tuple[float, ...]) -> str:
     """BLMON at 1.2 V in the read, then dips to the given levels in the write, 0.5 ns apart."""
-    points = ["0 1.2", "11.5n 1.2", "11.6n 0"]
-    t = 13.5
-    for level in dips:
-        points += [f"{t:.2f}n 0", f"{t + 0.1:.2f}n {level}", f"{t + 0.3:.2f}n {level}", f"{t + 0.4:.2f}n 0"]
-        t += 0.5
-    return "pwl(" + " ".join(points) + ")"
+    return block_stand_in.dips(["0 1.2", "11.5n 1.2", "11.6n 0"], 13.5, levels)
 
 
 def dout(level: float | None) -> str:
@@ -57,20 +47,15 @@ def stand_in(dips=(-0.15,), douts=(1.2, 1.2, 1.2, 1.2), flips=(), written=CORNER
     """The block's stand-in. flips maps a half-selected column to (after the read, at the end) data;
     written lists the corner-word columns that end at 0 (written)."""
     flipped = dict(flips)
-    lines = [f".subckt libas_sram16x16 {PORTS}"]
-    for row in range(16):
-        for col in range(16):
-            if row < 15:
-                lines.append(f"rq_{row}_{col} q_{row}_{col} 0 1meg")
-                lines.append(f"rqb_{row}_{col} qb_{row}_{col} 0 1meg")
-                continue
-            if col in CORNER_WORD:
-                q, qb = cell(1, 1, 0 if col in written else 1)
-            else:
-                after_read, end = flipped.get(col, (0, 0))
-                q, qb = cell(0, after_read, end)
-            lines.append(f"vq_{col} q_15_{col} 0 {q}")
-            lines.append(f"vqb_{col} qb_15_{col} 0 {qb}")
+    lines = [f".subckt libas_sram16x16 {PORTS}", *block_stand_in.quiet_rows()]
+    for col in range(16):
+        if col in CORNER_WORD:
+            q, qb = cell(1, 1, 0 if col in written else 1)
+        else:
+            after_read, end = flipped.get(col, (0, 0))
+            q, qb = cell(0, after_read, end)
+        lines.append(f"vq_{col} q_15_{col} 0 {q}")
+        lines.append(f"vqb_{col} qb_15_{col} 0 {qb}")
     lines += [f"vwlmon WLMON 0 {WLMON}", f"vblmon BLMON 0 {blmon(dips)}", f"vblbmon BLBMON 0 {BLBMON}"]
     for bit, level in zip((3, 2, 1, 0), douts):
         lines.append(f"vdout{bit} DOUT{bit} 0 {dout(level)}")
@@ -79,18 +64,8 @@ def stand_in(dips=(-0.15,), douts=(1.2, 1.2, 1.2, 1.2), flips=(), written=CORNER
 
 
 def run(tmp_path: Path, **kwargs) -> tuple[dict[str, float], str]:
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    deck = DECK.replace(".options klu noopiter trtol=1", ".options trtol=1")
-    deck = deck.replace("\n.control\n", "\n" + stand_in(**kwargs) + "\n.control\n", 1)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    (tmp_path / "run.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    text = done.stdout + done.stderr
-    assert done.returncode == 0, text
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M):
-        figures[name] = float(value)
+    figures, text, code = block_stand_in.run(tmp_path, DECK, stand_in(**kwargs))
+    assert code == 0, text
     return figures, text
 
 

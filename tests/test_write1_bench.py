@@ -4,31 +4,22 @@ hand-made waveforms."""
 
 from __future__ import annotations
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from tests import block_stand_in
+from tests.block_stand_in import PORTS
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = (ROOT / "benches" / "write1.sp").read_text()
 
-PORTS = ("VDD VSS SLEEP " + " ".join(f"RSEL{r}" for r in range(15, -1, -1)) + " "
-         + " ".join(f"CSEL{k}" for k in range(3, -1, -1)) + " PRE_N REN WE BOOST_EN SEN "
-         + " ".join(f"DIN{b}" for b in range(3, -1, -1)) + " " + " ".join(f"DOUT{b}" for b in range(3, -1, -1))
-         + " VWL " + " ".join(f"NBL{b}" for b in range(3, -1, -1)) + " WLMON BLMON BLBMON")
 CORNER_WORD = (3, 7, 11, 15)
 
 
-def blbmon(dips: tuple[float, ...]) -> str:
+def blbmon(levels: tuple[float, ...]) -> str:
     """BLBMON pulled to 0 at 1.6 ns, then dips to the given levels from 3.5 ns, 0.5 ns apart."""
-    points = ["0 1.2", "1.5n 1.2", "1.6n 0"]
-    t = 3.5
-    for level in dips:
-        points += [f"{t:.2f}n 0", f"{t + 0.1:.2f}n {level}", f"{t + 0.3:.2f}n {level}", f"{t + 0.4:.2f}n 0"]
-        t += 0.5
-    return "pwl(" + " ".join(points) + ")"
+    return block_stand_in.dips(["0 1.2", "1.5n 1.2", "1.6n 0"], 3.5, levels)
 
 
 def cell(q_end: float, qb_end: float, q_start: float) -> tuple[str, str]:
@@ -42,35 +33,21 @@ def stand_in(dips=(-0.15,), ends=None, missing=()) -> str:
     """The block's stand-in. The corner word starts at 0 and ends at 1, the half-selected cells
     hold 1; ends maps a column to its (Q, QB) levels at the end. A column in missing has no cell."""
     ends = dict(ends or {})
-    lines = [f".subckt libas_sram16x16 {PORTS}"]
-    for row in range(16):
-        for col in range(16):
-            if row < 15:
-                lines.append(f"rq_{row}_{col} q_{row}_{col} 0 1meg")
-                lines.append(f"rqb_{row}_{col} qb_{row}_{col} 0 1meg")
-                continue
-            if col in missing:
-                continue
-            start = 0.0 if col in CORNER_WORD else 1.2
-            q, qb = cell(*ends.get(col, (1.2, 0.0)), q_start=start)
-            lines.append(f"vq_{col} q_15_{col} 0 {q}")
-            lines.append(f"vqb_{col} qb_15_{col} 0 {qb}")
+    lines = [f".subckt libas_sram16x16 {PORTS}", *block_stand_in.quiet_rows()]
+    for col in range(16):
+        if col in missing:
+            continue
+        start = 0.0 if col in CORNER_WORD else 1.2
+        q, qb = cell(*ends.get(col, (1.2, 0.0)), q_start=start)
+        lines.append(f"vq_{col} q_15_{col} 0 {q}")
+        lines.append(f"vqb_{col} qb_15_{col} 0 {qb}")
     lines += ["vwlmon WLMON 0 0", "vblmon BLMON 0 1.2", f"vblbmon BLBMON 0 {blbmon(dips)}"]
     lines.append(".ends libas_sram16x16")
     return "\n".join(lines) + "\n"
 
 
 def run(tmp_path: Path, **kwargs) -> tuple[dict[str, float], str, int]:
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    deck = DECK.replace(".options klu noopiter trtol=1", ".options trtol=1")
-    deck = deck.replace("\n.control\n", "\n" + stand_in(**kwargs) + "\n.control\n", 1)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    (tmp_path / "run.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    text = done.stdout + done.stderr
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
-    return figures, text, done.returncode
+    return block_stand_in.run(tmp_path, DECK, stand_in(**kwargs))
 
 
 def test_clean_write_by_hand(tmp_path: Path) -> None:
