@@ -69,10 +69,10 @@ lowered level, and a REN edge while a word line is up moves it.
 | wake | SLEEP = 0 with REN = 0 and every RSEL = 0, so P1 charges the rail as VDDP rises; precharge; then a read |
 
 The block's rows are signed off at the timing of the static, rw and write1 benches: a 10 ns cycle,
-100 ps edges and RSEL[r], and so the word line, up for 4 ns. In a write, PRE_N and WE rise 0.5 ns before RSEL, BOOST_EN rises
-2 ns after RSEL, and CSEL, BOOST_EN, WE and PRE_N fall 0.5 ns after RSEL falls. A boost fired
-earlier after RSEL, before the write driver has pulled the written bitline low, is not covered by
-any bench.
+100 ps edges and RSEL[r], and so the word line, up for 4 ns. In a write, PRE_N and WE rise 0.5 ns
+before RSEL, BOOST_EN rises 2 ns after RSEL, and CSEL, BOOST_EN, WE and PRE_N fall 0.5 ns after RSEL
+falls. A boost fired earlier after RSEL, before the write driver has pulled the written bitline low,
+is not covered by any bench.
 
 The REN set-up before RSEL and its hold after RSEL falls, at which the word line's peak moves by
 less than 10 mV, are in doc/studies/ren_timing for each of the six corners of the lwl rows (run on the bit cell before the write trip study). The
@@ -100,7 +100,7 @@ data bit) from these cells: the bit-cell array with a row driver per row on its 
 per data bit below it, the generator and the header in the left column, and the supply trunks
 (`doc/cells/libas_sram16x16.md`). The block is 63.06 x 77.18 um (4867.0 um2, of which the 256 bit
 cells take 60.1 %) and the trim 22.74 x 77.18 um. Both are clean in drc, lvs, pex and lef of
-`signoff run`. The static and rw benches run on the block (below).
+`signoff run`. The static, rw and write1 benches run on the block (below).
 
 The lowered word line is measured by the lwl bench: libas_header, libas_lwl_gen, 16 libas_wl_drv and
 one row of 16 cells, on the extracted netlists, first woken from a rail at 0 V and then accessed 16
@@ -153,24 +153,24 @@ did not write at sf_cold, which is why writes now bypass it (`doc/design_review.
 The rw bench (`benches/rw.sp`) reads the corner word, which holds 1 while the twelve half-selected
 cells of its row hold 0, and then writes 0 into it through the bypass with the boost, at a 10 ns
 cycle. It prints nbl_mv (the lowest BLMON in the write of 0), bl_diff_mv (BL - BLB 3 ns after WLMON
-crosses half its peak), half_select_flips (after the read and at the end), write_fails,
-read_fails (DOUT strobed at 5.9 ns), access_ns and DOUT's delay after SEN; ngspice sets its step
-up to 200 ps, which stays within 2 mV and 2 ps of a forced 10 ps step at tt and fs_hot
-(`doc/studies/rw`, `step.txt`). The write1 bench
-(`benches/write1.sp`) writes 1 into the corner word from the inverse data, with rows 0 to 14
-holding QB = 1, and prints the lowest BLBMON as its nbl_mv, with its flips and failed writes; the
-project row nbl_undershoot_w1 holds it to the nbl_undershoot row's limits and corners. In every
-column group a VSS track on Metal3 shields the write driver's DLB line from the BOOST_EN track
-(`doc/design_review.rst`, P-8). Every row of both benches is met. The undershoot is -97.4 to -118.3 mV in the write of 0 and -87.5 to -106.7 mV in the
-write of 1 (at most -80, shallowest at fs_hot), bl_diff_mv is 671.0 to 1123.2 mV (at least 100),
-and no cell flips, no write fails and no bit is misread (`doc/studies/rw`, `corners.txt` and
-`write1.txt`, commit 33d487a). DOUT is gated by SEN and rises 0.13 to 0.18 ns after it. The 40
-mismatch samples of the rw bench at fs_hot, run outside CI on the design before the shield, gave no
-flip, no failed write and no misread bit, with bl_diff_mv at least 1057.4 mV (`doc/studies/rw`);
-`make test` runs them again and prints the rows. Two project rows, read_fails and mc_read_fails,
-hold DOUT to the stored data. They came with the data-line precharge on PRE_N: before it, a data
-line left low between accesses pulled down the bitline that should stay high, and up to two of the
-40 samples misread a bit (`doc/design_review.rst`, P-7).
+crosses half its peak), half_select_flips (after the read and at the end), write_fails, read_fails
+(DOUT strobed at 5.9 ns), access_ns and DOUT's delay after SEN; ngspice sets its step up to 200 ps,
+which stays within 2 mV and 2 ps of a forced 10 ps step at tt and fs_hot (`doc/studies/rw`,
+`step.txt`). The write1 bench (`benches/write1.sp`) writes 1 into the corner word from the inverse
+data, with rows 0 to 14 holding QB = 1, and prints the lowest BLBMON as its nbl_mv, with its flips
+and failed writes; the project row nbl_undershoot_w1 holds it to the nbl_undershoot row's limits and
+corners. In every column group a VSS track on Metal3 shields the write driver's DLB line from the
+BOOST_EN track (`doc/design_review.rst`, P-8). Every row of both benches is met. The undershoot is
+-97.4 to -118.3 mV in the write of 0 and -87.5 to -106.7 mV in the write of 1 (at most -80,
+shallowest at fs_hot), bl_diff_mv is 671.0 to 1123.2 mV (at least 100), and no cell flips, no write
+fails and no bit is misread (`doc/studies/rw`, `corners.txt` and `write1.txt`, commit 33d487a). DOUT
+is gated by SEN and rises 0.13 to 0.18 ns after it. `make test` runs the 40 mismatch samples of the
+rw bench at fs_hot on every commit; in the 2-core clean-clone CI of commit 8d85443 (this design, 50
+ps steps) they gave no flip, no failed write and no misread bit, bl_diff_mv of at least 1062.2 mV
+and nbl_mv (write of 0) from -98.9 to -94.0 mV. Two project rows, read_fails and mc_read_fails, hold
+DOUT to the stored data. They came with the data-line precharge on PRE_N: before it, a data line
+left low between accesses pulled down the bitline that should stay high, and up to two of the 40
+samples misread a bit (`doc/design_review.rst`, P-7).
 
 ### The reduced netlist and the CI budget
 
