@@ -88,12 +88,13 @@ generator.
        after 0.9 s, the lwl netlist 0.09 after 0.5 s. At those rates the benches still to come
        (rw at 10 corners and 40 samples, wake at 2, march at 5 on the trim, and the faults at
        their judging corners) add about 4,000 to 4,600 CPU-s, about 34 to 39 min on 2 cores, for a
-       projected CI of 43 to 49 min. With the rw bench (10 corners and 40 samples) and the four new
-       fault entries, a clean clone's ``.ci/run`` of commit d1f6275 took 2712 s (45.2 min) under
-       ``taskset -c 0,1`` with the rest of the machine idle (``signoff run`` 2575 s: spec 2315 s,
-       faults 259 s; pytest 104 s). The rw runs took 58 to 71 s each at the ten corners and 63 to
-       106 s over the 40 samples, about 3,740 s in all. Wake, march, leak and drv are still to come,
-       at about 10 min more, so the margin under 60 min is small (``brief:budget:block_rate``).
+       projected CI of 43 to 49 min. With the rw bench (10 corners and 40 samples, steps up to
+       200 ps), the write1 bench (9 corners) and the four new fault entries, a clean clone's
+       ``.ci/run`` of commit 2cb8316 took 3067 s (51.1 min) under ``taskset -c 0,1`` with the rest
+       of the machine idle (``signoff run`` 2907 s: spec 2611 s, faults 294 s; pytest 118 s). The
+       rw runs took 53 to 84 s each at the ten corners and 59 to 107 s over the 40 samples, about
+       3,640 s in all. Wake, march, leak and drv are still to come, so the margin under 60 min is
+       small (``brief:budget:block_rate``).
    * - DR-6
      - The diode stack is too deep for SG13G2, and the word-line level moves against the cell.
      - medium

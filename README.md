@@ -24,11 +24,13 @@ project's own (`brief:...`), and the rest of the line is its reason.
     make test     # builds from source (views, then the blocks' reduced netlists), runs pytest and `signoff run signoff/sram16x16.toml`, prints signoff/pending
 
 Both set up the Python environment (`.venv`, Python 3.11, from `pyproject.toml`) first. The quick
-check is `make pytest`, the build and the tests without the sign-off, whose tests took 104 s under
+check is `make pytest`, the build and the tests without the sign-off, whose tests took 118 s under
 `taskset -c 0,1` in the clean-clone CI. The whole `.ci/run` of a clean clone, which sets up and runs
-`make test`, took 2712 s (45.2 min) on two cores (`taskset -c 0,1`, the rest of the machine idle;
-commit d1f6275, the design of this README). Of that, `signoff run` took 2575 s, and the rw bench's
-50 runs (ten corners and 40 samples) took about 3,740 s of one core.
+`make test`, took 3067 s (51.1 min) on two cores (`taskset -c 0,1`, the rest of the machine idle;
+commit 2cb8316, the design of this README). Of that, `signoff run` took 2907 s (spec 2611 s, faults
+294 s), and the rw bench's 50 runs (ten corners and 40 samples) took about 3,640 s of one core (53
+to 84 s a run at the corners, 59 to 107 s over the samples), the write1 bench's nine about 440 s,
+the static bench's five about 880 s.
 
 `make size` builds every view (SPICE, GDS, LEF) of the committed design, `design/sram16x16.toml`, and
 prints its sizes and the size and area of each cell, the block and its trim, with the bit cell's area against its stretch row (at most 8 um2)
