@@ -5,8 +5,9 @@
 DIR holds one folder per step control, each with BENCH/CORNER/run.log: `50` (tran ... 50p, trtol 1,
 as signoff ran the decks), `200` (the same run.sp with tran ... 200p, rerun by hand with ngspice in a
 copy of its run folder) and `10` (tran ... 10p with the default trtol, at the corners where the
-forced step was run). Every figure that a deck prints as "name = value" is read; a figure missing
-from one log of a pair is an error.
+forced step was run; the only folder that may lack a corner). Every figure that a deck prints as
+"name = value" is read; a missing log, a log with no figure, or a figure missing from one log of a
+pair is an error.
 """
 
 from __future__ import annotations
@@ -20,6 +21,8 @@ LINE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
 def figures(log: Path) -> dict[str, float]:
+    if not log.is_file():
+        raise SystemExit(f"{log}: no such file")
     text = log.read_text(errors="replace")
     found = {name: float(value) for name, value in LINE.findall(text)}
     if not found:
@@ -38,11 +41,10 @@ def main(argv: list[str]) -> int:
         for corner_dir in sorted(bench_dir.iterdir()):
             corner = corner_dir.name
             base = figures(corner_dir / "run.log")
-            other = {}
-            for step in STEPS[1:]:
-                log = root / step / bench / corner / "run.log"
-                if log.exists():
-                    other[step] = figures(log)
+            other = {"200": figures(root / "200" / bench / corner / "run.log")}
+            forced = root / "10" / bench / corner / "run.log"
+            if forced.exists():
+                other["10"] = figures(forced)
             for name in sorted(base):
                 cells = [f"{bench} {corner} {name}: 50p {base[name]:.4f}"]
                 for step, values in other.items():
