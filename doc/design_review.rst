@@ -434,6 +434,11 @@ generator.
      - high
      - A VSS Metal3 shield between them in every column group.
      - ``nbl_undershoot_w1`` (write1 bench); ``tests/test_colgroup.py``.
+   * - P-9
+     - BOOST_EN driven by a kit sg13g2_buf_2: the write of 1 misses nbl_undershoot at fs_hot.
+     - high
+     - None yet; README, Operation, requires a 100 ps edge at the pin.
+     - Not covered (``brief:bench:control_drive``).
 
 Left open by the first review and not yet covered: the sense amplifier's offset under mismatch
 against the 100 mV differential (``brief:sense_amp:offset``) and the header's in-rush on wake

@@ -74,7 +74,13 @@ The block's rows are signed off at the timing of the static, rw and write1 bench
 100 ps edges and RSEL[r], and so the word line, up for 4 ns. In a write, PRE_N and WE rise 0.5 ns
 before RSEL, BOOST_EN rises 2 ns after RSEL, and CSEL, BOOST_EN, WE and PRE_N fall 0.5 ns after RSEL
 falls. A boost fired earlier after RSEL, before the write driver has pulled the written bitline low,
-is not covered by any bench.
+is not covered by any bench. BOOST_EN must rise at the pin within 100 ps (0 to 100 %), the benches'
+edge, because a slower edge gives a shallower boost: with a kit sg13g2_buf_2 on its own 1.2 V supply
+in front of every control input, the write of 1 at fs_hot reached -79.4 mV and failed the NBL
+undershoot limit of at most -80 mV, and with the same buffers on every input but BOOST_EN it reached
+-87.9 mV, as with the benches' edges (the write1 bench's run folder of commit 33d487a, edited by
+hand, deck not kept). No document gives BOOST_EN's load yet, so the driver that meets this edge is
+not sized (`signoff/pending`, brief:bench:control_drive).
 
 The REN set-up before RSEL and its hold after RSEL falls, at which the word line's peak moves by
 less than 10 mV, are in doc/studies/ren_timing for each of the six corners of the lwl rows (run on the bit cell before the write trip study). The
